@@ -1,0 +1,29 @@
+.subckt lshift IN INB OUT OUTB VDDL VDD VSS
+
+* cross-coupled latch
+* The pMOS are long and narrow so the pull-downs, driven only by VDDL, win.
+* At 1.08 V against 3.45 V the pull-down carries 11 to 18 times the pMOS current.
+XMP1 NODEA NODEB VDD VDD sg13_hv_pmos w=0.3u l=2u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP2 NODEB NODEA VDD VDD sg13_hv_pmos w=0.3u l=2u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMN1 NODEA IN VSS VSS sg13_hv_nmos w=6u l=0.45u ng=2 m=1 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+XMN2 NODEB INB VSS VSS sg13_hv_nmos w=6u l=0.45u ng=2 m=1 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+
+* output drivers
+* Both outputs come from NODEB, whose falling edge is the fast one, so the two
+* halves of a sampling gate open within one small inverter delay. Taken from
+* NODEA and NODEB, OUT would trail OUTB by the 3 ns latch flip and the sampling
+* gates would inject tens of millivolts that move with the column level.
+XMP5 NODEC NODEB VDD VDD sg13_hv_pmos w=4u l=0.4u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMN5 NODEC NODEB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* sized for the 0.1 pF gate of the pMOS sampling switch
+XMP3 OUT NODEC VDD VDD sg13_hv_pmos w=4u l=0.4u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMN3 OUT NODEC VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMP4 OUTB NODEB VDD VDD sg13_hv_pmos w=4u l=0.4u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMN4 OUTB NODEB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* estimated wire load
+CWA NODEA VSS 2f
+CWB NODEB VSS 2f
+CWC NODEC VSS 1f
+
+.ends lshift

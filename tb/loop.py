@@ -1,0 +1,183 @@
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+from string import Template
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from measure.loop import phase_margin, tian_loop_gain, worse
+from measure.spicedata import read_wrdata
+
+ROOT = Path(__file__).resolve().parents[1]
+SPAN = 0.8
+AMPLIFIER_CURRENT = 1.5e-6
+BOLTZMANN_OVER_CHARGE = 8.617333e-5
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment(name, default=None):
+    value = os.environ.get(name, default)
+    if value is None:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
+def probed_pixel(text):
+    """The pixel with a Tian probe at the amplifier output, a supply sense and a noiseless hold across Cf."""
+    lines = text.splitlines()
+    header = [index for index, line in enumerate(lines) if line.lower().startswith(".subckt pixel ")]
+    amplifier = [index for index, line in enumerate(lines) if line.split() and line.split()[0][0] in "xX" and line.split()[-1].lower() == "ctia"]
+    if len(header) != 1 or len(amplifier) != 1:
+        raise BenchError("cells/pixel.sp must hold one pixel subcircuit with one ctia instance")
+    ports = lines[header[0]].split()[2:]
+    if ports != ["PD", "COL", "RST", "RSTB", "SEL", "VBP", "VCP", "VCN", "VDD", "VSS"]:
+        raise BenchError(f"unexpected pixel ports {ports}")
+    fields = lines[amplifier[0]].split()
+    name, nodes = fields[0], fields[1:-1]
+    if len(nodes) != 7:
+        raise BenchError(f"ctia instance {name} has {len(nodes)} nodes, 7 expected")
+    input_node, output_node, supply_node = nodes[0], nodes[1], nodes[5]
+    nodes[1] = "loop_amplifier_output"
+    nodes[5] = "loop_amplifier_supply"
+    lines[amplifier[0]] = " ".join([name] + nodes + ["ctia"])
+    lines[header[0]] = lines[header[0]].replace("pixel", "pixel_loop", 1)
+    probe = [
+        f"Vprobe loop_amplifier_output {output_node} dc 0 ac {{vac}}",
+        "Iprobe 0 loop_amplifier_output dc 0 ac {iac}",
+        f"Vsupply_sense {supply_node} loop_amplifier_supply dc 0",
+        f"Vhold {output_node} loop_hold dc {{hold}}",
+        f"Rhold loop_hold {input_node} 100G noisy=0",
+    ]
+    ends = [index for index, line in enumerate(lines) if line.lower().startswith(".ends")]
+    if len(ends) != 1:
+        raise BenchError("cells/pixel.sp must end its one subcircuit with .ends")
+    lines[ends[0]:ends[0]] = probe
+    return "\n".join(lines) + "\n", output_node.lower()
+
+
+def tian_return_ratio(voltage_path, current_path):
+    """Loop gain from a series voltage injection and a shunt current injection at the same point."""
+    voltage = read_wrdata(voltage_path)
+    current = read_wrdata(current_path)
+    if len(voltage) != 5 or len(current) != 5 or voltage[0] != current[0]:
+        raise BenchError("the two injections do not share one frequency grid of probe current and voltage")
+    loop = []
+    for index in range(len(voltage[0])):
+        current_v = complex(voltage[1][index], voltage[2][index])
+        node_v = complex(voltage[3][index], voltage[4][index])
+        current_i = complex(current[1][index], current[2][index])
+        node_i = complex(current[3][index], current[4][index])
+        loop.append(tian_loop_gain(current_v, node_v, current_i, node_i))
+    return voltage[0], loop
+
+
+def column_load(sample="both"):
+    """The sampling network on the column, with both gates or only the signal gate closed."""
+    reset_gate, reset_gate_bar = ("{vdd}", "0") if sample == "both" else ("0", "{vdd}")
+    if (ROOT / "cells" / "cds.sp").is_file():
+        return ("Xcds col shr shrb shs shsb vr vs vdd 0 cds\n"
+                f"Vshr shr 0 dc {reset_gate}\nVshrb shrb 0 dc {reset_gate_bar}\n"
+                "Vshs shs 0 dc {vdd}\nVshsb shsb 0 dc 0")
+    if sample == "both":
+        return "XCsample col 0 cap_cmim w=27.3u l=27.3u"
+    return "XCsample col 0 cap_cmim w=19.3u l=19.3u"
+
+
+def run_mode(work, mode, level, cpd, output):
+    deck = Template((ROOT / "tb" / "loop.sp").read_text()).substitute(
+        header=environment("SIGNOFF_HEADER"),
+        netlist=environment("SIGNOFF_NETLIST"),
+        root=ROOT,
+        pixel=work / "pixel_loop.sp",
+        output=output,
+        cpd=cpd,
+        rst="{vdd}" if mode == "reset" else "0",
+        rstb="0" if mode == "reset" else "{vdd}",
+        column_load=column_load(),
+        settle_hold="" if mode == "reset" else
+            f"let hold_new = 2*{level} - (v(xpixel.{output}) - v(pd))\nalterparam hold = $&hold_new\nreset\nop",
+        voltage_data=f"loop_{mode}_voltage.txt",
+        current_data=f"loop_{mode}_current.txt",
+        hold=level,
+    )
+    name = f"loop_{mode}"
+    (work / f"{name}.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, capture_output=True, text=True)
+    (work / f"{name}.log").write_text(result.stdout + result.stderr)
+    failed = result.returncode != 0 or re.search(r"^\s*error", result.stdout + result.stderr, re.I | re.M)
+    if failed:
+        raise BenchError(f"ngspice failed in {name}, see {work / (name + '.log')}")
+    point = dict(re.findall(r"^op (\w+) (\S+)$", result.stdout, re.M))
+    if sorted(point) != ["current", "drain", "in", "out"]:
+        raise BenchError(f"{name}: operating point not printed")
+    return {key: float(value) for key, value in point.items()}
+
+
+def add_margin(work, mode, point):
+    freq, loop = tian_return_ratio(work / f"loop_{mode}_voltage.txt", work / f"loop_{mode}_current.txt")
+    margin, crossover = phase_margin(freq, [value.real for value in loop], [value.imag for value in loop])
+    point.update(margin=margin, crossover=crossover, gain=20 * math.log10(abs(loop[0])))
+
+
+def check(name, point, reset_level, temp):
+    if not point["current"] > 0.5 * AMPLIFIER_CURRENT or not point["current"] < 2 * AMPLIFIER_CURRENT:
+        raise BenchError(f"{name}: input device carries {point['current'] * 1e6:.3f} uA")
+    if not reset_level - 0.05 <= point["out"] <= reset_level + SPAN + 0.05:
+        raise BenchError(f"{name}: OUT at {point['out']:.3f} V lies outside {reset_level:.3f} V to {reset_level + SPAN:.3f} V")
+    return point["drain"] / (BOLTZMANN_OVER_CHARGE * (temp + 273.15))
+
+
+def main():
+    work = Path(environment("SIGNOFF_DIR"))
+    cpd = os.environ.get("SIGNOFF_CPD") or "20f"
+    temp = float(environment("SIGNOFF_TEMP"))
+    pixel, output = probed_pixel((ROOT / "cells" / "pixel.sp").read_text())
+    (work / "pixel_loop.sp").write_text(pixel)
+
+    reset = run_mode(work, "reset", 0, cpd, output)
+    integrate = run_mode(work, "integrate", 0, cpd, output)
+    span = run_mode(work, "span", SPAN, cpd, output)
+    reset_level = reset["out"]
+    vds_reset = check("reset", reset, reset_level, temp)
+    check("integrate", integrate, reset_level, temp)
+    vds_span = check("span", span, reset_level, temp)
+    if span["out"] - reset_level < SPAN - 0.05:
+        raise BenchError(f"span: OUT only {span['out'] - reset_level:.3f} V above the reset level")
+    for mode, point in (("reset", reset), ("integrate", integrate), ("span", span)):
+        add_margin(work, mode, point)
+
+    pm_integrate = worse(integrate["margin"], span["margin"])
+    crossover_integrate = integrate["crossover"] if integrate["margin"] <= span["margin"] else span["crossover"]
+    figures = {
+        "pm_deg": worse(reset["margin"], pm_integrate),
+        "pm_reset_deg": reset["margin"],
+        "pm_integrate_deg": pm_integrate,
+        "crossover_reset_MHz": reset["crossover"] / 1e6,
+        "crossover_integrate_MHz": crossover_integrate / 1e6,
+        "gain_reset_dB": reset["gain"],
+        "gain_span_dB": span["gain"],
+        "input_vds_reset_kT": vds_reset,
+        "input_vds_span_kT": vds_span,
+        "out_reset_V": reset["out"],
+        "in_reset_V": reset["in"],
+        "out_span_V": span["out"],
+        "in_span_V": span["in"],
+        "input_current_reset_uA": reset["current"] * 1e6,
+        "input_current_span_uA": span["current"] * 1e6,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError, OSError) as error:
+        print(f"Error: {error}")
+        sys.exit(1)

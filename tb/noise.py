@@ -1,0 +1,152 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+from string import Template
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from measure.noise import cds_weighted_rms, ktc_rms, root_sum_square, shot_rms
+from measure.spicedata import read_wrdata
+from tb.loop import AMPLIFIER_CURRENT, SPAN, BenchError, column_load, environment, probed_pixel
+
+ROOT = Path(__file__).resolve().parents[1]
+PERIOD = 9e-6
+PERIOD_LONGEST = 4095 * 20e-9
+
+
+def cmim_instances(path, nodes=None):
+    """(w, l) of the cap_cmim instances in a cell file, optionally only those across the given two nodes."""
+    found = []
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if len(fields) < 4 or fields[3].lower() != "cap_cmim" or fields[0][0] not in "xX":
+            continue
+        if nodes and {fields[1].upper(), fields[2].upper()} != {node.upper() for node in nodes}:
+            continue
+        size = dict(re.findall(r"(\w+)=(\S+)", line))
+        if "w" not in size or "l" not in size:
+            raise BenchError(f"{path.name}: cap_cmim without w and l: {line}")
+        found.append((size["w"], size["l"]))
+    return found
+
+
+def capacitor_sizes():
+    pixel = ROOT / "cells" / "pixel.sp"
+    feedback = cmim_instances(pixel, ("PD", "OUT"))
+    if len(feedback) != 1:
+        raise BenchError("cells/pixel.sp must hold one cap_cmim from PD to OUT")
+    cds = ROOT / "cells" / "cds.sp"
+    sampling = cmim_instances(cds) if cds.is_file() else [("19.3u", "19.3u")] * 2
+    if len(sampling) != 2:
+        raise BenchError(f"expected two sampling capacitors, found {len(sampling)}")
+    return {"feedback": feedback[0], "reset_sample": sampling[0], "signal_sample": sampling[1]}
+
+
+def device_totals(names):
+    """Names of whole devices among the noise vectors; a component is a device's name with a suffix."""
+    names = [name for name in names if name.startswith("onoise_") and name != "onoise_spectrum" and " " not in name]
+    return sorted({name for name in names if not any(name.startswith(other + "_") for other in names if other != name)})
+
+
+def read_spectra(path):
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise BenchError(f"{path.name}: no noise spectra written")
+    # Some model noise sources carry spaces in their names, so the header is cut at each frequency scale.
+    # The scale itself comes first, as the pair "frequency frequency".
+    header = re.fullmatch(r"\s*frequency\s+frequency\s+(.*)", lines[0])
+    if not header:
+        raise BenchError(f"{path.name}: unexpected header")
+    parts = re.split(r"\s*\bfrequency\b\s*", header[1].strip())
+    if parts[0] != "" or len(parts) < 2 or "" in parts[1:]:
+        raise BenchError(f"{path.name}: unexpected header")
+    names = ["frequency"] + parts[1:]
+    numbers = path.with_suffix(".data")
+    numbers.write_text("\n".join(lines[1:]) + "\n")
+    columns = read_wrdata(numbers)
+    if len(columns) != len(names) + 1:
+        raise BenchError(f"{path.name}: {len(columns) - 1} spectra against {len(names)} names")
+    return columns[0], dict(zip(names, columns[1:]))
+
+
+def main():
+    work = Path(environment("SIGNOFF_DIR"))
+    temp = float(environment("SIGNOFF_TEMP"))
+    cpd = os.environ.get("SIGNOFF_CPD") or "20f"
+    pixel, output = probed_pixel((ROOT / "cells" / "pixel.sp").read_text())
+    (work / "pixel_loop.sp").write_text(pixel)
+
+    sizes = capacitor_sizes()
+    copies, measures = [], []
+    for name, (width, length) in sizes.items():
+        copies.append(f"Vmeasure_{name} measure_{name} 0 dc 0 ac 1\nXCmeasure_{name} measure_{name} 0 cap_cmim w={width} l={length}")
+        measures.append(f"let capacitance_{name} = abs(imag(i(vmeasure_{name})))/(2*pi*10k)\necho \"op {name} $$&capacitance_{name}\"")
+    deck = Template((ROOT / "tb" / "noise.sp").read_text()).substitute(
+        header=environment("SIGNOFF_HEADER"),
+        netlist=environment("SIGNOFF_NETLIST"),
+        root=ROOT,
+        pixel=work / "pixel_loop.sp",
+        output=output,
+        cpd=cpd,
+        column_load=column_load(sample="signal"),
+        capacitor_copies="\n".join(copies),
+        capacitor_measures=Template("\n".join(measures)).substitute(),
+        spectra="noise_spectra.txt",
+    )
+    (work / "noise.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "noise.sp"], cwd=work, capture_output=True, text=True)
+    (work / "noise.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"^\s*error", result.stdout + result.stderr, re.I | re.M):
+        raise BenchError(f"ngspice failed, see {work / 'noise.log'}")
+
+    point = {key: float(value) for key, value in re.findall(r"^op (\w+) (\S+)$", result.stdout, re.M)}
+    expected = {"out", "in", "current", "dark", "follower_gain", *sizes}
+    if set(point) != expected:
+        raise BenchError(f"operating point lacks {sorted(expected - set(point))}")
+    if not 0.5 * AMPLIFIER_CURRENT < point["current"] < 2 * AMPLIFIER_CURRENT:
+        raise BenchError(f"input device carries {point['current'] * 1e6:.3f} uA")
+    if not point["in"] - 0.05 <= point["out"] <= point["in"] + SPAN:
+        raise BenchError(f"OUT at {point['out']:.3f} V lies outside the span above IN at {point['in']:.3f} V")
+    if not 0.5 < point["follower_gain"] < 1.0:
+        raise BenchError(f"follower gain {point['follower_gain']:.3f} is not plausible")
+
+    freq, spectra = read_spectra(work / "noise_spectra.txt")
+    if "onoise_spectrum" not in spectra:
+        raise BenchError("no output noise spectrum")
+    for name, density in spectra.items():
+        if name.startswith("onoise") and min(density) < 0:
+            raise BenchError(f"{name} is negative, a device model gives false noise")
+
+    # The bench's current source and ideal sampling make no noise in .noise, so the dark-current shot
+    # noise and the kT/C of both sampling capacitors are added here at the run's temperature.
+    sampling = root_sum_square(ktc_rms(point["reset_sample"], temp), ktc_rms(point["signal_sample"], temp))
+    figures = {}
+    for label, period in (("read_noise_mV", PERIOD), ("read_noise_4095_mV", PERIOD_LONGEST)):
+        column = cds_weighted_rms(freq, spectra["onoise_spectrum"], period)
+        shot = shot_rms(point["dark"], period, point["feedback"], point["follower_gain"])
+        figures[label] = 1e3 * root_sum_square(column, sampling, shot)
+        if period == PERIOD:
+            figures["column_noise_mV"] = 1e3 * column
+            figures["shot_noise_mV"] = 1e3 * shot
+    figures["ktc_noise_mV"] = 1e3 * sampling
+    figures["follower_gain"] = point["follower_gain"]
+    figures["out_V"] = point["out"]
+    figures["in_V"] = point["in"]
+    figures["input_current_uA"] = point["current"] * 1e6
+    figures["feedback_fF"] = point["feedback"] * 1e15
+
+    shares = sorted(((cds_weighted_rms(freq, spectra[name], PERIOD), name) for name in device_totals(spectra)), reverse=True)
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    for rank, (value, name) in enumerate(shares[:5], 1):
+        print(f"contributor {rank}: {name[len('onoise_'):]} {value * 1e3:.3f} mV rms")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError, OSError) as error:
+        print(f"Error: {error}")
+        sys.exit(1)

@@ -1,0 +1,159 @@
+column settling into the sampling capacitors
+
+.include cells/pixel.sp
+.include tb/photodiode.sp
+
+.options method=gear reltol=1e-5 abstol=1e-15 vntol=1e-7 chgtol=1e-18
+
+.param photocurrent = 1n
+.param dark_cancel = 0
+.param hold_offset = 0.8
+.param column_start = 1.5
+.param release_time = 20u
+
+* supplies
+VDD vdd 0 {vdd}
+VDDL vddl 0 {vddl}
+
+* reference current through 1 G of output resistance and 1 pF of pad
+VREFERENCE reference_supply 0 {vdd}
+IREFERENCE reference_supply iref 1u
+RREFERENCE reference_supply iref 1g
+CREFERENCE iref 0 1p
+
+* photodiode and column line
+XPHOTODIODE pd 0 photodiode cpd=20f iphoto={photocurrent}
+* The release case returns the dark current to PD. At 85 C it alone ramps the
+* pedestal by 0.3 mV/us, which the tail mean would read as a settling error.
+BDARK_CANCEL 0 pd I='dark_cancel*10f*pow(2,(temper-27)/7)'
+* 25.8 um square gives 1 pF
+XCOLUMN col 0 cap_cmim w=25.8u l=25.8u
+
+* channel blocks
+XPIXEL pd col reset_gate reset_gate_bar select_gate vbp vcp vcn vdd 0 pixel
+XCOLSRC col vbcol vccol vdd colsrc
+XBIAS iref vbp vcp vcn vbcol vccol vdd 0 bias
+XCDS col reset_sample_gate reset_sample_gate_bar signal_sample_gate signal_sample_gate_bar vr vs vdd 0 cds
+
+* second block for the hold capacitance, both gates open
+VPROBE_COLUMN probe_column_source 0 {vdd/2}
+RPROBE_COLUMN probe_column_source probe_column 50k
+RPROBE_SHR 0 probe_shr 1k
+RPROBE_SHRB vdd probe_shrb 1k
+RPROBE_SHS 0 probe_shs 1k
+RPROBE_SHSB vdd probe_shsb 1k
+VPROBE_R probe_r_source 0 dc {vdd/2} ac 1
+VPROBE_S probe_s_source 0 dc {vdd/2} ac 1
+RPROBE_R probe_r_source probe_r 10k
+RPROBE_S probe_s_source probe_s 10k
+XCDS_PROBE probe_column probe_shr probe_shrb probe_shs probe_shsb probe_r probe_s vdd 0 cds
+
+* control lines
+* Reset and select are asserted from the start. Both sampling gates close at 0.5 us.
+* The release case drops reset at 1.5 us, 1 us before its sample at 2.5 us.
+VRST rst_drive 0 PWL(0 {vddl} {release_time} {vddl} {release_time+3n} 0)
+VSEL sel_drive 0 {vddl}
+VSHR shr_drive 0 PWL(0 0 0.5u 0 {0.5u+3n} {vddl})
+VSHS shs_drive 0 PWL(0 0 0.5u 0 {0.5u+3n} {vddl})
+RRST rst_drive rst 1k
+RSEL sel_drive sel 1k
+RSHR shr_drive shr 1k
+RSHS shs_drive shs 1k
+
+XBUFFER_RESET reset_logic rst vddl 0 sg13g2_buf_1
+XINVERT_RESET reset_logic_bar reset_logic vddl 0 sg13g2_inv_1
+XSHIFT_RESET reset_logic reset_logic_bar reset_gate reset_gate_bar vddl vdd 0 lshift
+XBUFFER_SELECT select_logic sel vddl 0 sg13g2_buf_1
+XINVERT_SELECT select_logic_bar select_logic vddl 0 sg13g2_inv_1
+XSHIFT_SELECT select_logic select_logic_bar select_gate select_gate_bar vddl vdd 0 lshift
+XBUFFER_RESET_SAMPLE reset_sample_logic shr vddl 0 sg13g2_buf_1
+XINVERT_RESET_SAMPLE reset_sample_logic_bar reset_sample_logic vddl 0 sg13g2_inv_1
+XSHIFT_RESET_SAMPLE reset_sample_logic reset_sample_logic_bar reset_sample_gate reset_sample_gate_bar vddl vdd 0 lshift
+XBUFFER_SIGNAL_SAMPLE signal_sample_logic shs vddl 0 sg13g2_buf_1
+XINVERT_SIGNAL_SAMPLE signal_sample_logic_bar signal_sample_logic vddl 0 sg13g2_inv_1
+XSHIFT_SIGNAL_SAMPLE signal_sample_logic signal_sample_logic_bar signal_sample_gate signal_sample_gate_bar vddl vdd 0 lshift
+
+* hold capacitors start away from the column
+* The gate nodesets let the operating point converge with the hold nodes held
+* far below the column, where it otherwise falls back to a transient operating
+* point that drops the initial conditions.
+.ic v(vr)={column_start+hold_offset} v(vs)={column_start+hold_offset}
+.nodeset v(reset_sample_gate)=0 v(reset_sample_gate_bar)={vdd}
+.nodeset v(signal_sample_gate)=0 v(signal_sample_gate_bar)={vdd}
+
+.save v(col) v(vr) v(vs) v(pd) v(probe_r) v(probe_s)
+
+.control
+let t_sample = 2.5u
+let t_final = 6u
+let t_stop = 10u
+
+* column level in reset
+op
+let column_level = v(col)
+set column_value = "$&column_level"
+
+* hold capacitance
+ac lin 1 1meg 1meg
+let cr = -1
+let cs = -1
+let cr = imag(1/v(probe_r))/(2*pi*1e6*10e3)*1e12
+let cs = imag(1/v(probe_s))/(2*pi*1e6*10e3)*1e12
+if cr < 0.1 or cs < 0.1
+  echo settle: the hold capacitance measurement failed
+  quit 1
+end
+echo "cr_pF = $&cr"
+echo "cs_pF = $&cs"
+echo "column_reset_V = $column_value"
+
+* step from above
+alterparam column_start = $column_value
+alterparam hold_offset = 0.8
+reset
+tran 2n $&t_stop
+if time[length(time)-1] < t_stop*0.999
+  echo settle: the transient stopped early
+  quit 1
+end
+let start_error = abs(v(vs)[0] - v(col)[0] - 0.8)
+if start_error > 0.02
+  echo settle: the hold capacitors did not start 0.8 V above the column
+  quit 1
+end
+wrdata settle_up.txt v(vs)
+
+* step from below
+alterparam hold_offset = -0.8
+reset
+tran 2n $&t_stop
+if time[length(time)-1] < t_stop*0.999
+  echo settle: the transient stopped early
+  quit 1
+end
+let start_error = abs(v(vs)[0] - v(col)[0] + 0.8)
+if start_error > 0.02
+  echo settle: the hold capacitors did not start 0.8 V below the column
+  quit 1
+end
+wrdata settle_down.txt v(vs)
+
+* reset release with no photocurrent
+alterparam hold_offset = 0
+alterparam photocurrent = 0
+alterparam dark_cancel = 1
+alterparam release_time = 1.5u
+reset
+tran 2n $&t_stop
+if time[length(time)-1] < t_stop*0.999
+  echo settle: the transient stopped early
+  quit 1
+end
+wrdata settle_release.txt v(vr)
+
+echo "settle_t_sample_up_s = $&t_sample"
+echo "settle_t_sample_down_s = $&t_sample"
+echo "settle_t_sample_release_s = $&t_sample"
+echo "settle_t_final_s = $&t_final"
+.endc
+.end

@@ -1,0 +1,37 @@
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from measure.linearity import emva_nonlinearity
+
+SPAN = 0.8
+
+
+def read_sweep(path):
+    exposure, signal = [], []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2:
+            raise ValueError(f"{path}:{number}: expected 't_int cds', found '{line}'")
+        exposure.append(float(fields[0]))
+        signal.append(float(fields[1]))
+    return exposure, signal
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    exposure, signal = read_sweep(folder / "sweep.txt")
+    nl, deviations = emva_nonlinearity(exposure, signal, span=SPAN)
+    for t_int, value, deviation in deviations:
+        print(f"point at {t_int * 1e6:.2f} us: {value * 1e3:.3f} mV above dark, deviation {deviation:+.4f} %, "
+              f"{deviation / 100 * value * 1e6:+.1f} uV")
+    print(f"fitted {len(deviations)} of {len(exposure) - 1} frames between 5 and 95 % of {SPAN} V")
+    print(f"nl_pct = {nl:.5f}")
+
+
+if __name__ == "__main__":
+    main()
