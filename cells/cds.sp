@@ -9,10 +9,10 @@ XMRPD VR RESET_DUMMY_P VR VDD sg13_hv_pmos w=20u l=0.4u ng=4 m=1 as=5.3p ad=3.8p
 XCR VR VSS cap_cmim w=19.3u l=19.3u
 
 * reset dummy drive
-* Each dummy gate follows the complement of its switch about a nanosecond late.
-* Driven directly, a dummy whose threshold is crossed before its switch opens
-* draws its charge through the switch from the column, and where that happens
-* within the gate edge moves with the column level.
+* Each dummy gate follows the complement of its switch through two inverters,
+* so a dummy turns on only after its switch has opened. Driven directly, a dummy
+* can cross its threshold before the switch opens and draw its charge from the
+* column, at a point within the gate edge that moves with the column level.
 XMRD1P RESET_DELAY_N SHRB VDD VDD sg13_hv_pmos w=0.6u l=1u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMRD1N RESET_DELAY_N SHRB VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMRD2P RESET_DUMMY_N RESET_DELAY_N VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -26,8 +26,9 @@ XMRD4N RESET_DUMMY_P RESET_DELAY_P VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1 as
 * The signal sample takes a 0.1 V/us ramp, so its lag R C slope moves with the
 * on-resistance. The pMOS carries the whole range and the nMOS only lowers the
 * resistance below 1.5 V, which keeps R within 140 to 270 ohm from 1.1 to 2.8 V
-* and the lag spread under 7 uV. A wider nMOS flattens R no further but adds
-* channel charge that turns off inside the column range.
+* and the lag spread under 7 uV at the three corners (11 uV slow and hot).
+* A wider nMOS flattens R no further but adds channel charge that turns off
+* inside the column range.
 XMSN COL SHS VS VSS sg13_hv_nmos w=10u l=0.45u ng=2 m=1 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 XMSP COL SHSB VS VDD sg13_hv_pmos w=40u l=0.4u ng=8 m=1 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 XMSND VS SIGNAL_DUMMY_N VS VSS sg13_hv_nmos w=5u l=0.45u ng=1 m=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u

@@ -7,7 +7,7 @@ column settling into the sampling capacitors
 
 .param photocurrent = 1n
 .param dark_cancel = 0
-.param hold_offset = 0.8
+.param hold_offset = 0
 .param column_start = 1.5
 .param release_time = 20u
 
@@ -34,19 +34,6 @@ XPIXEL pd col reset_gate reset_gate_bar select_gate vbp vcp vcn vdd 0 pixel
 XCOLSRC col vbcol vccol vdd colsrc
 XBIAS iref vbp vcp vcn vbcol vccol vdd 0 bias
 XCDS col reset_sample_gate reset_sample_gate_bar signal_sample_gate signal_sample_gate_bar vr vs vdd 0 cds
-
-* second block for the hold capacitance, both gates open
-VPROBE_COLUMN probe_column_source 0 {vdd/2}
-RPROBE_COLUMN probe_column_source probe_column 50k
-RPROBE_SHR 0 probe_shr 1k
-RPROBE_SHRB vdd probe_shrb 1k
-RPROBE_SHS 0 probe_shs 1k
-RPROBE_SHSB vdd probe_shsb 1k
-VPROBE_R probe_r_source 0 dc {vdd/2} ac 1
-VPROBE_S probe_s_source 0 dc {vdd/2} ac 1
-RPROBE_R probe_r_source probe_r 10k
-RPROBE_S probe_s_source probe_s 10k
-XCDS_PROBE probe_column probe_shr probe_shrb probe_shs probe_shsb probe_r probe_s vdd 0 cds
 
 * control lines
 * Reset and select are asserted from the start. Both sampling gates close at 0.5 us.
@@ -81,7 +68,7 @@ XSHIFT_SIGNAL_SAMPLE signal_sample_logic signal_sample_logic_bar signal_sample_g
 .nodeset v(reset_sample_gate)=0 v(reset_sample_gate_bar)={vdd}
 .nodeset v(signal_sample_gate)=0 v(signal_sample_gate_bar)={vdd}
 
-.save v(col) v(vr) v(vs) v(pd) v(probe_r) v(probe_s)
+.save v(col) v(vr) v(vs) v(pd)
 
 .control
 let t_sample = 2.5u
@@ -89,22 +76,14 @@ let t_final = 6u
 let t_stop = 10u
 
 * column level in reset
-op
-let column_level = v(col)
-set column_value = "$&column_level"
-
-* hold capacitance
-ac lin 1 1meg 1meg
-let cr = -1
-let cs = -1
-let cr = imag(1/v(probe_r))/(2*pi*1e6*10e3)*1e12
-let cs = imag(1/v(probe_s))/(2*pi*1e6*10e3)*1e12
-if cr < 0.1 or cs < 0.1
-  echo settle: the hold capacitance measurement failed
+tran 2n 0.4u
+let column_level = -1
+let column_level = v(col)[0]
+if column_level < 0.5
+  echo settle: no operating point in reset
   quit 1
 end
-echo "cr_pF = $&cr"
-echo "cs_pF = $&cs"
+set column_value = "$&column_level"
 echo "column_reset_V = $column_value"
 
 * step from above

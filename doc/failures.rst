@@ -1,0 +1,57 @@
+Design failures
+===============
+
+Each entry is a failure met while the first cut was designed, with its cause and the fix that
+is now in the design.
+
+Kit diode leakage in the photodiode model
+   The kit's dantenna card leaks about 71 pA at 27 C and 0.29 nA at 85 C per instance,
+   whatever its size, from its soft-breakdown fit. That is four decades above the dark current
+   of the photodiode model, and its shot noise alone read about 1.7 mV in .noise at 85 C. The
+   bench model now writes the n+/p-substrate junction as its depletion charge from the same
+   card's area and perimeter parameters, with a forward clamp, the specified dark current and
+   the photocurrent. Its capacitance agrees with dantenna within 0.1 %.
+
+CTIA gain below 80 dB at ff_hot
+   With VCN set by a high-resistance poly resistor, the bcs corner at 85 C left the input
+   device 0.165 V of Vds and the gain at the reset level fell to 76 to 77 dB. A long nMOS in
+   triode under the cascode replica now sets the input device's Vds to 0.25 to 0.28 V at every
+   corner.
+
+Reset phase margin of 24 degrees
+   A 12/8 cascode with a 150 fF load put the pole at the cascode source (about 12 MHz) below
+   the 16 MHz crossover. The cascode is now 12/5 and the output load 0.49 pF, which gives 68
+   to 74 degrees over the corners and crossings.
+
+Reset pedestal of -44 mV
+   With a half-size dummy and 5 ns edges, most of the reset switch's channel charge leaves
+   through its output side, so the dummy over-cancels. The dummy is one third of the switch,
+   which leaves +8 to -10 mV for edges of 2 to 20 ns.
+
+Time reversal in the Icarus cosimulation
+   The cosimulation block's default output delay of 1 ns was shorter than the analog step, so
+   ngspice cut back a step that the Verilog had already passed, which the Icarus link cannot
+   undo. The d_cosim model now has a 10 ns delay, longer than the largest time step of the
+   frame and sweep benches.
+
+Operating point at ss_cold with reltol 1e-5
+   The two sampling capacitors float while their gates are open, and the operating point did
+   not converge. The frame and sweep benches start them at 1.5 V with .ic.
+
+Sweep points rounded to 1 uV
+   ngspice stores meas results rounded to 1 uV and echo prints six digits, which is as large
+   as the nonlinearity budget's lines at the first fitted point. The sweep bench reads the
+   held samples from the waveform vectors and writes them with wrdata at eleven digits.
+
+Sweep run time
+   With XSPICE parts present ngspice forces trtol to 1, and each control edge cost about 1,600
+   time points. The frame and sweep benches set xtrtol to 7. At tt every fitted point moved by
+   at most 0.6 uV against a trtol 1 run, and the run time fell from 859 s to 515 s.
+
+Oversized sweep log
+   Printing per-frame vectors inside the transient plot printed them against the whole time
+   scale, and run.log grew to 6.6 MB. The bench prints one line per frame.
+
+Directed sequencer test missed its reset
+   The test set rst_n low in its declaration, which produces no falling edge, so the
+   asynchronous reset never ran. The test now drives the reset low at 1 ns.
