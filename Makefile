@@ -41,5 +41,13 @@ signoff: rtl
 
 test: rtl pytest logic signoff
 
+# the typical sweep again at ten times tighter tolerances, after make main
+sweep-tight:
+	python3 tb/tight_sweep.py
+
+# wall time of one typical sweep
+timing: rtl
+	time -p signoff sim signoff/buntia.toml sweep --corner tt --samples 0
+
 clean:
 	rm -rf build

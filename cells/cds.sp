@@ -3,8 +3,8 @@
 * reset sample gate
 XMRN COL SHR VR VSS sg13_hv_nmos w=10u l=0.45u ng=2 m=1 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 XMRP COL SHRB VR VDD sg13_hv_pmos w=40u l=0.4u ng=8 m=1 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-XMRND VR RESET_DUMMY_N VR VSS sg13_hv_nmos w=5u l=0.45u ng=1 m=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMRPD VR RESET_DUMMY_P VR VDD sg13_hv_pmos w=20u l=0.4u ng=4 m=1 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+XMRND VR RESET_DUMMY_N VR VSS sg13_hv_nmos w=8u l=0.45u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMRPD VR RESET_DUMMY_P VR VDD sg13_hv_pmos w=18u l=0.4u ng=4 m=1 as=4.77p ad=3.42p ps=29.12u pd=19.52u
 * 19.3 um square gives 0.56 pF typical and 0.506 pF at the bcs corner
 XCR VR VSS cap_cmim w=19.3u l=19.3u
 
@@ -31,8 +31,8 @@ XMRD4N RESET_DUMMY_P RESET_DELAY_P VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1 as
 * inside the column range.
 XMSN COL SHS VS VSS sg13_hv_nmos w=10u l=0.45u ng=2 m=1 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 XMSP COL SHSB VS VDD sg13_hv_pmos w=40u l=0.4u ng=8 m=1 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-XMSND VS SIGNAL_DUMMY_N VS VSS sg13_hv_nmos w=5u l=0.45u ng=1 m=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMSPD VS SIGNAL_DUMMY_P VS VDD sg13_hv_pmos w=20u l=0.4u ng=4 m=1 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+XMSND VS SIGNAL_DUMMY_N VS VSS sg13_hv_nmos w=8u l=0.45u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMSPD VS SIGNAL_DUMMY_P VS VDD sg13_hv_pmos w=18u l=0.4u ng=4 m=1 as=4.77p ad=3.42p ps=29.12u pd=19.52u
 XCS VS VSS cap_cmim w=19.3u l=19.3u
 
 * signal dummy drive

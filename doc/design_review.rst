@@ -55,8 +55,9 @@ as benches. The last column names the bench or make target that shows each case 
      - RST released 0.4 us before SHR opens leaves 1.1 mV of the reset pedestal unsettled on
        2.2 pF of column and sampling capacitance.
      - serious
-     - RST is released at 1.4 us, 1 us before SHR opens, and the reset switch has a half-size
-       dummy.
+     - RST is released at 1.4 us, 1 us before SHR opens, and the reset switch has a dummy.
+       The dummy is one third of the switch rather than half, because a half-size dummy
+       over-cancelled (see Design failures).
      - settle bench includes the release at every corner
    * - R7
      - A top sweep point of 528 clocks drives the column to 2.84 V at ss_cold, leaving 0.31 V

@@ -55,3 +55,32 @@ Oversized sweep log
 Directed sequencer test missed its reset
    The test set rst_n low in its declaration, which produces no falling edge, so the
    asynchronous reset never ran. The test now drives the reset low at 1 ns.
+
+Level shifter output skew
+   OUT came from one latch node and OUTB from the other, so OUT trailed OUTB by the 3 ns latch
+   flip. The sampling gates then injected -3 to -39 mV that moved with the column level. Both
+   outputs now come from the same latch node through one small inverter.
+
+Sampling dummies turning on inside the gate edge
+   Dummies driven directly by the complement crossed their threshold at a point in the gate
+   edge that moved with the column level, which bent the held level by up to 20 mV at ss_cold.
+   Each dummy is now driven through two inverters inside the CDS block, so it turns on only
+   after its switch has opened.
+
+Oversized nMOS in the signal gate
+   A 20 um nMOS gave a lag spread of 10.1 uV and more channel charge switching off inside the
+   column range. It is 10 um.
+
+Settle bench lost its initial condition
+   With the hold nodes 0.8 V below the column the operating point failed, and the transient
+   fallback dropped .ic, so the hold node started at 0.18 V. The bench now sets nodesets on the
+   sampling-gate nets and stops if the start is wrong or the transient ends early.
+
+Dark current ramping the release case
+   With the photocurrent off, the 3.1 pA dark current at 85 C still ramps the pedestal by
+   0.3 mV/us, so the tail's mean read 0.24 % at ff_hot. In the release case only, a bench
+   source returns the dark current to the photodiode node so that the final value is defined.
+
+Capacitance probe in the settle bench
+   Every probe on the hold nodes broke the settle bench's operating point, so the hold
+   capacitance is measured in the CDS block bench alone.

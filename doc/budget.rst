@@ -1,0 +1,92 @@
+Error budget
+============
+
+The nonlinearity and noise budgets split the specification's limits among the blocks. Each
+line gives the planned share and, where a bench isolates it, the figure measured on the
+schematic with the command that made it. No figure here comes from an extracted layout yet.
+
+Nonlinearity
+------------
+
+The nonlinearity follows EMVA 1288 (Release 3.1, linearity). Because the relative deviation
+magnifies errors at the first fitted point (about 58 mV), each line is also given in microvolts
+there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Share (typical)
+     - At 58 mV
+     - Measured
+   * - CTIA finite gain over the output range
+     - 0.015 %
+     - 9 uV
+     - DC gain 86.2 dB at the reset level and 93.3 dB at the top of the span, tt
+       (``signoff sim signoff/buntia.toml loop --corner tt``); its share is not isolated
+   * - Follower and column source output conductance
+     - 0.015 %
+     - 9 uV
+     - not isolated
+   * - SHS gate, signal-dependent charge injection and ramp lag
+     - 0.020 %
+     - 12 uV
+     - lag spread 5.5 uV at tt, 6.4 uV at ss_cold, 5.2 uV at ff_hot over the column range
+       (``signoff sim signoff/buntia.toml cds``); the injection dominates the sweep's
+       residual, see below
+   * - Cf voltage coefficient and parasitic feedback capacitance
+     - 0.005 %
+     - 3 uV
+     - cap_cmim has no voltage coefficient in the kit's model
+   * - Sampling instant and settling residue
+     - 0.005 %
+     - 3 uV
+     - settling error 0.0064 % at tt (``signoff sim signoff/buntia.toml settle``)
+   * - Simulator tolerance
+     - 0.005 %
+     - 3 uV
+     - SWEEP_TIGHT
+   * - Total
+     - 0.065 %
+     - 39 uV
+     - NL_TOTAL
+
+Noise
+-----
+
+The read noise is an estimate from .noise at the integrating operating point, weighted by
+4 sin^2(pi f T) for two samples 9 us apart. The kT/C of both sampling capacitors and the
+dark-current shot noise are added by hand, because ideal sampling and the bench's current
+source make no noise in .noise. All figures are at 85 C from
+``signoff sim signoff/buntia.toml noise --corner tt`` (and the other corners), where the
+five largest device contributors are listed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Share
+     - Measured at tt, 85 C
+   * - CTIA thermal and 1/f noise after CDS
+     - 0.40 and 0.80 mV
+     - input device 0.23 mV, load 0.12 mV
+   * - Bias lines VBP and VBCOL after decoupling
+     - 0.20 mV
+     - reference 0.11 mV, VBP sink 0.09 mV
+   * - Follower and column source
+     - 0.15 mV
+     - column source 0.085 mV
+   * - All device noise at the column, CDS-weighted
+     - 
+     - 0.344 mV
+   * - kT/C of both sampling capacitors
+     - 0.13 mV
+     - 0.133 mV
+   * - Dark-current shot noise, 3.1 pA for 9 us
+     - 0.21 mV
+     - 0.201 mV
+   * - Total, root sum of squares, against 1.5 mV
+     - 0.96 mV
+     - 0.419 mV at tt, 0.389 mV at ss_cold, 0.458 mV at ff_hot
+
+At 4095 clocks (81.9 us) the totals are 0.720, 0.662 and 0.792 mV.
