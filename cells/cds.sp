@@ -1,6 +1,7 @@
 .subckt cds COL SHR SHRB SHS SHSB VR VS VDD VSS
 
 * reset sample gate
+* It copies the signal gate so that the two pedestals cancel in the dark frame.
 XMRN COL SHR VR VSS sg13_hv_nmos w=10u l=0.45u ng=2 m=1 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 XMRP COL SHRB VR VDD sg13_hv_pmos w=40u l=0.4u ng=8 m=1 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 XMRND VR RESET_DUMMY_N VR VSS sg13_hv_nmos w=8u l=0.45u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
@@ -29,6 +30,10 @@ XMRD4N RESET_DUMMY_P RESET_DELAY_P VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1 as
 * and the lag spread under 7 uV at the three corners (11 uV slow and hot).
 * A wider nMOS flattens R no further but adds channel charge that turns off
 * inside the column range.
+* The dummies are 0.8 of the nMOS switch and 0.45 of the pMOS switch, not half,
+* because the nMOS leaves more than half of its channel charge on the hold side
+* and the pMOS less. Half-size dummies left a pedestal that moved with the column
+* level and bent the tt sweep by 0.12 %, against 0.06 % with these.
 XMSN COL SHS VS VSS sg13_hv_nmos w=10u l=0.45u ng=2 m=1 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 XMSP COL SHSB VS VDD sg13_hv_pmos w=40u l=0.4u ng=8 m=1 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 XMSND VS SIGNAL_DUMMY_N VS VSS sg13_hv_nmos w=8u l=0.45u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u

@@ -15,7 +15,9 @@ XMN2 NODEB INB VSS VSS sg13_hv_nmos w=6u l=0.45u ng=2 m=1 as=2.04p ad=1.14p ps=1
 * gates would inject tens of millivolts that move with the column level.
 XMP5 NODEC NODEB VDD VDD sg13_hv_pmos w=4u l=0.4u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMN5 NODEC NODEB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* sized for the 0.1 pF gate of the pMOS sampling switch
+* Twice the size the 0.1 pF switch gate needs for speed alone. A slower gate edge
+* moves the instant each switch half turns off with the column level, and the
+* sampled pedestal with it.
 XMP3 OUT NODEC VDD VDD sg13_hv_pmos w=8u l=0.4u ng=2 m=1 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XMN3 OUT NODEC VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMP4 OUTB NODEB VDD VDD sg13_hv_pmos w=8u l=0.4u ng=2 m=1 as=2.72p ad=1.52p ps=17.36u pd=8.76u

@@ -84,3 +84,13 @@ Dark current ramping the release case
 Capacitance probe in the settle bench
    Every probe on the hold nodes broke the settle bench's operating point, so the hold
    capacitance is measured in the CDS block bench alone.
+
+Sweep bent by the signal-sample pedestal
+   With the level shifter's 4/2 output drivers the sampling gates' edges were slow, so the
+   instant at which each half of the signal gate turned off moved along the edge with the
+   column level, and the charge split between the column and the hold capacitor moved with
+   it. Half-size dummies then left a pedestal whose slope changed by 1.2 % over the column
+   range, and the typical sweep read 0.149 %. The drivers are now 8/4, and the dummies are 0.8
+   of the nMOS switch and 0.45 of the pMOS switch on both gates, which gives 0.059 % at tt.
+   The fast corner rose from 0.051 % to 0.145 % with the faster edge, inside the 0.20 %
+   every-corner row but above the 0.10 % stretch row.

@@ -17,6 +17,10 @@ XDUT in inb out outb vddl vdd vss lshift
 VCOL col_source vss {vdd/2}
 RCOL col_source col 50k
 XLOAD col out outb vss vdd hold_r hold_s vdd vss cds
+* The hold nodes float while their gates are open, which stalls the operating point. A 1 T
+* leak to the column defines them, with a time constant of seconds.
+RHOLDR hold_r col 1t
+RHOLDS hold_s col 1t
 
 .control
 tran 0.05n 2000n

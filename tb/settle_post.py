@@ -19,9 +19,9 @@ def main():
         (t_sample,) = require(values, f"settle_t_sample_{case}_s")
         time, value = read_wrdata(folder / f"settle_{case}.txt")[:2]
         error = settling_error_pct(time, value, t_sample, t_final)
-        print(f"err_{case}_pct = {error:.5f}")
+        print(f"err_{case}_pct = {error:.4g}")
         errors.append(error)
-    print(f"err_pct = {worst(*errors):.5f}")
+    print(f"err_pct = {worst(*errors):.4g}")
 
 
 if __name__ == "__main__":
