@@ -90,3 +90,44 @@ five largest device contributors are listed.
      - 0.419 mV at tt, 0.389 mV at ss_cold, 0.458 mV at ff_hot
 
 At 4095 clocks (81.9 us) the totals are 0.720, 0.662 and 0.792 mV.
+
+Recorded attempts on nonlinearity
+---------------------------------
+
+The typical row is met. The stretch row (0.10 % at every corner) is not, and each attempt at it
+is recorded here with the sweep's figure at each corner run, from
+``signoff sim signoff/buntia.toml sweep --corner C --samples 0`` on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - tt
+     - ss_cold
+     - ff_hot
+     - Kept
+   * - first cut
+     - half-size sampling dummies, 4/2 level shifter output drivers
+     - 0.149 %
+     - 0.170 %
+     - 0.051 %
+     - no, misses the typical row
+   * - 1
+     - dummies 0.8 of the nMOS and 0.45 of the pMOS switch on both gates, 8/4 output drivers
+     - 0.059 %
+     - 0.163 %
+     - 0.145 %
+     - yes
+   * - 2
+     - half-size dummies with the 8/4 output drivers
+     - 0.123 %
+     - not run
+     - 0.121 %
+     - no, misses the typical row
+
+At ss_cold the CDS step per frame falls steadily from 50.11 to 49.66 mV over the column range
+of 1.76 to 2.56 V, a curvature of the pMOS half's charge that both designs share. At ff_hot the
+faster gate edge raises the residual. Two candidates remain for a third attempt: OUT leading
+OUTB by one more inversion so that the pMOS half always opens last, and bottom-plate sampling,
+which changes how the held value is read.

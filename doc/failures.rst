@@ -94,3 +94,17 @@ Sweep bent by the signal-sample pedestal
    of the nMOS switch and 0.45 of the pMOS switch on both gates, which gives 0.059 % at tt.
    The fast corner rose from 0.051 % to 0.145 % with the faster edge, inside the 0.20 %
    every-corner row but above the 0.10 % stretch row.
+
+Leakage ramp read as a settling error
+   At ss, 3.45 V and -20 C the integrating node ramps by about 0.15 mV/us after the reset
+   release with no photocurrent, a constant current of about 1.5 pA into the feedback
+   capacitor, and the release case read 0.116 % against the tail's mean. The settling measure
+   now compares the sample with the straight line fitted to the tail, which is the settled
+   trajectory under any constant current, and the case reads under 0.04 % at every crossing.
+   The source of the current is not yet identified.
+
+Lost start of the release case
+   At some crossings the settle bench's operating point falls back to a transient one, which
+   drops .ic, so the reset hold node started at 0.19 V and the release case measured a 1.3 V
+   step instead of the pedestal. The hold node now tracks the column for 5 us before the
+   release, and the bench stops unless it lies within 1 mV of the column at the release.

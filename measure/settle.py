@@ -2,7 +2,12 @@ import math
 
 
 def settling_error_pct(time, value, t_sample, t_final_from, span=0.8):
-    """|v(t_sample) - final| as a percentage of span; final is the mean of v from t_final_from to the end."""
+    """|v(t_sample) - settled(t_sample)| as a percentage of span.
+
+    The settled trajectory is the straight line fitted to v from t_final_from to the end, so that a
+    constant leakage or dark current ramping the node is not read as a settling error; for a flat
+    tail it is the tail's mean.
+    """
     if len(time) != len(value):
         raise ValueError("time and value differ in length")
     if len(time) < 2:
@@ -17,11 +22,24 @@ def settling_error_pct(time, value, t_sample, t_final_from, span=0.8):
     if not span > 0:
         raise ValueError("span must be positive")
     tail = [(t, v) for t, v in zip(time, value) if t >= t_final_from]
-    if len(tail) < 2:
-        raise ValueError("the tail holds fewer than two points")
-    # time-weighted mean, because the simulator's steps are uneven
-    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(tail, tail[1:]))
-    final = area / (tail[-1][0] - tail[0][0])
+    if len(tail) < 3:
+        raise ValueError("the tail holds fewer than three points")
+    # least squares over time rather than over points, because the simulator's steps are uneven
+    moments = [0.0] * 5
+    for (t0, v0), (t1, v1) in zip(tail, tail[1:]):
+        width = t1 - t0
+        for t, v in ((t0, v0), (t1, v1)):
+            weight = width / 2
+            centred = t - t_sample
+            moments[0] += weight
+            moments[1] += weight * centred
+            moments[2] += weight * centred * centred
+            moments[3] += weight * v
+            moments[4] += weight * centred * v
+    determinant = moments[0] * moments[2] - moments[1] ** 2
+    if determinant <= 0:
+        raise ValueError("the tail spans no time")
+    settled = (moments[3] * moments[2] - moments[1] * moments[4]) / determinant
     for i in range(len(time) - 1):
         if time[i] <= t_sample <= time[i + 1]:
             if time[i + 1] == time[i]:
@@ -29,7 +47,7 @@ def settling_error_pct(time, value, t_sample, t_final_from, span=0.8):
             else:
                 sampled = value[i] + (value[i + 1] - value[i]) * (t_sample - time[i]) / (time[i + 1] - time[i])
             break
-    return 100 * abs(sampled - final) / span
+    return 100 * abs(sampled - settled) / span
 
 
 def worst(*errors):

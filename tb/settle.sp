@@ -37,7 +37,7 @@ XCDS col reset_sample_gate reset_sample_gate_bar signal_sample_gate signal_sampl
 
 * control lines
 * Reset and select are asserted from the start. Both sampling gates close at 0.5 us.
-* The release case drops reset at 1.5 us, 1 us before its sample at 2.5 us.
+* The release case drops reset 1 us before its sample.
 VRST rst_drive 0 PWL(0 {vddl} {release_time} {vddl} {release_time+3n} 0)
 VSEL sel_drive 0 {vddl}
 VSHR shr_drive 0 PWL(0 0 0.5u 0 {0.5u+3n} {vddl})
@@ -74,6 +74,9 @@ XSHIFT_SIGNAL_SAMPLE signal_sample_logic signal_sample_logic_bar signal_sample_g
 let t_sample = 2.5u
 let t_final = 6u
 let t_stop = 10u
+let t_sample_release = 6.5u
+let t_final_release = 10u
+let t_stop_release = 14u
 
 * column level in reset
 tran 2n 0.4u
@@ -118,21 +121,32 @@ end
 wrdata settle_down.txt v(vs)
 
 * reset release with no photocurrent
+* The hold capacitor tracks the column for 5 us before the release, as it holds the previous
+* frame's reset level in a running sensor. The operating point falls back to a transient one
+* at some crossings and then drops .ic, so the release case does not rely on its start.
 alterparam hold_offset = 0
 alterparam photocurrent = 0
 alterparam dark_cancel = 1
-alterparam release_time = 1.5u
+alterparam release_time = 5.5u
 reset
-tran 2n $&t_stop
-if time[length(time)-1] < t_stop*0.999
+tran 2n $&t_stop_release
+if time[length(time)-1] < t_stop_release*0.999
   echo settle: the transient stopped early
+  quit 1
+end
+meas tran reset_track find v(vr) at=5.4u
+meas tran column_track find v(col) at=5.4u
+let track_error = abs(reset_track - column_track)
+if track_error > 1m
+  echo settle: the reset hold node did not track the column before the release
   quit 1
 end
 wrdata settle_release.txt v(vr)
 
 echo "settle_t_sample_up_s = $&t_sample"
 echo "settle_t_sample_down_s = $&t_sample"
-echo "settle_t_sample_release_s = $&t_sample"
+echo "settle_t_sample_release_s = $&t_sample_release"
+echo "settle_t_final_release_s = $&t_final_release"
 echo "settle_t_final_s = $&t_final"
 .endc
 .end

@@ -20,6 +20,23 @@ def test_exponential_known_answer(start, final):
     assert settling_error_pct(time, value, t_sample, 8e-6) == pytest.approx(expected, rel=1e-3)
 
 
+@pytest.mark.parametrize("slope", [150.0, -150.0])
+def test_settling_onto_a_ramp(slope):
+    # a leakage current ramps the settled level; only the exponential is a settling error
+    tau, t_gate, start = 0.25e-6, 0.4e-6, 1.0
+    time = [14e-6 * i / 8000 for i in range(8001)]
+    value = [1.8 + slope * t + ((start - 1.8) * math.exp(-(t - t_gate) / tau) if t >= t_gate else start - 1.8)
+             for t in time]
+    expected = 100 * 0.8 * math.exp(-2e-6 / tau) / 0.8
+    assert settling_error_pct(time, value, t_gate + 2e-6, 8e-6) == pytest.approx(expected, rel=1e-3)
+
+
+def test_a_pure_ramp_has_no_error():
+    time = [14e-6 * i / 1000 for i in range(1001)]
+    value = [1.7 + 150.0 * t for t in time]
+    assert settling_error_pct(time, value, 6.5e-6, 10e-6) == pytest.approx(0, abs=1e-9)
+
+
 def test_sample_time_matters():
     time, value = exponential(1.0, 1.8, 0.25e-6, 0.4e-6, 12e-6)
     early = settling_error_pct(time, value, 1.4e-6, 8e-6)
