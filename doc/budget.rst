@@ -32,8 +32,8 @@ there.
      - 0.020 %
      - 12 uV
      - lag spread 5.5 uV at tt, 6.4 uV at ss_cold, 5.2 uV at ff_hot over the column range
-       (``signoff sim signoff/buntia.toml cds``); the injection dominates the sweep's
-       residual, see below
+       (``signoff run signoff/buntia.toml``); the injection dominates the sweep's residual,
+       see the recorded attempts below
    * - Cf voltage coefficient and parasitic feedback capacitance
      - 0.005 %
      - 3 uV
@@ -41,15 +41,17 @@ there.
    * - Sampling instant and settling residue
      - 0.005 %
      - 3 uV
-     - settling error 0.0064 % at tt (``signoff sim signoff/buntia.toml settle``)
+     - settling error 0.0078 % at tt (``signoff run signoff/buntia.toml``)
    * - Simulator tolerance
      - 0.005 %
      - 3 uV
-     - SWEEP_TIGHT
+     - the first fitted point moves by 0.6 uV and the nonlinearity from 0.05855 to 0.05859 %
+       at ten times tighter tolerances (``make sweep-tight``)
    * - Total
      - 0.065 %
      - 39 uV
-     - NL_TOTAL
+     - 0.059 % at tt, 0.163 % at ss_cold, 0.145 % at ff_hot
+       (``signoff run signoff/buntia.toml``)
 
 Noise
 -----
@@ -131,3 +133,69 @@ of 1.76 to 2.56 V, a curvature of the pMOS half's charge that both designs share
 faster gate edge raises the residual. Two candidates remain for a third attempt: OUT leading
 OUTB by one more inversion so that the pMOS half always opens last, and bottom-plate sampling,
 which changes how the held value is read.
+
+Deviation of each point at tt
+-----------------------------
+
+The typical sweep's fitted points, from ``signoff run signoff/buntia.toml`` on the schematic.
+The frames at 8.12, 8.70 and 9.28 us lie above 95 % of the span and are not fitted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - t_int (us)
+     - Above dark (mV)
+     - Deviation (%)
+     - Deviation (uV)
+   * - 0.58
+     - 59.750
+     - +0.0245
+     - +14.6
+   * - 1.16
+     - 114.417
+     - -0.0520
+     - -59.5
+   * - 1.74
+     - 169.151
+     - -0.0400
+     - -67.7
+   * - 2.32
+     - 223.934
+     - -0.0115
+     - -25.8
+   * - 2.90
+     - 278.750
+     - +0.0171
+     - +47.7
+   * - 3.48
+     - 333.574
+     - +0.0391
+     - +130.5
+   * - 4.06
+     - 388.383
+     - +0.0510
+     - +198.0
+   * - 4.64
+     - 443.152
+     - +0.0507
+     - +224.8
+   * - 5.22
+     - 497.856
+     - +0.0376
+     - +187.3
+   * - 5.80
+     - 552.486
+     - +0.0136
+     - +75.2
+   * - 6.38
+     - 607.048
+     - -0.0171
+     - -104.1
+   * - 6.96
+     - 661.587
+     - -0.0464
+     - -307.1
+   * - 7.54
+     - 716.162
+     - -0.0661
+     - -473.5

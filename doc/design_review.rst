@@ -36,7 +36,8 @@ as benches. The last column names the bench or make target that shows each case 
        adds errors as large as the whole nonlinearity limit at the first fitted point.
      - serious
      - The sweep runs at abstol 1e-15, vntol 1e-7, chgtol 1e-18 and reltol 1e-5.
-     - make sweep-tight reruns the typical sweep ten times tighter and records the difference
+     - make sweep-tight reruns the typical sweep ten times tighter; the first fitted point
+       moved by 0.6 uV (under 5 uV) and the nonlinearity from 0.05855 to 0.05859 %
    * - R4
      - The nonlinearity budget in percent hides that 0.005 % is 3 uV at the first fitted point,
        and the SHS gate's on-resistance lag moves samples by 30 to 117 uV.
@@ -71,7 +72,8 @@ as benches. The last column names the bench or make target that shows each case 
      - serious
      - The clock stays inside the cosimulation, only the four control lines cross into the
        circuit, and frames run back to back.
-     - make timing records one typical sweep and the README records the CI time
+     - make timing times one typical sweep (about 9 minutes of one core), and the README
+       records the CI time (13.5 minutes on 8 cores)
    * - R9
      - The dark-current shot noise was taken at 27 C, where it is negligible, but at 85 C it is
        0.21 mV for 9 us, and a bench current source is silent in .noise.
@@ -97,11 +99,13 @@ as benches. The last column names the bench or make target that shows each case 
      - serious
      - The crossings ss with bcs passives and ff with wcs passives are run for loop, settle,
        noise and frame.
-     - the configuration crossings, with its own rows
+     - the configuration crossings, with its own rows for frame, loop, noise, settle and the
+       block benches; the worst margin is 68.5 degrees at ss with bcs capacitors and -20 C
    * - S2
      - If the sequencer compares its counter with the live t_int, a value written during a frame
        either never matches (SHS stays closed for 82 us) or matches at once.
      - serious
      - t_int is latched when start is accepted, start is ignored while busy, and t_int may
        change at any other time.
-     - make logic runs the directed sequencer test, which writes t_int during a frame
+     - make logic runs the directed sequencer test, which writes t_int during a frame and
+       fails 20 checks when the counter is compared with the live port

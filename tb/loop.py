@@ -61,6 +61,25 @@ def probed_pixel(text):
     return "\n".join(lines) + "\n", output_node.lower()
 
 
+def simulate(work, name, deck):
+    """Run a deck in the bench's folder; its output, or BenchError on any ngspice error."""
+    (work / f"{name}.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, capture_output=True, text=True)
+    (work / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"^\s*error", result.stdout + result.stderr, re.I | re.M):
+        raise BenchError(f"ngspice failed in {name}, see {work / (name + '.log')}")
+    return result
+
+
+def run_bench(main):
+    """Call main and turn a bench failure into an 'Error:' line and a non-zero exit."""
+    try:
+        main()
+    except (BenchError, ValueError, OSError) as error:
+        print(f"Error: {error}")
+        sys.exit(1)
+
+
 def tian_return_ratio(voltage_path, current_path):
     """Loop gain from a series voltage injection and a shunt current injection at the same point."""
     voltage = read_wrdata(voltage_path)
@@ -107,12 +126,7 @@ def run_mode(work, mode, level, cpd, output):
         hold=level,
     )
     name = f"loop_{mode}"
-    (work / f"{name}.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, capture_output=True, text=True)
-    (work / f"{name}.log").write_text(result.stdout + result.stderr)
-    failed = result.returncode != 0 or re.search(r"^\s*error", result.stdout + result.stderr, re.I | re.M)
-    if failed:
-        raise BenchError(f"ngspice failed in {name}, see {work / (name + '.log')}")
+    result = simulate(work, name, deck)
     point = dict(re.findall(r"^op (\w+) (\S+)$", result.stdout, re.M))
     if sorted(point) != ["current", "drain", "in", "out"]:
         raise BenchError(f"{name}: operating point not printed")
@@ -176,8 +190,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, ValueError, OSError) as error:
-        print(f"Error: {error}")
-        sys.exit(1)
+    run_bench(main)

@@ -1,6 +1,5 @@
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 from string import Template
@@ -9,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure.noise import cds_weighted_rms, ktc_rms, root_sum_square, shot_rms
 from measure.spicedata import read_wrdata
-from tb.loop import AMPLIFIER_CURRENT, SPAN, BenchError, column_load, environment, probed_pixel
+from tb.loop import AMPLIFIER_CURRENT, SPAN, BenchError, column_load, environment, probed_pixel, run_bench, simulate
 
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 9e-6
@@ -95,11 +94,7 @@ def main():
         capacitor_measures=Template("\n".join(measures)).substitute(),
         spectra="noise_spectra.txt",
     )
-    (work / "noise.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "noise.sp"], cwd=work, capture_output=True, text=True)
-    (work / "noise.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^\s*error", result.stdout + result.stderr, re.I | re.M):
-        raise BenchError(f"ngspice failed, see {work / 'noise.log'}")
+    result = simulate(work, "noise", deck)
 
     point = {key: float(value) for key, value in re.findall(r"^op (\w+) (\S+)$", result.stdout, re.M)}
     expected = {"out", "in", "current", "dark", "follower_gain", *sizes}
@@ -145,8 +140,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, ValueError, OSError) as error:
-        print(f"Error: {error}")
-        sys.exit(1)
+    run_bench(main)

@@ -32,9 +32,21 @@ The frame timing is given in clocks of 20 ns from the accepted start: the sampli
 
 Every figure below is from the schematic (transistors with estimated wire loads), not from an extracted layout, because no block is drawn yet. Each names the command that made it.
 
-| row | limit | tt | ss_cold | ff_hot | run |
+| figure | limit | tt | ss_cold | ff_hot | run |
 | --- | --- | --- | --- | --- | --- |
-RESULTS_TABLE
+| conversion gain (uV/e-) | 12 to 18 at tt, 11 to 20 at every corner | 15.25 | 13.91 | 16.86 | A |
+| nonlinearity, EMVA 1288 (%) | 0.10 at tt, 0.20 at every corner | 0.059 | 0.163 | 0.145 | A |
+| read noise at 85 C, .noise estimate (mV rms) | 1.5 | 0.419 | 0.389 | 0.458 | A |
+| CTIA phase margin, 10 and 30 fF (deg) | at least 60 | 71.3 | 71.8 | 70.7 | A |
+| settling error in 2 us (% of 0.8 V) | 0.05 | 0.0078 | 0.0064 | 0.0092 | A |
+| power per channel (uW) | 40 at tt | 27.9 | | | A |
+| model against transistors (mV) | 0.4 | not built | | | |
+| nonlinearity at every corner, stretch (%) | 0.10 | 0.059 | 0.163 | 0.145 | A |
+| conversion-gain mismatch, stretch (sigma/mean) | 0.003 | 0.0036 over 30 samples | | | A |
+| smallest colsrc Vds over the sweep (mV) | | 816 | | | B |
+| sweep at ten times tighter tolerances, first fitted point (uV) | 5 | 0.6 | | | C |
+
+Runs: A is `signoff run signoff/buntia.toml` inside `make test`, from the clean clone that checked this tree. B is `make main`. C is `make sweep-tight` after `make main`. The crossings of the ranges that the locked corners do not pair (slow transistors with bcs capacitors, fast with wcs, slow and hot, fast and hot at 3.15 V, and the level shifters at 3.45 V against 1.08 V) are rows of signoff/crossings.toml, where every row is met (A, with that configuration). The worst phase margin there is 68.5 degrees, at slow transistors, bcs capacitors and -20 C.
 
 ## Use
 
@@ -51,7 +63,7 @@ Other targets are `make sweep-tight` (the typical sweep again at ten times tight
 
 ## Time
 
-TIME_NOTE
+One typical sweep (17 frames, 129 us of circuit time at reltol 1e-5) takes about 9 minutes of one core, the same at ten times tighter tolerances 19 minutes. The whole CI run (`.ci/run`, with `signoff run` on both configurations) took 13 minutes 28 seconds of wall time on 8 cores from a clean clone with an empty HOME, while the tighter sweep ran on one further core.
 
 ## Documents
 
