@@ -73,7 +73,7 @@ as benches. The last column names the bench or make target that shows each case 
      - The clock stays inside the cosimulation, only the four control lines cross into the
        circuit, and frames run back to back.
      - make timing times one typical sweep (about 9 minutes of one core), and the README
-       records the CI time (13.5 minutes on 8 cores)
+       records the CI time (about 10 minutes on 8 cores)
    * - R9
      - The dark-current shot noise was taken at 27 C, where it is negligible, but at 85 C it is
        0.21 mV for 9 us, and a bench current source is silent in .noise.

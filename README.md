@@ -63,10 +63,8 @@ Other targets are `make sweep-tight` (the typical sweep again at ten times tight
 
 ## Time
 
-One typical sweep (17 frames, 129 us of circuit time at reltol 1e-5) takes about 9 minutes of one core, the same at ten times tighter tolerances 19 minutes. The whole CI run (`.ci/run`, with `signoff run` on both configurations) took 13 minutes 28 seconds of wall time on 8 cores from a clean clone with an empty HOME, while the tighter sweep ran on one further core.
+One typical sweep (17 frames, 129 us of circuit time at reltol 1e-5) takes about 9 minutes of one core, and the same sweep at ten times tighter tolerances takes 19 minutes. The whole CI run (`.ci/run`, with `signoff run` on both configurations) took 10 minutes 9 seconds of wall time on 8 cores from a clean clone with an empty HOME.
 
 ## Documents
 
-- doc/design_review.rst, the failing cases found in the plan and what covers each.
-- doc/budget.rst, the nonlinearity and noise budgets with the measured figure beside each line.
-- doc/failures.rst, the design failures met so far, with cause and fix.
+The folder doc/ holds three documents: Design review, with the failing cases found in the plan and what covers each; Error budget, with the nonlinearity and noise budgets, the measured figure beside each line and the recorded attempts on nonlinearity; and Design failures, with each failure met so far, its cause and its fix.
