@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reading and hand calculation, with only the
 specification, the plan, the locked limits and the kit to hand. Each finding below is a failing
 case worked through the plan. A second reading of the plan added S1 and S2, which were then run
-as benches. The last column names the bench or make target that shows each case now.
+as benches. The last column names the bench or make target that shows each case now, and every figure in
+it is from the schematic.
 
 .. list-table::
    :header-rows: 1

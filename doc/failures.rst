@@ -2,7 +2,9 @@ Design failures
 ===============
 
 Each entry is a failure met while the first cut was designed, with its cause and the fix that
-is now in the design.
+is now in the design. Every figure here is from the schematic, through the bench that concerns
+the entry (loop, noise, settle, sweep, frame, cds or lshift) run with ``signoff sim`` at the
+corner named, or at tt where none is named.
 
 Kit diode leakage in the photodiode model
    The kit's dantenna card leaks about 71 pA at 27 C and 0.29 nA at 85 C per instance,
