@@ -74,7 +74,9 @@ XSHIFT_SIGNAL_SAMPLE signal_sample_logic signal_sample_logic_bar signal_sample_g
 let t_sample = 2.5u
 let t_final = 6u
 let t_stop = 10u
-let t_sample_release = 6.5u
+let t_release = 5.5u
+let t_track = t_release - 0.1u
+let t_sample_release = t_release + 1u
 let t_final_release = 10u
 let t_stop_release = 14u
 
@@ -127,15 +129,15 @@ wrdata settle_down.txt v(vs)
 alterparam hold_offset = 0
 alterparam photocurrent = 0
 alterparam dark_cancel = 1
-alterparam release_time = 5.5u
+alterparam release_time = $&t_release
 reset
 tran 2n $&t_stop_release
 if time[length(time)-1] < t_stop_release*0.999
   echo settle: the transient stopped early
   quit 1
 end
-meas tran reset_track find v(vr) at=5.4u
-meas tran column_track find v(col) at=5.4u
+meas tran reset_track find v(vr) at=$&t_track
+meas tran column_track find v(col) at=$&t_track
 let track_error = abs(reset_track - column_track)
 if track_error > 1m
   echo settle: the reset hold node did not track the column before the release
