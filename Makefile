@@ -4,9 +4,20 @@ VENV := build/venv
 PYTEST_VERSION := 9.0.2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl main test pytest logic signoff sweep-tight timing crossings clean
+.PHONY: all setup rtl layout main test pytest logic signoff sweep-tight timing crossing-sweeps pedestal-curves clean
 
-all: rtl
+all: rtl layout
+
+# drawn blocks, one KLayout script each
+PDK_ROOT ?= /opt/pdk
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/*.py))
+
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.py
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r $< -rd output=$@
 
 setup: $(VENV)/.done
 
@@ -22,7 +33,7 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv
 	iverilog -g2012 -o $@ $^
 
 # frame and sweep at the typical corner
-main: rtl
+main: rtl layout
 	signoff sim signoff/buntia.toml frame --corner tt --samples 0
 	signoff sim signoff/buntia.toml sweep --corner tt --samples 0
 
@@ -36,17 +47,56 @@ build/rtl/sequencer_directed.vvp: rtl/sequencer.sv tests/sequencer_directed.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 
-signoff: rtl
+signoff: rtl layout
 	set -e; for config in $(CONFIGS); do signoff run $$config; done
 
-test: rtl pytest logic signoff
+test: rtl layout pytest logic signoff
 
 # the typical sweep again at ten times tighter tolerances, after make main
 sweep-tight:
 	python3 tb/tight_sweep.py
 
+# the typical sweep at five fixed seeds and the settle bench at ten, with each sample's figure
+MISMATCH_CORES ?= 3
+.PHONY: mismatch-records
+mismatch-records: rtl layout
+	status=0; signoff sim signoff/buntia.toml settle --corner tt --samples 10 -j $(MISMATCH_CORES) \
+		--out build/signoff/mismatch-settle || status=$$?; \
+	for run in $$(ls -d build/signoff/mismatch-settle/spec/settle/tt_sample_* | sort -V); do \
+		echo "settle $$(basename $$run): $$(grep -h '^err_pct' $$run/post.log)"; done; \
+	signoff sim signoff/buntia.toml sweep --corner tt --samples 5 -j $(MISMATCH_CORES) \
+		--out build/signoff/mismatch-sweep || status=$$?; \
+	for run in $$(ls -d build/signoff/mismatch-sweep/spec/sweep/tt_sample_* | sort -V); do \
+		echo "sweep $$(basename $$run): $$(grep -h '^nl_pct' $$run/post.log)"; done; \
+	exit $$status
+
+# the sweep at the crossings that CI does not run, with each figure
+CROSSING_CORES ?= 4
+CROSSING_SWEEPS := ff_wcs_hot ss_hot ff_hot_low ss_cold_shifter
+crossing-sweeps: rtl layout
+	mkdir -p build/signoff
+	printf '%s\n' $(CROSSING_SWEEPS) | xargs -P $(CROSSING_CORES) -I{} sh -c \
+		'signoff sim signoff/crossings.toml sweep --corner {} --samples 0 --out build/signoff/crossing-sweep-{} \
+		> build/signoff/crossing-sweep-{}.log 2>&1'; \
+	status=0; for corner in $(CROSSING_SWEEPS); do \
+		folder=build/signoff/crossing-sweep-$$corner/spec/sweep/$$corner; \
+		echo "$$corner: $$(grep -h -E '^(nl_pct|vds_colsrc_min_mv)' $$folder/run.log $$folder/post.log | tr '\n' ' ')"; \
+		grep -q '^nl_pct' $$folder/post.log || status=1; \
+	done; exit $$status
+
+# the signal sample's pedestal against the column level at the corners and the two crossings
+pedestal-curves: rtl layout
+	mkdir -p build/signoff
+	printf '%s\n' buntia:tt buntia:ss_cold buntia:ff_hot crossings:ss_bcs_cold crossings:ff_wcs_hot | \
+		xargs -P 5 -I{} sh -c 'config=$${0%%:*}; corner=$${0#*:}; \
+		signoff sim signoff/$$config.toml pedestal --corner $$corner --out build/signoff/pedestal-$$corner \
+		> build/signoff/pedestal-$$corner.log 2>&1' {}
+	for corner in tt ss_cold ff_hot ss_bcs_cold ff_wcs_hot; do \
+		echo "$$corner: $$(grep -h '^pedestal at' build/signoff/pedestal-$$corner/spec/pedestal/$$corner/run.log | \
+			awk '{printf "%s %s, ", $$3, $$5}')"; done
+
 # wall time of one typical sweep
-timing: rtl
+timing: rtl layout
 	time -p signoff sim signoff/buntia.toml sweep --corner tt --samples 0
 
 clean:

@@ -1,7 +1,7 @@
 .subckt channel PD COL VR VS IREF RST SEL SHR SHS VDDL VDD VSS
 
 * pixel
-XPIXEL PD COL RESET_GATE RESET_GATE_BAR SELECT_GATE VBP VCP VCN VDD VSS pixel
+XPIXEL PD COL RESET_GATE RESET_DUMMY_GATE SELECT_GATE VBP VCP VCN VDD VSS pixel
 
 * column source and sampling
 XCOLSRC COL VBCOL VCCOL VDD colsrc
@@ -14,6 +14,7 @@ XBIAS IREF VBP VCP VCN VBCOL VCCOL VDD VSS bias
 XBUFFER_RESET RESET_LOGIC RST VDDL VSS sg13g2_buf_1
 XINVERT_RESET RESET_LOGIC_BAR RESET_LOGIC VDDL VSS sg13g2_inv_1
 XSHIFT_RESET RESET_LOGIC RESET_LOGIC_BAR RESET_GATE RESET_GATE_BAR VDDL VDD VSS lshift
+XDRIVE_RESET_DUMMY RESET_GATE_BAR RESET_DUMMY_GATE VDD VSS dummy_drive
 
 * select drive
 XBUFFER_SELECT SELECT_LOGIC SEL VDDL VSS sg13g2_buf_1
@@ -38,7 +39,8 @@ CWIRE_VCN VCN VSS 10f
 CWIRE_VBCOL VBCOL VSS 5f
 CWIRE_VCCOL VCCOL VSS 5f
 CWIRE_RESET_GATE RESET_GATE VSS 5f
-CWIRE_RESET_GATE_BAR RESET_GATE_BAR VSS 5f
+CWIRE_RESET_GATE_BAR RESET_GATE_BAR VSS 2f
+CWIRE_RESET_DUMMY_GATE RESET_DUMMY_GATE VSS 5f
 CWIRE_SELECT_GATE SELECT_GATE VSS 5f
 CWIRE_RESET_SAMPLE_GATE RESET_SAMPLE_GATE VSS 3f
 CWIRE_RESET_SAMPLE_GATE_BAR RESET_SAMPLE_GATE_BAR VSS 3f

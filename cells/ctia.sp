@@ -8,13 +8,9 @@ XMcascode OUT VCN drain VSS sg13_hv_nmos w=12u l=5u ng=1 m=1 as=4.08p ad=4.08p p
 
 * load
 * three units of the bias replicas, the load at about 0.38 V overdrive for low noise current
-XMload_cascode OUT VCP source VDD sg13_hv_pmos w=3u l=4u ng=3 m=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMload source VBP VDD VDD sg13_hv_pmos w=3u l=5u ng=3 m=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMload_cascode OUT VCP source VDD sg13_hv_pmos w=3u l=4u ng=3 m=1 as=0.72p ad=0.72p ps=5.44u pd=5.44u
+XMload source VBP VDD VDD sg13_hv_pmos w=3u l=5u ng=3 m=1 as=0.72p ad=0.72p ps=5.44u pd=5.44u
 
 * 0.49 pF keeps the reset crossover near 7 MHz, well below the pole at the cascode source
 XCload OUT VSS cap_cmim w=18u l=18u
-
-* estimated wire load
-Cdrain drain VSS 2f
-Csource source VSS 2f
 .ends ctia

@@ -9,10 +9,12 @@ XMN1 NODEA IN VSS VSS sg13_hv_nmos w=6u l=0.45u ng=2 m=1 as=2.04p ad=1.14p ps=13
 XMN2 NODEB INB VSS VSS sg13_hv_nmos w=6u l=0.45u ng=2 m=1 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 
 * output drivers
-* Both outputs come from NODEB, whose falling edge is the fast one, so the two
-* halves of a sampling gate open within one small inverter delay. Taken from
-* NODEA and NODEB, OUT would trail OUTB by the 3 ns latch flip and the sampling
-* gates would inject tens of millivolts that move with the column level.
+* Both outputs come from NODEB, whose falling edge is the fast one. Taken from
+* NODEA and NODEB, OUT would trail OUTB by the 3 ns latch flip. OUTB follows OUT
+* by one more small inverter, so a sampling gate's nMOS half always opens while
+* its pMOS half still ties the hold node to the column. The nMOS charge then
+* splits by the two capacitances whatever the column level, and only the pMOS
+* half's charge depends on how it turns off.
 XMP5 NODEC NODEB VDD VDD sg13_hv_pmos w=4u l=0.4u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMN5 NODEC NODEB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * Twice the size the 0.1 pF switch gate needs for speed alone. A slower gate edge
@@ -20,12 +22,16 @@ XMN5 NODEC NODEB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 m=1 as=0.68p ad=0.68p ps
 * sampled pedestal with it.
 XMP3 OUT NODEC VDD VDD sg13_hv_pmos w=8u l=0.4u ng=2 m=1 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XMN3 OUT NODEC VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMP4 OUTB NODEB VDD VDD sg13_hv_pmos w=8u l=0.4u ng=2 m=1 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XMN4 OUTB NODEB VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* one inverter of delay for OUTB
+XMP6 NODED NODEC VDD VDD sg13_hv_pmos w=4u l=0.4u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMN6 NODED NODEC VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMP4 OUTB NODED VDD VDD sg13_hv_pmos w=8u l=0.4u ng=2 m=1 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XMN4 OUTB NODED VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * estimated wire load
 CWA NODEA VSS 2f
 CWB NODEB VSS 2f
 CWC NODEC VSS 1f
+CWD NODED VSS 1f
 
 .ends lshift

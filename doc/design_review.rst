@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design work by reading and hand calculation, with only the
 specification, the plan, the locked limits and the kit to hand. Each finding below is a failing
 case worked through the plan. A second reading of the plan added S1 and S2, which were then run
-as benches. The last column names the bench or make target that shows each case now, and every figure in
-it is from the schematic.
+as benches. The last column names the bench or make target that shows each case, and every figure in
+it is from the schematic of the first cut.
 
 .. list-table::
    :header-rows: 1
@@ -110,3 +110,84 @@ it is from the schematic.
        change at any other time.
      - make logic runs the directed sequencer test, which writes t_int during a frame and
        fails 20 checks when the counter is compared with the live port
+
+Review of the first cut
+-----------------------
+
+The first cut was read block by block and bench by bench, and its loop, noise, level shifter
+and sweep benches were run at the locked corners and at the crossings that they do not pair.
+Each case below was fixed at its cause and keeps a bench, a row or a test. Figures marked
+extracted come from the drawn pixel and column source with the schematic CDS, bias and level
+shifters, through ``signoff sim`` of the configuration and bench named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The settle bench started the hold capacitors 0.8 V from the column, and their charge
+       shared into the 1 pF column, so the column itself moved only about 0.42 V and the
+       column source never slewed the full span.
+     - serious
+     - The column now steps by 0.8 V in each direction inside a 2 us window, up through a
+       photocurrent pulse whose charge a first run calibrates and down through the reset, with
+       both hold capacitors on it, and the reset release is the third case.
+     - settle bench at every corner and crossing, which stops unless the step up is 0.8 V
+       within 2 mV; 0.0016 % at tt, extracted (settle of buntia)
+   * - C2
+     - The bench column line was a MIM sized for 1 pF at tt, so 0.9 pF at every bcs corner.
+     - minor
+     - Every bench loads the column with a plain 1 pF capacitor, the wire that the
+       specification gives.
+     - frame, sweep, settle, loop and noise benches
+   * - C3
+     - The photodiode was sized at 0.9 V of reverse bias, but PD sits at 0.56 to 0.74 V, so
+       the 10 fF case ran at 10.3 to 10.8 fF.
+     - minor
+     - The photodiode takes its bias as a parameter. The loop and noise benches set it from a
+       first operating point and the settle bench from the reset level.
+     - loop and noise benches print the photodiode's capacitance and stop if it is 1 % off;
+       10.00 and 30.00 fF at tt (loop of buntia)
+   * - C4
+     - The loop and noise benches checked the input device's current at the amplifier's VDD
+       port, which carries the load current whatever the input device does.
+     - minor
+     - The loop bench senses the amplifier's VSS port and the noise bench the pixel's ground
+       less the column source's current.
+     - with 1.4 uA drawn from PD in reset the old sense read 1.50 uA and the new one 0.10 uA,
+       which fails the check (loop bench, tt, schematic)
+   * - C5
+     - 1.5 pA flowed into the integrating node after the reset release at ss, 3.45 V and
+       -20 C, although the devices on that node leak 0.02 to 0.04 fA.
+     - minor
+     - The current came from ngspice's Newton tolerance on a node without a DC path (see
+       Design failures). The photodiode carries its current through a 0 V source, whose
+       branch current is converged to abstol.
+     - on the first cut's cells at that crossing the ramp fell from 1.5 pA to 0.5 fA, with
+       reltol unchanged (settle bench)
+   * - C6
+     - The sweep at slow transistors with bcs passives, 3.15 V and -20 C read 0.1977 % against
+       0.20 %, a gain compression from the signal gate.
+     - serious
+     - SIXFIX
+     - SIXCOVER
+   * - C7
+     - The noise bench took its runner and helpers from the loop bench.
+     - minor
+     - The shared helpers are a module of their own, with tests.
+     - pytest
+   * - C8
+     - The pixel's reset dummy was driven straight from the level shifter's complement, and
+       the CDS bench's operating point converged only through ngspice's transient fallback.
+     - minor
+     - The released level moved from 117 to 69 mV at tt when the dummy's edge came 1 ns
+       later and stayed there up to 10 ns, so the dummy is now driven through a dummy drive
+       after the row's level shifter and resized to 0.32 um. The CDS bench holds its
+       reset hold node on 1 G to a source.
+     - frame bench's pedestal row over 30 samples; the CDS bench's run.log shows no fallback
+       at any corner or crossing

@@ -1,10 +1,11 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first cut was designed, with its cause and the fix that
-is now in the design. Every figure here is from the schematic, through the bench that concerns
-the entry (loop, noise, settle, sweep, frame, cds or lshift) run with ``signoff sim`` at the
-corner named, or at tt where none is named.
+Each entry is a failure met while the channel was designed and drawn, with its cause and the
+fix that is now in the design. Up to the entry on the leakage ramp, every figure is from the
+schematic of the first cut. Later entries name their source. Each figure comes from the bench
+that concerns the entry run with ``signoff sim`` at the corner named, or at tt where none is
+named.
 
 Kit diode leakage in the photodiode model
    The kit's dantenna card leaks about 71 pA at 27 C and 0.29 nA at 85 C per instance,
@@ -110,3 +111,81 @@ Lost start of the release case
    drops .ic, so the reset hold node started at 0.19 V and the release case measured a 1.3 V
    step instead of the pedestal. The hold node now tracks the column for 5 us before the
    release, and the bench stops unless it lies within 1 mV of the column at the release.
+
+Integrating node current at reltol 1e-5
+   The 1.5 pA that ramped the integrating node at ss, 3.45 V and -20 C came from no device.
+   With a 0 V source in series with each element on the node, the currents summed to under
+   1 fA and the ramp was gone, and at reltol 1e-6 it fell to 3 fA. The node has no DC path,
+   and ngspice judged its Newton solution by the node voltage alone, to reltol times 0.74 V.
+   The photodiode bench model now carries its current through a 0 V source, whose branch
+   current is converged to abstol. On the first cut's cells the ramp is then 0.5 fA at reltol
+   1e-5.
+
+Sweep bent by the signal gate at slow transistors with bcs capacitors
+   The sweep read 0.1977 % at ss, bcs, 3.15 V and -20 C. The pixel output and the column were
+   straight there to 0.002 % and 0.008 %, while the held step per frame fell from 60.75 to
+   60.03 mV against a steady 60.68 mV at the column. The nMOS half of the signal gate turns
+   off inside that corner's column range, and the share of its charge left on the hold node
+   changed with the level as it did. SIXFAILURE
+
+Floating middle node of the feedback capacitor
+   With Cf split into two units, the node between them has no DC path while reset is open,
+   and the frame bench's operating point failed before the first reset. The frame and sweep
+   benches start it at 1 V with .ic. The loop and noise benches set rshunt to 1e13 ohm, which
+   moves the gain at the top of the span by 0.26 dB at tt and leaves the margin and the noise
+   as they were. A shunt of 1e15 ohm let the transient fallback find a false point with OUT
+   at 0.01 V.
+
+Reset pedestal with the middle-node switch
+   The middle-node switch adds its channel charge to the reset switch's, and the dummy, driven
+   straight from the level shifter's complement, turned on before the switch had opened. On the
+   extracted pixel at tt the released level rose by 117 mV with that drive and by 69 mV once the
+   dummy's edge came 1 ns or more later, so the pedestal moved with the drive's timing. The
+   dummy is now driven through a dummy drive after the row's level shifter and is 0.32 um wide,
+   which leaves 12 to 22 mV over the corners (reset bench).
+
+Input-device check read the load current
+   The loop and noise benches took the input device's current at the amplifier's VDD port,
+   which carries the load current whatever the input device does. The loop bench now senses
+   the amplifier's VSS port and the noise bench the pixel's ground less the column source's
+   current.
+
+CDS bench operating point at cold corners
+   The hold-node sweep's operating point at 2.6 V fell back to a transient one at ss_cold and
+   at the cold crossings, because the reset hold node floated on 1 T to the column. It now sits
+   on 1 G to a 1.5 V source.
+
+Noise bench hold made the operating point singular
+   A weak servo alone (0.6 fA/V) left the integrating node's row near singular, and the
+   operating point came out as NaN. The hold is now a stiff DC gain behind a lag network,
+   which crosses over near 0.01 Hz.
+
+Probe of an inner net of the amplifier
+   The sweep bench probed the input device's drain as xamplifier.drain, which the flat
+   extracted pixel names xamplifier_drain, and the run failed only after its whole transient.
+   The bench now probes the extracted name.
+
+Thick-oxide and well margins at the taps
+   The first column source layout covered the block with ThickGateOx and left only the tap's
+   own 0.24 um of NWell around each ntap1. The kit's DRC wants 0.62 um of NWell around a tap
+   under ThickGateOx (NW.e1) and 0.27 um of oxide beyond its Activ (TGO.a), and the pixel's
+   oxide ended 0.03 um short past its substrate tie row. Both layouts now draw the margins.
+
+Implant, metal and notch rules in the pixel
+   The p+ implants of the two load rows were 0.1 um apart (pSD.b), and one implant now spans
+   the gap. Single-cut vias left Metal1 under 0.09 um2 (M1.d), the follower's gate contact and
+   the OUT via left a 0.035 um notch (M1.b), and a 0.2 um wire beside a via left a Metal2 notch
+   (M2.b). The vias are two-cut, centred and as wide as the wire.
+
+Ideal capacitors in LVS
+   LVS refused both schematics while they held their estimated wire loads. The lines left the
+   drawn blocks, whose wiring now comes from extraction.
+
+Via stack parameters
+   The kit's via_stack PCell stopped with a type error when given its row and column counts as
+   strings. It takes them as integers.
+
+Dummy junction in the extracted pixel
+   Magic gives the reset dummy, whose source and drain are both PD, PD's Metal1 area as its
+   source junction, which adds about 2 fF to PD in the extracted netlist. The figures keep this
+   pessimistic capacitance.

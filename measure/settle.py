@@ -1,27 +1,30 @@
 import math
 
 
-def settling_error_pct(time, value, t_sample, t_final_from, span=0.8):
+def settling_error_pct(time, value, t_sample, t_final_from, span=0.8, t_final_to=None):
     """|v(t_sample) - settled(t_sample)| as a percentage of span.
 
-    The settled trajectory is the straight line fitted to v from t_final_from to the end, so that a
-    constant leakage or dark current ramping the node is not read as a settling error; for a flat
-    tail it is the tail's mean.
+    The settled trajectory is the straight line fitted to v from t_final_from to t_final_to (the end
+    where none is given), so that a constant leakage or dark current ramping the node is not read as
+    a settling error; for a flat tail it is the tail's mean.
     """
     if len(time) != len(value):
         raise ValueError("time and value differ in length")
     if len(time) < 2:
         raise ValueError("a waveform needs at least two points")
-    for number in list(time) + list(value) + [t_sample, t_final_from, span]:
+    if t_final_to is None and time:
+        t_final_to = time[-1]
+    for number in list(time) + list(value) + [t_sample, t_final_from, t_final_to, span]:
         if not isinstance(number, (int, float)) or not math.isfinite(number):
             raise ValueError(f"'{number}' is not a finite number")
     if any(later < earlier for earlier, later in zip(time, time[1:])):
         raise ValueError("time must not fall")
-    if not time[0] <= t_sample < t_final_from < time[-1]:
-        raise ValueError(f"need start <= sample ({t_sample:g}) < tail start ({t_final_from:g}) < end ({time[-1]:g})")
+    if not time[0] <= t_sample < t_final_from < t_final_to <= time[-1]:
+        raise ValueError(f"need start <= sample ({t_sample:g}) < tail start ({t_final_from:g}) "
+                         f"< tail end ({t_final_to:g}) <= end ({time[-1]:g})")
     if not span > 0:
         raise ValueError("span must be positive")
-    tail = [(t, v) for t, v in zip(time, value) if t >= t_final_from]
+    tail = [(t, v) for t, v in zip(time, value) if t_final_from <= t <= t_final_to]
     if len(tail) < 3:
         raise ValueError("the tail holds fewer than three points")
     # least squares over time rather than over points, because the simulator's steps are uneven

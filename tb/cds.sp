@@ -23,9 +23,10 @@ RGATEB2 vdd shrb_b 1k
 RGATEB3 vdd shs_b 1k
 RGATEB4 vss shsb_b 1k
 XLAG col_b shr_b shrb_b shs_b shsb_b vr_b vs_b vdd vss cds
-* The reset hold node floats with its gate open, which stalls the operating point. A 1 T leak
-* to the column defines it.
-RHOLDB vr_b col_b 1t
+* The reset hold node floats with its gate open. A path of 1 G to a column level defines its
+* operating point at every corner, and at 1 MHz it is 4,000 times the hold capacitor's impedance.
+VHOLDB hold_level_b vss 1.5
+RHOLDB vr_b hold_level_b 1g
 
 .control
 let frequency = 1e6

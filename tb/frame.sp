@@ -19,15 +19,18 @@ RREFERENCE reference_supply iref 1g
 CREFERENCE iref 0 1p
 
 * photodiode and column line
-XPHOTODIODE pd 0 photodiode cpd=20f iphoto=1n
-* 25.8 um square gives 1 pF
-XCOLUMN col 0 cap_cmim w=25.8u l=25.8u
+* The photodiode is sized at PD's level at tt, since no operating point of this bench holds
+* the pixel in reset. Its size moves only the amplifier's feedback factor.
+XPHOTODIODE pd 0 photodiode cpd=20f iphoto=1n bias=0.66
+* The column line is a wire of 1 pF at every corner. A MIM of 1 pF would fall to 0.9 pF at bcs.
+CCOLUMN col 0 1p
 
 * channel
 XCHANNEL pd col vr vs iref rst sel shr shs vddl vdd 0 channel
 * Both sampling capacitors float until the first frame closes their gates, and the
 * operating point does not converge at reltol 1e-5 unless they start at a column level.
-.ic v(vr)=1.5 v(vs)=1.5
+* The middle node of the feedback capacitor floats too until the first reset.
+.ic v(vr)=1.5 v(vs)=1.5 v(xchannel.xpixel.middle)=1
 
 * sequencer
 * The clock stays digital so that its edges never become analog time points.
@@ -103,9 +106,36 @@ if power_average < 0
 end
 let power_uW = 1e6*power_average
 
+* column levels
+* The pedestal is the CDS output less the column's own move between the two samples, the
+* difference of the two sampling gates' pedestals that their dummies are sized to cancel.
+* The column is read at the logic edges, which the gates follow within a nanosecond, because
+* each gate's opening kicks the column by tens of millivolts.
+let release = -1
+meas tran release when v(rst)=0.5 fall=1
+if release < 0
+  echo frame: the reset release is missing
+  quit 1
+end
+let column_at_reset_sample = -100
+let column_at_signal_sample = -100
+let column_top = -100
+meas tran column_at_reset_sample find v(col) at=reset_open
+meas tran column_at_signal_sample find v(col) at=signal_open
+meas tran column_top max v(col) from=release to=signal_open
+if column_at_reset_sample < -10 or column_at_signal_sample < -10 or column_top < -10
+  echo frame: a column measure failed
+  quit 1
+end
+let column_reset_V = column_at_reset_sample
+let pedestal_mV = 1e3*((signal_level - reset_level) - (column_at_signal_sample - column_at_reset_sample))
+* the column source's compliance from the reset release to the signal sample
+let vds_colsrc_min_mV = 1e3*(v(vdd)[0] - column_top)
+
 let integration_us = 1e6*(signal_open - reset_open)
 echo integration time $&integration_us us
 print cds_mV cg_uV_per_e power_uW
+print column_reset_V pedestal_mV vds_colsrc_min_mV
 .endc
 
 .end

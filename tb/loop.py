@@ -1,7 +1,6 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 from string import Template
@@ -10,47 +9,35 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure.loop import phase_margin, tian_loop_gain, worse
 from measure.spicedata import read_wrdata
+from tb.bench import (AMPLIFIER_CURRENT, BOLTZMANN_OVER_CHARGE, PIXEL_PORTS, ROOT, SPAN, BenchError, amplifier_include,
+                      column_load, environment, run_bench, simulate, spice_number)
 
-ROOT = Path(__file__).resolve().parents[1]
-SPAN = 0.8
-AMPLIFIER_CURRENT = 1.5e-6
-BOLTZMANN_OVER_CHARGE = 8.617333e-5
-
-
-class BenchError(Exception):
-    pass
-
-
-def environment(name, default=None):
-    value = os.environ.get(name, default)
-    if value is None:
-        raise BenchError(f"{name} is not set")
-    return value
+CAPACITANCE_TOLERANCE = 0.01
 
 
 def probed_pixel(text):
-    """The pixel with a Tian probe at the amplifier output, a supply sense and a noiseless hold across Cf."""
+    """The pixel with a Tian probe at the amplifier output, a sense in the amplifier's VSS port and a noiseless hold across Cf."""
     lines = text.splitlines()
     header = [index for index, line in enumerate(lines) if line.lower().startswith(".subckt pixel ")]
     amplifier = [index for index, line in enumerate(lines) if line.split() and line.split()[0][0] in "xX" and line.split()[-1].lower() == "ctia"]
     if len(header) != 1 or len(amplifier) != 1:
         raise BenchError("cells/pixel.sp must hold one pixel subcircuit with one ctia instance")
     ports = lines[header[0]].split()[2:]
-    if ports != ["PD", "COL", "RST", "RSTB", "SEL", "VBP", "VCP", "VCN", "VDD", "VSS"]:
+    if ports != PIXEL_PORTS:
         raise BenchError(f"unexpected pixel ports {ports}")
     fields = lines[amplifier[0]].split()
     name, nodes = fields[0], fields[1:-1]
     if len(nodes) != 7:
         raise BenchError(f"ctia instance {name} has {len(nodes)} nodes, 7 expected")
-    input_node, output_node, supply_node = nodes[0], nodes[1], nodes[5]
+    input_node, output_node, ground_node = nodes[0], nodes[1], nodes[6]
     nodes[1] = "loop_amplifier_output"
-    nodes[5] = "loop_amplifier_supply"
+    nodes[6] = "loop_amplifier_ground"
     lines[amplifier[0]] = " ".join([name] + nodes + ["ctia"])
     lines[header[0]] = lines[header[0]].replace("pixel", "pixel_loop", 1)
     probe = [
         f"Vprobe loop_amplifier_output {output_node} dc 0 ac {{vac}}",
         "Iprobe 0 loop_amplifier_output dc 0 ac {iac}",
-        f"Vsupply_sense {supply_node} loop_amplifier_supply dc 0",
+        f"Vinput_sense loop_amplifier_ground {ground_node} dc 0",
         f"Vhold {output_node} loop_hold dc {{hold}}",
         f"Rhold loop_hold {input_node} 100G noisy=0",
     ]
@@ -59,25 +46,6 @@ def probed_pixel(text):
         raise BenchError("cells/pixel.sp must end its one subcircuit with .ends")
     lines[ends[0]:ends[0]] = probe
     return "\n".join(lines) + "\n", output_node.lower()
-
-
-def simulate(work, name, deck):
-    """Run a deck in the bench's folder; its output, or BenchError on any ngspice error."""
-    (work / f"{name}.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, capture_output=True, text=True)
-    (work / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^\s*error", result.stdout + result.stderr, re.I | re.M):
-        raise BenchError(f"ngspice failed in {name}, see {work / (name + '.log')}")
-    return result
-
-
-def run_bench(main):
-    """Call main and turn a bench failure into an 'Error:' line and a non-zero exit."""
-    try:
-        main()
-    except (BenchError, ValueError, OSError) as error:
-        print(f"Error: {error}")
-        sys.exit(1)
 
 
 def tian_return_ratio(voltage_path, current_path):
@@ -96,22 +64,12 @@ def tian_return_ratio(voltage_path, current_path):
     return voltage[0], loop
 
 
-def column_load(sample="both"):
-    """The sampling network on the column, with both gates or only the signal gate closed."""
-    reset_gate, reset_gate_bar = ("{vdd}", "0") if sample == "both" else ("0", "{vdd}")
-    if (ROOT / "cells" / "cds.sp").is_file():
-        return ("Xcds col shr shrb shs shsb vr vs vdd 0 cds\n"
-                f"Vshr shr 0 dc {reset_gate}\nVshrb shrb 0 dc {reset_gate_bar}\n"
-                "Vshs shs 0 dc {vdd}\nVshsb shsb 0 dc 0")
-    if sample == "both":
-        return "XCsample col 0 cap_cmim w=27.3u l=27.3u"
-    return "XCsample col 0 cap_cmim w=19.3u l=19.3u"
-
-
 def run_mode(work, mode, level, cpd, output):
+    netlist = environment("SIGNOFF_NETLIST")
     deck = Template((ROOT / "tb" / "loop.sp").read_text()).substitute(
         header=environment("SIGNOFF_HEADER"),
-        netlist=environment("SIGNOFF_NETLIST"),
+        netlist=netlist,
+        amplifier=amplifier_include(Path(netlist).read_text()),
         root=ROOT,
         pixel=work / "pixel_loop.sp",
         output=output,
@@ -120,7 +78,7 @@ def run_mode(work, mode, level, cpd, output):
         rstb="0" if mode == "reset" else "{vdd}",
         column_load=column_load(),
         settle_hold="" if mode == "reset" else
-            f"let hold_new = 2*{level} - (v(xpixel.{output}) - v(pd))\nalterparam hold = $&hold_new\nreset\nop",
+            f"let hold_new = 2*{level} - (v(xpixel.{output}) - v(pd))\nalterparam hold = $&hold_new",
         voltage_data=f"loop_{mode}_voltage.txt",
         current_data=f"loop_{mode}_current.txt",
         hold=level,
@@ -128,7 +86,7 @@ def run_mode(work, mode, level, cpd, output):
     name = f"loop_{mode}"
     result = simulate(work, name, deck)
     point = dict(re.findall(r"^op (\w+) (\S+)$", result.stdout, re.M))
-    if sorted(point) != ["current", "drain", "in", "out"]:
+    if sorted(point) != ["current", "drain", "in", "out", "photodiode"]:
         raise BenchError(f"{name}: operating point not printed")
     return {key: float(value) for key, value in point.items()}
 
@@ -139,9 +97,12 @@ def add_margin(work, mode, point):
     point.update(margin=margin, crossover=crossover, gain=20 * math.log10(abs(loop[0])))
 
 
-def check(name, point, reset_level, temp):
+def check(name, point, reset_level, temp, cpd):
     if not point["current"] > 0.5 * AMPLIFIER_CURRENT or not point["current"] < 2 * AMPLIFIER_CURRENT:
         raise BenchError(f"{name}: input device carries {point['current'] * 1e6:.3f} uA")
+    if not abs(point["photodiode"] / cpd - 1) <= CAPACITANCE_TOLERANCE:
+        raise BenchError(f"{name}: photodiode of {point['photodiode'] * 1e15:.3f} fF at its operating point, "
+                         f"{cpd * 1e15:.3f} fF asked")
     if not reset_level - 0.05 <= point["out"] <= reset_level + SPAN + 0.05:
         raise BenchError(f"{name}: OUT at {point['out']:.3f} V lies outside {reset_level:.3f} V to {reset_level + SPAN:.3f} V")
     return point["drain"] / (BOLTZMANN_OVER_CHARGE * (temp + 273.15))
@@ -158,9 +119,9 @@ def main():
     integrate = run_mode(work, "integrate", 0, cpd, output)
     span = run_mode(work, "span", SPAN, cpd, output)
     reset_level = reset["out"]
-    vds_reset = check("reset", reset, reset_level, temp)
-    check("integrate", integrate, reset_level, temp)
-    vds_span = check("span", span, reset_level, temp)
+    vds_reset = check("reset", reset, reset_level, temp, spice_number(cpd))
+    check("integrate", integrate, reset_level, temp, spice_number(cpd))
+    vds_span = check("span", span, reset_level, temp, spice_number(cpd))
     if span["out"] - reset_level < SPAN - 0.05:
         raise BenchError(f"span: OUT only {span['out'] - reset_level:.3f} V above the reset level")
     for mode, point in (("reset", reset), ("integrate", integrate), ("span", span)):
@@ -184,6 +145,8 @@ def main():
         "in_span_V": span["in"],
         "input_current_reset_uA": reset["current"] * 1e6,
         "input_current_span_uA": span["current"] * 1e6,
+        "photodiode_reset_fF": reset["photodiode"] * 1e15,
+        "photodiode_span_fF": span["photodiode"] * 1e15,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")

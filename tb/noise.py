@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import sys
@@ -8,21 +9,26 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure.noise import cds_weighted_rms, ktc_rms, root_sum_square, shot_rms
 from measure.spicedata import read_wrdata
-from tb.loop import AMPLIFIER_CURRENT, SPAN, BenchError, column_load, environment, probed_pixel, run_bench, simulate
+from tb.bench import (AMPLIFIER_CURRENT, PIXEL_PORTS, ROOT, SPAN, BenchError, amplifier_include, column_load, environment,
+                      run_bench, simulate, spice_number, subcircuit_ports)
 
-ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 9e-6
 PERIOD_LONGEST = 4095 * 20e-9
+CHARGE_FREQUENCY = 1e3
+HOLD_GAIN = 1e-7
+HOLD_CROSSOVER = 0.01
+HOLD_RESISTOR = 1e9
+NOMINAL_FEEDBACK = 10e-15
+CAPACITANCE_TOLERANCE = 0.01
+HOLD_TOLERANCE = 1e-3
 
 
-def cmim_instances(path, nodes=None):
-    """(w, l) of the cap_cmim instances in a cell file, optionally only those across the given two nodes."""
+def cmim_instances(path):
+    """(w, l) of the cap_cmim instances in a cell file."""
     found = []
     for line in path.read_text().splitlines():
         fields = line.split()
         if len(fields) < 4 or fields[3].lower() != "cap_cmim" or fields[0][0] not in "xX":
-            continue
-        if nodes and {fields[1].upper(), fields[2].upper()} != {node.upper() for node in nodes}:
             continue
         size = dict(re.findall(r"(\w+)=(\S+)", line))
         if "w" not in size or "l" not in size:
@@ -31,16 +37,36 @@ def cmim_instances(path, nodes=None):
     return found
 
 
-def capacitor_sizes():
-    pixel = ROOT / "cells" / "pixel.sp"
-    feedback = cmim_instances(pixel, ("PD", "OUT"))
-    if len(feedback) != 1:
-        raise BenchError("cells/pixel.sp must hold one cap_cmim from PD to OUT")
+def sampling_capacitor_sizes():
     cds = ROOT / "cells" / "cds.sp"
     sampling = cmim_instances(cds) if cds.is_file() else [("19.3u", "19.3u")] * 2
     if len(sampling) != 2:
         raise BenchError(f"expected two sampling capacitors, found {len(sampling)}")
-    return {"feedback": feedback[0], "reset_sample": sampling[0], "signal_sample": sampling[1]}
+    return {"reset_sample": sampling[0], "signal_sample": sampling[1]}
+
+
+def pixel_include(netlist_text):
+    """Nothing where the netlist that signoff gives holds the pixel, else includes of its schematic."""
+    ports = subcircuit_ports(netlist_text, "pixel")
+    if ports is not None:
+        if [port.upper() for port in ports] != PIXEL_PORTS:
+            raise BenchError(f"the pixel in the netlist has ports {ports}, {PIXEL_PORTS} expected")
+        return ""
+    return "\n".join(filter(None, [amplifier_include(netlist_text), f'.include "{ROOT / "cells" / "pixel.sp"}"']))
+
+
+def hold_network(gain=HOLD_GAIN, crossover=HOLD_CROSSOVER, feedback=NOMINAL_FEEDBACK, resistor=HOLD_RESISTOR):
+    """Lag network that leaves the servo's full gain (A/V) at DC and puts the loop's crossover through an
+    integrator on feedback at crossover (Hz), with the network's zero a decade below it."""
+    if not gain > 0 or not crossover > 0 or not feedback > 0 or not resistor > 0:
+        raise BenchError("the servo's gain, crossover, feedback capacitance and resistor must be positive")
+    share = 2 * math.pi * crossover * feedback / gain
+    if not share < 1e-3:
+        raise BenchError(f"a servo of {gain:g} A/V is too weak for a crossover at {crossover:g} Hz")
+    lead = resistor * share / (1 - share)
+    zero = crossover / 10
+    return {"gain": gain, "high_gain": gain * share, "resistor": resistor, "lead": lead,
+            "capacitor": 1 / (2 * math.pi * lead * zero), "zero": zero}
 
 
 def device_totals(names):
@@ -74,21 +100,29 @@ def main():
     work = Path(environment("SIGNOFF_DIR"))
     temp = float(environment("SIGNOFF_TEMP"))
     cpd = os.environ.get("SIGNOFF_CPD") or "20f"
-    pixel, output = probed_pixel((ROOT / "cells" / "pixel.sp").read_text())
-    (work / "pixel_loop.sp").write_text(pixel)
+    netlist = environment("SIGNOFF_NETLIST")
 
-    sizes = capacitor_sizes()
+    servo = hold_network()
     copies, measures = [], []
+    sizes = sampling_capacitor_sizes()
     for name, (width, length) in sizes.items():
         copies.append(f"Vmeasure_{name} measure_{name} 0 dc 0 ac 1\nXCmeasure_{name} measure_{name} 0 cap_cmim w={width} l={length}")
-        measures.append(f"let capacitance_{name} = abs(imag(i(vmeasure_{name})))/(2*pi*10k)\necho \"op {name} $$&capacitance_{name}\"")
+        measures.append(f"let capacitance_{name} = abs(imag(i(vmeasure_{name})))/(2*pi*{CHARGE_FREQUENCY:g})\n"
+                        f"echo \"op {name} $$&capacitance_{name}\"")
     deck = Template((ROOT / "tb" / "noise.sp").read_text()).substitute(
         header=environment("SIGNOFF_HEADER"),
-        netlist=environment("SIGNOFF_NETLIST"),
+        netlist=netlist,
+        pixel_include=pixel_include(Path(netlist).read_text()),
         root=ROOT,
-        pixel=work / "pixel_loop.sp",
-        output=output,
         cpd=cpd,
+        hold_gain=f"{servo['gain']:.6g}",
+        hold_gain_high=f"{servo['high_gain']:.3g}",
+        hold_zero=f"{servo['zero']:g}",
+        hold_resistor=f"{servo['resistor']:.6g}",
+        hold_lead=f"{servo['lead']:.6g}",
+        hold_capacitor=f"{servo['capacitor']:.6g}",
+        hold_crossover=f"{HOLD_CROSSOVER:g}",
+        charge_frequency=f"{CHARGE_FREQUENCY:g}",
         column_load=column_load(sample="signal"),
         capacitor_copies="\n".join(copies),
         capacitor_measures=Template("\n".join(measures)).substitute(),
@@ -97,15 +131,24 @@ def main():
     result = simulate(work, "noise", deck)
 
     point = {key: float(value) for key, value in re.findall(r"^op (\w+) (\S+)$", result.stdout, re.M)}
-    expected = {"out", "in", "current", "dark", "follower_gain", *sizes}
+    expected = {"target", "column", "out", "in", "ground", "column_current", "dark", "hold", "photodiode",
+                "follower_gain", "feedback", *sizes}
     if set(point) != expected:
         raise BenchError(f"operating point lacks {sorted(expected - set(point))}")
-    if not 0.5 * AMPLIFIER_CURRENT < point["current"] < 2 * AMPLIFIER_CURRENT:
-        raise BenchError(f"input device carries {point['current'] * 1e6:.3f} uA")
+    # The pixel's ground port carries the input device's current and the follower's, which is the column source's.
+    input_current = point["ground"] - point["column_current"]
+    if not 0.5 * AMPLIFIER_CURRENT < input_current < 2 * AMPLIFIER_CURRENT:
+        raise BenchError(f"input device carries {input_current * 1e6:.3f} uA")
+    if not abs(point["column"] - point["target"]) <= HOLD_TOLERANCE:
+        raise BenchError(f"the column sits at {point['column']:.4f} V, not at its reset level of {point['target']:.4f} V")
     if not point["in"] - 0.05 <= point["out"] <= point["in"] + SPAN:
         raise BenchError(f"OUT at {point['out']:.3f} V lies outside the span above IN at {point['in']:.3f} V")
     if not 0.5 < point["follower_gain"] < 1.0:
         raise BenchError(f"follower gain {point['follower_gain']:.3f} is not plausible")
+    if not abs(point["photodiode"] / spice_number(cpd) - 1) <= CAPACITANCE_TOLERANCE:
+        raise BenchError(f"photodiode of {point['photodiode'] * 1e15:.3f} fF at its operating point, {cpd} asked")
+    if not 5e-15 < point["feedback"] < 20e-15:
+        raise BenchError(f"feedback capacitance of {point['feedback'] * 1e15:.2f} fF is not plausible")
 
     freq, spectra = read_spectra(work / "noise_spectra.txt")
     if "onoise_spectrum" not in spectra:
@@ -115,7 +158,8 @@ def main():
             raise BenchError(f"{name} is negative, a device model gives false noise")
 
     # The bench's current source and ideal sampling make no noise in .noise, so the dark-current shot
-    # noise and the kT/C of both sampling capacitors are added here at the run's temperature.
+    # noise and the kT/C of both sampling capacitors are added here at the run's temperature. The
+    # feedback capacitance is the one measured at the operating point, with whatever a netlist adds across it.
     sampling = root_sum_square(ktc_rms(point["reset_sample"], temp), ktc_rms(point["signal_sample"], temp))
     figures = {}
     for label, period in (("read_noise_mV", PERIOD), ("read_noise_4095_mV", PERIOD_LONGEST)):
@@ -129,8 +173,11 @@ def main():
     figures["follower_gain"] = point["follower_gain"]
     figures["out_V"] = point["out"]
     figures["in_V"] = point["in"]
-    figures["input_current_uA"] = point["current"] * 1e6
+    figures["column_V"] = point["column"]
+    figures["input_current_uA"] = input_current * 1e6
+    figures["hold_current_pA"] = point["hold"] * 1e12
     figures["feedback_fF"] = point["feedback"] * 1e15
+    figures["photodiode_fF"] = point["photodiode"] * 1e15
 
     shares = sorted(((cds_weighted_rms(freq, spectra[name], PERIOD), name) for name in device_totals(spectra)), reverse=True)
     for name, value in figures.items():

@@ -1,15 +1,18 @@
 column settling into the sampling capacitors
 
 .include cells/pixel.sp
+.include cells/channel.sp
 .include tb/photodiode.sp
 
 .options method=gear reltol=1e-5 abstol=1e-15 vntol=1e-7 chgtol=1e-18
 
-.param photocurrent = 1n
-.param dark_cancel = 0
-.param hold_offset = 0
-.param column_start = 1.5
-.param release_time = 20u
+* timing, set again from the control section
+.param release_time = 1u
+.param step_time = 8u
+.param reset_time = 18u
+.param pulse_width = 0.2u
+.param pulse_current = 40n
+.param photodiode_bias = 0.66
 
 * supplies
 VDD vdd 0 {vdd}
@@ -22,133 +25,152 @@ RREFERENCE reference_supply iref 1g
 CREFERENCE iref 0 1p
 
 * photodiode and column line
-XPHOTODIODE pd 0 photodiode cpd=20f iphoto={photocurrent}
-* The release case returns the dark current to PD. At 85 C it alone ramps the
-* pedestal by 0.3 mV/us, which the tail mean would read as a settling error.
-BDARK_CANCEL 0 pd I='dark_cancel*10f*pow(2,(temper-27)/7)'
-* 25.8 um square gives 1 pF
-XCOLUMN col 0 cap_cmim w=25.8u l=25.8u
+XPHOTODIODE pd 0 photodiode cpd=20f iphoto=0 bias={photodiode_bias}
+* A bench source returns the dark current to PD, which would otherwise ramp the column by
+* 0.3 mV/us at 85 C between the steps and move the step's size.
+BDARK_CANCEL 0 pd I='10f*pow(2,(temper-27)/7)'
+* A photocurrent pulse of 0.2 us moves the pixel output across the span, and the column
+* follows it as a step. Its charge is set so that the column moves by 0.8 V.
+IPULSE pd 0 PWL(0 0 {step_time} 0 {step_time+1n} {pulse_current} {step_time+pulse_width} {pulse_current}
++ {step_time+pulse_width+1n} 0)
+* The column line is a wire of 1 pF at every corner. A MIM of 1 pF would fall to 0.9 pF at bcs.
+CCOLUMN col 0 1p
 
-* channel blocks
-XPIXEL pd col reset_gate reset_gate_bar select_gate vbp vcp vcn vdd 0 pixel
-XCOLSRC col vbcol vccol vdd colsrc
-XBIAS iref vbp vcp vcn vbcol vccol vdd 0 bias
-XCDS col reset_sample_gate reset_sample_gate_bar signal_sample_gate signal_sample_gate_bar vr vs vdd 0 cds
+* channel
+XCHANNEL pd col vr vs iref rst sel shr shs vddl vdd 0 channel
 
 * control lines
-* Reset and select are asserted from the start. Both sampling gates close at 0.5 us.
-* The release case drops reset 1 us before its sample.
-VRST rst_drive 0 PWL(0 {vddl} {release_time} {vddl} {release_time+3n} 0)
+* Select and both sampling gates are closed throughout, so both hold capacitors load the
+* column and no node floats at the operating point. Reset is released for the release
+* case and the step up, and asserted again for the step down.
+VRST rst_drive 0 PWL(0 {vddl} {release_time} {vddl} {release_time+3n} 0 {reset_time} 0 {reset_time+3n} {vddl})
 VSEL sel_drive 0 {vddl}
-VSHR shr_drive 0 PWL(0 0 0.5u 0 {0.5u+3n} {vddl})
-VSHS shs_drive 0 PWL(0 0 0.5u 0 {0.5u+3n} {vddl})
+VSHR shr_drive 0 {vddl}
+VSHS shs_drive 0 {vddl}
 RRST rst_drive rst 1k
 RSEL sel_drive sel 1k
 RSHR shr_drive shr 1k
 RSHS shs_drive shs 1k
 
-XBUFFER_RESET reset_logic rst vddl 0 sg13g2_buf_1
-XINVERT_RESET reset_logic_bar reset_logic vddl 0 sg13g2_inv_1
-XSHIFT_RESET reset_logic reset_logic_bar reset_gate reset_gate_bar vddl vdd 0 lshift
-XBUFFER_SELECT select_logic sel vddl 0 sg13g2_buf_1
-XINVERT_SELECT select_logic_bar select_logic vddl 0 sg13g2_inv_1
-XSHIFT_SELECT select_logic select_logic_bar select_gate select_gate_bar vddl vdd 0 lshift
-XBUFFER_RESET_SAMPLE reset_sample_logic shr vddl 0 sg13g2_buf_1
-XINVERT_RESET_SAMPLE reset_sample_logic_bar reset_sample_logic vddl 0 sg13g2_inv_1
-XSHIFT_RESET_SAMPLE reset_sample_logic reset_sample_logic_bar reset_sample_gate reset_sample_gate_bar vddl vdd 0 lshift
-XBUFFER_SIGNAL_SAMPLE signal_sample_logic shs vddl 0 sg13g2_buf_1
-XINVERT_SIGNAL_SAMPLE signal_sample_logic_bar signal_sample_logic vddl 0 sg13g2_inv_1
-XSHIFT_SIGNAL_SAMPLE signal_sample_logic signal_sample_logic_bar signal_sample_gate signal_sample_gate_bar vddl vdd 0 lshift
-
-* hold capacitors start away from the column
-* The gate nodesets let the operating point converge with the hold nodes held
-* far below the column, where it otherwise falls back to a transient operating
-* point that drops the initial conditions.
-.ic v(vr)={column_start+hold_offset} v(vs)={column_start+hold_offset}
-.nodeset v(reset_sample_gate)=0 v(reset_sample_gate_bar)={vdd}
-.nodeset v(signal_sample_gate)=0 v(signal_sample_gate_bar)={vdd}
-
-.save v(col) v(vr) v(vs) v(pd)
+.save v(col) v(vr) v(vs) v(pd) v(xphotodiode.capacitance)
 
 .control
-let t_sample = 2.5u
-let t_final = 6u
-let t_stop = 10u
-let t_release = 5.5u
-let t_track = t_release - 0.1u
-let t_sample_release = t_release + 1u
-let t_final_release = 10u
-let t_stop_release = 14u
+let span = 0.8
+let t_release = 1u
+let t_step = 8u
+let t_reset = 18u
+let t_stop = 28u
+let t_calibrate = 14u
+let pulse_width = 0.2u
+let pulse_nominal = 40n
+let t_before_release = t_release - 0.1u
+let t_before_step = t_step - 0.1u
+let t_top = t_step + 4u
+let t_before_reset = t_reset - 0.1u
+let t_bottom = t_stop - 0.1u
+alterparam release_time = $&t_release
+alterparam step_time = $&t_step
+alterparam reset_time = $&t_reset
+alterparam pulse_width = $&pulse_width
+alterparam pulse_current = $&pulse_nominal
+reset
 
-* column level in reset
-tran 2n 0.4u
-let column_level = -1
-let column_level = v(col)[0]
-if column_level < 0.5
+* reset level of the column and PD
+* Vectors belong to the plot of their analysis, so the levels are kept as variables.
+op
+let column_reset = v(col)
+if column_reset < 0.5
   echo settle: no operating point in reset
   quit 1
 end
-set column_value = "$&column_level"
+set column_value = "$&column_reset"
+set photodiode_level = "$&v(pd)"
 echo "column_reset_V = $column_value"
-
-* step from above
-alterparam column_start = $column_value
-alterparam hold_offset = 0.8
+alterparam photodiode_bias = $photodiode_level
 reset
+
+* pulse charge for a step of 0.8 V
+tran 2n $&t_calibrate
+if time[length(time)-1] < t_calibrate*0.999
+  echo settle: the transient stopped early
+  quit 1
+end
+let photodiode_fF = 1e15*v(xphotodiode.capacitance)[0]
+echo "photodiode_fF = $&photodiode_fF"
+let column_before = -1
+let column_after = -1
+meas tran column_before find v(col) at=$&t_before_step
+meas tran column_after find v(col) at=$&t_top
+if column_before < 0 or column_after < 0
+  echo settle: a column level of the calibrating step was not measured
+  quit 1
+end
+let step_nominal = column_after - column_before
+if step_nominal < 0.2
+  echo settle: the photocurrent pulse moved the column by less than 0.2 V
+  quit 1
+end
+let pulse_current = pulse_nominal*span/step_nominal
+set pulse_value = "$&pulse_current"
+alterparam pulse_current = $pulse_value
+reset
+
+* release, step up and step down
 tran 2n $&t_stop
 if time[length(time)-1] < t_stop*0.999
   echo settle: the transient stopped early
   quit 1
 end
-let start_error = abs(v(vs)[0] - v(col)[0] - 0.8)
-if start_error > 0.02
-  echo settle: the hold capacitors did not start 0.8 V above the column
+let reset_track = -1
+let column_track = -1
+let column_before = -1
+let column_top = -1
+let column_before_reset = -1
+let column_bottom = -1
+meas tran reset_track find v(vr) at=$&t_before_release
+meas tran column_track find v(col) at=$&t_before_release
+meas tran column_before find v(col) at=$&t_before_step
+meas tran column_top find v(col) at=$&t_top
+meas tran column_before_reset find v(col) at=$&t_before_reset
+meas tran column_bottom find v(col) at=$&t_bottom
+if reset_track < 0 or column_track < 0 or column_before < 0 or column_top < 0 or column_before_reset < 0 or column_bottom < 0
+  echo settle: a column level was not measured
   quit 1
 end
-wrdata settle_up.txt v(vs)
-
-* step from below
-alterparam hold_offset = -0.8
-reset
-tran 2n $&t_stop
-if time[length(time)-1] < t_stop*0.999
-  echo settle: the transient stopped early
-  quit 1
-end
-let start_error = abs(v(vs)[0] - v(col)[0] + 0.8)
-if start_error > 0.02
-  echo settle: the hold capacitors did not start 0.8 V below the column
-  quit 1
-end
-wrdata settle_down.txt v(vs)
-
-* reset release with no photocurrent
-* The hold capacitor tracks the column for 5 us before the release, as it holds the previous
-* frame's reset level in a running sensor. The operating point falls back to a transient one
-* at some crossings and then drops .ic, so the release case does not rely on its start.
-alterparam hold_offset = 0
-alterparam photocurrent = 0
-alterparam dark_cancel = 1
-alterparam release_time = $&t_release
-reset
-tran 2n $&t_stop_release
-if time[length(time)-1] < t_stop_release*0.999
-  echo settle: the transient stopped early
-  quit 1
-end
-meas tran reset_track find v(vr) at=$&t_track
-meas tran column_track find v(col) at=$&t_track
 let track_error = abs(reset_track - column_track)
 if track_error > 1m
   echo settle: the reset hold node did not track the column before the release
   quit 1
 end
-wrdata settle_release.txt v(vr)
+let step_up = column_top - column_before
+let step_down = column_before_reset - column_bottom
+* The step down ends at the level in reset, below the released level by the reset pedestal.
+if abs(step_up - span) > 2m or step_down < span - 2m or step_down > 2*span
+  echo settle: the column did not step by 0.8 V, up $&step_up V and down $&step_down V
+  quit 1
+end
+echo "column_top_V = $&column_top"
+echo "step_up_V = $&step_up"
+echo "step_down_V = $&step_down"
+let pulse_nA = 1e9*$pulse_value
+echo "pulse_current_nA = $&pulse_nA"
+wrdata settle.txt v(vr) v(vs)
 
+* sample and tail windows of each case
+let t_sample = t_release + 1u
+let t_final = t_release + 4u
+echo "settle_t_sample_release_s = $&t_sample"
+echo "settle_t_final_release_s = $&t_final"
+echo "settle_t_end_release_s = $&t_step"
+let t_sample = t_step + 2u
+let t_final = t_step + 6u
 echo "settle_t_sample_up_s = $&t_sample"
+echo "settle_t_final_up_s = $&t_final"
+echo "settle_t_end_up_s = $&t_reset"
+let t_sample = t_reset + 2u
+let t_final = t_reset + 6u
 echo "settle_t_sample_down_s = $&t_sample"
-echo "settle_t_sample_release_s = $&t_sample_release"
-echo "settle_t_final_release_s = $&t_final_release"
-echo "settle_t_final_s = $&t_final"
+echo "settle_t_final_down_s = $&t_final"
+echo "settle_t_end_down_s = $&t_stop"
 .endc
 .end

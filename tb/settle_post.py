@@ -7,19 +7,20 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from measure.settle import settling_error_pct, worst
 from measure.spicedata import read_values, read_wrdata, require
 
-CASES = ("up", "down", "release")
+# the hold node that each case samples, as its column in settle.txt
+CASES = {"release": 1, "up": 2, "down": 2}
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     values = read_values(folder / "run.log")
-    (common_final,) = require(values, "settle_t_final_s")
+    columns = read_wrdata(folder / "settle.txt")
+    if len(columns) != 3:
+        raise ValueError(f"settle.txt holds {len(columns) - 1} waveforms, the two hold nodes expected")
     errors = []
-    for case in CASES:
-        (t_sample,) = require(values, f"settle_t_sample_{case}_s")
-        t_final = values.get(f"settle_t_final_{case}_s", common_final)
-        time, value = read_wrdata(folder / f"settle_{case}.txt")[:2]
-        error = settling_error_pct(time, value, t_sample, t_final)
+    for case, column in CASES.items():
+        t_sample, t_final, t_end = require(values, *(f"settle_t_{part}_{case}_s" for part in ("sample", "final", "end")))
+        error = settling_error_pct(columns[0], columns[column], t_sample, t_final, t_final_to=t_end)
         print(f"err_{case}_pct = {error:.4g}")
         errors.append(error)
     print(f"err_pct = {worst(*errors):.4g}")

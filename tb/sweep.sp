@@ -19,15 +19,18 @@ RREFERENCE reference_supply iref 1g
 CREFERENCE iref 0 1p
 
 * photodiode and column line
-XPHOTODIODE pd 0 photodiode cpd=20f iphoto=1n
-* 25.8 um square gives 1 pF
-XCOLUMN col 0 cap_cmim w=25.8u l=25.8u
+* The photodiode is sized at PD's level at tt, since no operating point of this bench holds
+* the pixel in reset. Its size moves only the amplifier's feedback factor.
+XPHOTODIODE pd 0 photodiode cpd=20f iphoto=1n bias=0.66
+* The column line is a wire of 1 pF at every corner. A MIM of 1 pF would fall to 0.9 pF at bcs.
+CCOLUMN col 0 1p
 
 * channel
 XCHANNEL pd col vr vs iref rst sel shr shs vddl vdd 0 channel
 * Both sampling capacitors float until the first frame closes their gates, and the
 * operating point does not converge at reltol 1e-5 unless they start at a column level.
-.ic v(vr)=1.5 v(vs)=1.5
+* The middle node of the feedback capacitor floats too until the first reset.
+.ic v(vr)=1.5 v(vs)=1.5 v(xchannel.xpixel.middle)=1
 
 * sequencer
 * The clock stays digital so that its edges never become analog time points.
@@ -50,7 +53,8 @@ RSEL sel_drive sel 1k
 RSHR shr_drive shr 1k
 RSHS shs_drive shs 1k
 
-.save v(col) v(vr) v(vs) v(rst) v(sel) v(shs) v(vdd) v(xchannel.xpixel.xamplifier.drain)
+* The drawn pixel is extracted flat, so the input device's drain is the net xamplifier_drain.
+.save v(col) v(vr) v(vs) v(rst) v(sel) v(shs) v(vdd) v(xchannel.xpixel.xamplifier_drain)
 
 .control
 shell rm -f sweep.txt sweep_stimulus.txt
@@ -119,7 +123,7 @@ while frame < frames
   let column_top = -100
   let input_drain_bottom = -100
   meas tran column_top max v(col) from=$&release to=$&signal_open
-  meas tran input_drain_bottom min v(xchannel.xpixel.xamplifier.drain) from=$&release to=$&signal_open
+  meas tran input_drain_bottom min v(xchannel.xpixel.xamplifier_drain) from=$&release to=$&signal_open
   if column_top < -10 or input_drain_bottom < -10
     echo sweep: a measure of frame $&frame failed
     quit 1

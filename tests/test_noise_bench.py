@@ -1,7 +1,13 @@
+import cmath
+import math
+
 import pytest
 
-from tb.loop import BenchError
-from tb.noise import device_totals, read_spectra
+from tb.bench import ROOT, BenchError
+from tb.noise import device_totals, hold_network, pixel_include, read_spectra
+
+PIXEL = ".subckt pixel PD COL RST RSTB SEL VBP VCP VCN VDD VSS\n.ends pixel\n"
+AMPLIFIER = ".subckt ctia IN OUT VBP VCP VCN VDD VSS\n.ends ctia\n"
 
 
 def test_device_totals_keep_whole_devices():
@@ -34,3 +40,50 @@ def test_garbled_spectra_fail(tmp_path, text):
     path.write_text(text)
     with pytest.raises((BenchError, ValueError)):
         read_spectra(path)
+
+
+def servo_loop_gain(parts, frequency, feedback):
+    """Loop gain of the servo through an ideal integrator on feedback, from the network's parts."""
+    impedance = parts["lead"] + 1 / (2j * math.pi * frequency * parts["capacitor"])
+    share = impedance / (parts["resistor"] + impedance)
+    return parts["gain"] * share / (2j * math.pi * frequency * feedback)
+
+
+@pytest.mark.parametrize("crossover", [0.01, 0.02])
+def test_hold_network_known_answer(crossover):
+    parts = hold_network(gain=1e-7, crossover=crossover, feedback=10e-15, resistor=1e9)
+    assert abs(servo_loop_gain(parts, crossover, 10e-15)) == pytest.approx(1, rel=0.01)
+    assert abs(servo_loop_gain(parts, 2 * crossover, 10e-15)) == pytest.approx(0.5, rel=0.01)
+    assert 180 + math.degrees(cmath.phase(servo_loop_gain(parts, crossover, 10e-15))) > 80
+    assert abs(servo_loop_gain(parts, 1.0, 10e-15)) == pytest.approx(crossover, rel=0.01)
+    # full gain at DC, where the capacitor is open
+    assert parts["gain"] == 1e-7
+    impedance = parts["lead"] + 1 / (2j * math.pi * 1e-18 * parts["capacitor"])
+    assert abs(impedance / (parts["resistor"] + impedance)) == pytest.approx(1, rel=1e-3)
+    assert parts["zero"] == pytest.approx(crossover / 10)
+
+
+@pytest.mark.parametrize("arguments", [
+    {"gain": 0},
+    {"crossover": -0.01},
+    {"feedback": 0},
+    {"gain": 1e-15},
+])
+def test_bad_hold_network_fails(arguments):
+    with pytest.raises(BenchError):
+        hold_network(**arguments)
+
+
+def test_pixel_from_the_netlist_when_it_has_one():
+    assert pixel_include(PIXEL + AMPLIFIER) == ""
+    assert pixel_include(PIXEL) == ""
+
+
+def test_schematic_pixel_when_the_netlist_has_none():
+    assert pixel_include(AMPLIFIER) == f'.include "{ROOT / "cells" / "pixel.sp"}"'
+    assert pixel_include("") == f'.include "{ROOT / "cells" / "ctia.sp"}"\n.include "{ROOT / "cells" / "pixel.sp"}"'
+
+
+def test_pixel_with_other_ports_fails():
+    with pytest.raises(BenchError):
+        pixel_include(PIXEL.replace(" VDD VSS", " VSS VDD"))

@@ -50,6 +50,16 @@ def test_span_scales_the_error():
         2 * settling_error_pct(time, value, 2.4e-6, 8e-6), rel=1e-12)
 
 
+def test_tail_ends_before_a_later_step():
+    # the next case's step after the tail is no part of this one's settled level
+    tau, t_gate = 0.25e-6, 0.4e-6
+    time, value = exponential(1.0, 1.8, tau, t_gate, 14e-6, points=5600)
+    stepped = [v + (0.8 if t >= 10e-6 else 0.0) for t, v in zip(time, value)]
+    expected = 100 * 0.8 * math.exp(-2e-6 / tau) / 0.8
+    assert settling_error_pct(time, stepped, t_gate + 2e-6, 6e-6, t_final_to=9.5e-6) == pytest.approx(expected, rel=1e-3)
+    assert settling_error_pct(time, stepped, t_gate + 2e-6, 6e-6) > 10
+
+
 def test_worst_in_both_orders():
     assert worst(0.01, 0.04) == 0.04
     assert worst(0.04, 0.01) == 0.04
@@ -68,3 +78,10 @@ def test_worst_in_both_orders():
 def test_garbled_input_fails(time, value, t_sample, t_final):
     with pytest.raises(ValueError):
         settling_error_pct(time, value, t_sample, t_final)
+
+
+@pytest.mark.parametrize("t_final_to", [2e-6, 1.5e-6, 3.5e-6, float("nan")])
+def test_garbled_tail_end_fails(t_final_to):
+    time = [0.0, 0.5e-6, 1e-6, 1.5e-6, 2e-6, 2.5e-6, 3e-6]
+    with pytest.raises(ValueError):
+        settling_error_pct(time, [1.0] * len(time), 0.5e-6, 2e-6, t_final_to=t_final_to)

@@ -1,0 +1,83 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+SPAN = 0.8
+AMPLIFIER_CURRENT = 1.5e-6
+BOLTZMANN_OVER_CHARGE = 8.617333e-5
+PIXEL_PORTS = ["PD", "COL", "RST", "RSTB", "SEL", "VBP", "VCP", "VCN", "VDD", "VSS"]
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment(name, default=None):
+    value = os.environ.get(name, default)
+    if value is None:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
+def simulate(work, name, deck):
+    """Run a deck in the bench's folder; its output, or BenchError on any ngspice error."""
+    (work / f"{name}.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, capture_output=True, text=True)
+    (work / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"^\s*error", result.stdout + result.stderr, re.I | re.M):
+        raise BenchError(f"ngspice failed in {name}, see {work / (name + '.log')}")
+    # A failed operating point becomes a transient one, which may leave a node floating or unsettled.
+    if "Transient op" in result.stdout + result.stderr:
+        raise BenchError(f"an operating point of {name} converged only by ngspice's transient fallback, see {work / (name + '.log')}")
+    return result
+
+
+def run_bench(main):
+    """Call main and turn a bench failure into an 'Error:' line and a non-zero exit."""
+    try:
+        main()
+    except (BenchError, ValueError, OSError) as error:
+        print(f"Error: {error}")
+        sys.exit(1)
+
+
+def subcircuit_ports(text, name):
+    """Ports of the one subcircuit of that name in a netlist, or None where there is none."""
+    lines = text.replace("\n+", " ").splitlines()
+    headers = [line.split() for line in lines if re.match(rf"\s*\.subckt\s+{re.escape(name)}(\s|$)", line, re.I)]
+    if len(headers) > 1:
+        raise BenchError(f"the netlist defines {name} {len(headers)} times")
+    if not headers:
+        return None
+    return [word for word in headers[0][2:] if "=" not in word and word.lower() != "params:"]
+
+
+def column_load(sample="both"):
+    """The sampling network on the column, with both gates or only the signal gate closed."""
+    reset_gate, reset_gate_bar = ("{vdd}", "0") if sample == "both" else ("0", "{vdd}")
+    if (ROOT / "cells" / "cds.sp").is_file():
+        return ("Xcds col shr shrb shs shsb vr vs vdd 0 cds\n"
+                f"Vshr shr 0 dc {reset_gate}\nVshrb shrb 0 dc {reset_gate_bar}\n"
+                "Vshs shs 0 dc {vdd}\nVshsb shsb 0 dc 0")
+    if sample == "both":
+        return "XCsample col 0 cap_cmim w=27.3u l=27.3u"
+    return "XCsample col 0 cap_cmim w=19.3u l=19.3u"
+
+
+def spice_number(text):
+    """A SPICE number such as 10f, 2.5meg or 1e-12, as a float."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    if not match:
+        raise BenchError(f"'{text}' is not a SPICE number")
+    scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+    return float(match[1]) * scale.get(match[2], 1.0)
+
+
+def amplifier_include(netlist_text):
+    """An include of the schematic CTIA where the netlist that signoff gives has none."""
+    if subcircuit_ports(netlist_text, "ctia") is not None:
+        return ""
+    return f'.include "{ROOT / "cells" / "ctia.sp"}"'

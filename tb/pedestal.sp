@@ -1,0 +1,54 @@
+pedestal of the signal sample against the column level
+
+.options method=gear reltol=1e-5 abstol=1e-15 vntol=1e-7 chgtol=1e-18
+
+.param level = 1.5
+
+* supplies
+VDD vdd 0 {vdd}
+VDDL vddl 0 {vddl}
+
+* column as the follower drives it, about 50 k at 2 uA, on the 1 pF line
+VCOLUMN column_source 0 {level}
+RCOLUMN column_source col 50k
+CCOLUMN col 0 1p
+
+* signal gate closed from the start and opened at 1.2 us, the reset gate open throughout
+VSHS shs_drive 0 PWL(0 {vddl} 1.2u {vddl} {1.2u+3n} 0)
+RSHS shs_drive shs 1k
+XBUFFER_SIGNAL signal_logic shs vddl 0 sg13g2_buf_1
+XINVERT_SIGNAL signal_logic_bar signal_logic vddl 0 sg13g2_inv_1
+XSHIFT_SIGNAL signal_logic signal_logic_bar signal_gate signal_gate_bar vddl vdd 0 lshift
+XBUFFER_RESET reset_logic 0 vddl 0 sg13g2_buf_1
+XINVERT_RESET reset_logic_bar reset_logic vddl 0 sg13g2_inv_1
+XSHIFT_RESET reset_logic reset_logic_bar reset_gate reset_gate_bar vddl vdd 0 lshift
+XCDS col reset_gate reset_gate_bar signal_gate signal_gate_bar vr vs vdd 0 cds
+* The reset hold node floats with its gate open, so 1 G to a source defines it.
+VHOLD_RESET reset_hold 0 1.5
+RHOLD_RESET vr reset_hold 1g
+
+.save v(vs) v(col)
+
+.control
+let first = 1.0
+let levels = 20
+let index = 0
+while index < levels
+  let point = first + 0.1*index
+  alterparam level = $&point
+  reset
+  tran 2n 1.6u
+  let held = -100
+  let column = -100
+  meas tran held find v(vs) at=1.55u
+  meas tran column find v(col) at=1.55u
+  if held < -10 or column < -10
+    echo pedestal: the held level at $&point V was not measured
+    quit 1
+  end
+  let pedestal = 1e3*(held - column)
+  echo "pedestal at $&point V: $&pedestal mV"
+  let index = index + 1
+end
+.endc
+.end
