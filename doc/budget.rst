@@ -1,15 +1,16 @@
 Error budget
 ============
 
-The nonlinearity and noise budgets split the specification's limits among the blocks. Each
-line gives the planned share and, where a bench isolates it, the figure measured on the
-schematic with the command that made it. No figure here comes from an extracted layout yet.
+The nonlinearity, noise and mismatch budgets split the specification's limits among the
+blocks. Each line gives the planned share and, where a bench isolates it, the measured figure
+with the command that made it. Figures marked extracted come from the drawn pixel and column
+source with the schematic CDS, bias, level shifters and dummy drive.
 
 Nonlinearity
 ------------
 
 The nonlinearity follows EMVA 1288 (Release 3.1, linearity). Because the relative deviation
-magnifies errors at the first fitted point (about 58 mV), each line is also given in microvolts
+magnifies errors at the first fitted point (about 56 mV), each line is also given in microvolts
 there.
 
 .. list-table::
@@ -17,41 +18,76 @@ there.
 
    * - Source
      - Share (typical)
-     - At 58 mV
+     - At 56 mV
      - Measured
    * - CTIA finite gain over the output range
      - 0.015 %
      - 9 uV
-     - DC gain 86.2 dB at the reset level and 93.3 dB at the top of the span, tt
-       (``signoff sim signoff/buntia.toml loop --corner tt``); its share is not isolated
+     - DC gain 86.1 dB at the reset level and 92.9 dB at the top of the span, tt, schematic
+       with the extracted wiring (``signoff sim signoff/buntia.toml loop --corner tt``); its
+       share is not isolated
    * - Follower and column source output conductance
      - 0.015 %
      - 9 uV
-     - not isolated
+     - the column's step per frame is straight to 0.008 % at ss, bcs, 3.15 V and -20 C, where
+       the column runs highest (first cut, schematic)
    * - SHS gate, signal-dependent charge injection and ramp lag
      - 0.020 %
      - 12 uV
-     - lag spread 5.5 uV at tt, 6.4 uV at ss_cold, 5.2 uV at ff_hot over the column range
-       (``signoff run signoff/buntia.toml``); the injection dominates the sweep's residual,
+     - lag spread 5.5 to 6.4 uV over the column range at the three corners, schematic
+       (``signoff sim signoff/buntia.toml cds``); the injection dominates the sweep's residual,
        see the recorded attempts below
    * - Cf voltage coefficient and parasitic feedback capacitance
      - 0.005 %
      - 3 uV
-     - cap_cmim has no voltage coefficient in the kit's model
+     - cap_cmim has no voltage coefficient in the kit's model, and the pixel's output is straight
+       to 0.002 % at the same crossing (first cut, schematic)
    * - Sampling instant and settling residue
      - 0.005 %
      - 3 uV
-     - settling error 0.0078 % at tt (``signoff run signoff/buntia.toml``)
+     - settling error SETTLETT at tt, extracted (run A of the README)
    * - Simulator tolerance
      - 0.005 %
      - 3 uV
-     - the first fitted point moves by 0.6 uV and the nonlinearity from 0.05855 to 0.05859 %
-       at ten times tighter tolerances (``make sweep-tight``)
+     - the first fitted point moved by 0.6 uV at ten times tighter tolerances (first cut,
+       schematic, ``make sweep-tight``); not rerun on the extracted core
    * - Total
      - 0.065 %
      - 39 uV
-     - 0.059 % at tt, 0.163 % at ss_cold, 0.145 % at ff_hot
-       (``signoff run signoff/buntia.toml``)
+     - 0.089 % at tt, 0.097 % at ss_cold, 0.081 % at ff_hot, extracted (run A)
+
+The signal gate takes more than its share. Its pedestal moves with the column level by about
+2 % of the column's move, a gain error that the fit takes up, and bends by up to 0.1 % of the
+span over a corner's column range (``make pedestal-curves``), which is what the sweep reads.
+
+Sweeps at the crossings
+-----------------------
+
+The locked corners pair slow transistors with large capacitors. The crossings that they do not
+pair were swept on the extracted core. The crossing of slow transistors with bcs capacitors is
+a row of signoff/crossings.toml (run B), and the others come from ``make crossing-sweeps``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Nonlinearity
+     - Smallest colsrc Vds
+   * - ss, bcs, 3.15 V, -20 C
+     - 0.091 %
+     - 525 mV
+   * - ff, wcs, 3.45 V, 85 C
+     - 0.048 %
+     - 1380 mV
+   * - ss, wcs, 3.15 V, 85 C
+     - 0.056 %
+     - 877 mV
+   * - ff, bcs, 3.15 V, 85 C
+     - 0.133 %
+     - 911 mV
+   * - ss, wcs, 3.45 V, -20 C
+     - 0.052 %
+     - 997 mV
 
 Noise
 -----
@@ -59,9 +95,10 @@ Noise
 The read noise is an estimate from .noise at the integrating operating point, weighted by
 4 sin^2(pi f T) for two samples 9 us apart. The kT/C of both sampling capacitors and the
 dark-current shot noise are added by hand, because ideal sampling and the bench's current
-source make no noise in .noise. All figures are at 85 C from
-``signoff sim signoff/buntia.toml noise --corner tt`` (and the other corners), where the
-five largest device contributors are listed.
+source make no noise in .noise. The operating point is held by a noiseless servo from the
+column back into PD, outside the pixel, so the extracted pixel is simulated as drawn. The
+figures at tt are extracted, at 85 C, from ``signoff sim signoff/buntia.toml noise --corner tt``,
+which lists the five largest device contributors.
 
 .. list-table::
    :header-rows: 1
@@ -71,34 +108,68 @@ five largest device contributors are listed.
      - Measured at tt, 85 C
    * - CTIA thermal and 1/f noise after CDS
      - 0.40 and 0.80 mV
-     - input device 0.23 mV, load 0.12 mV
+     - input device 0.230 mV, load 0.077 mV
    * - Bias lines VBP and VBCOL after decoupling
      - 0.20 mV
-     - reference 0.11 mV, VBP sink 0.09 mV
+     - reference 0.106 mV, VBP sink 0.096 mV
    * - Follower and column source
      - 0.15 mV
-     - column source 0.085 mV
+     - column source replica 0.077 mV
    * - All device noise at the column, CDS-weighted
-     - 
-     - 0.344 mV
+     -
+     - 0.343 mV
    * - kT/C of both sampling capacitors
      - 0.13 mV
      - 0.133 mV
-   * - Dark-current shot noise, 3.1 pA for 9 us
+   * - Dark-current shot noise, 3.1 pA for 9 us on the extracted 11.1 fF
      - 0.21 mV
-     - 0.201 mV
+     - 0.190 mV
    * - Total, root sum of squares, against 1.5 mV
      - 0.96 mV
-     - 0.419 mV at tt, 0.389 mV at ss_cold, 0.458 mV at ff_hot
+     - NOISETOTALS
 
-At 4095 clocks (81.9 us) the totals are 0.720, 0.662 and 0.792 mV.
+Conversion-gain mismatch
+------------------------
+
+The conversion gain is q over Cf times the follower's gain, and the follower's gain, 0.998 with
+its bulk on its source, hardly varies, so Cf sets the mismatch. A cap_cmim has a sigma of 1 %
+over the square root of its area in um2. The conversion gain's floor of 12 uV/e- at tt keeps Cf
+under about 13 fF, which is 9 um2 of MIM with a sigma of 0.33 %, so no single capacitor can
+reach the stretch row's 0.3 %. Two units of twice the value in series give the same Cf with
+each unit's error at half weight, so the pair's sigma is that of one unit divided by the square
+root of 2. Two 3.7 um squares of 13.7 um2 give 0.27 % each and 0.19 % for the pair, against
+0.39 % for the single 2.6 um square of the first cut. The node between the units has no DC path
+and is reset with the amplifier by its own switch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Feedback capacitor
+     - Sigma over mean, 30 samples at tt
+   * - first cut
+     - one 2.6 um square, schematic
+     - 0.0036 (the same circuit read 0.0046 with another order of mismatch draws)
+   * - series pair
+     - two 3.7 um squares in series, schematic
+     - 0.0025
+   * - series pair, kept
+     - two 3.7 um squares in series, extracted
+     - 0.0019 (run A)
+
+Mismatch records
+----------------
+
+``make mismatch-records`` runs the settle bench at ten fixed seeds and the typical sweep at
+five. MISMATCHRECORDS
 
 Recorded attempts on nonlinearity
 ---------------------------------
 
-The typical row is met. The stretch row (0.10 % at every corner) is not, and each attempt at it
-is recorded here with the sweep's figure at each corner run, from
-``signoff sim signoff/buntia.toml sweep --corner C --samples 0`` on the schematic.
+The typical and every-corner rows are met. Each attempt at the stretch row (0.10 % at every
+corner) is recorded here with the sweep's figure at each corner run, from
+``signoff sim signoff/buntia.toml sweep --corner C --samples 0`` and
+``signoff sim signoff/crossings.toml sweep --corner ss_bcs_cold --samples 0``.
 
 .. list-table::
    :header-rows: 1
@@ -108,37 +179,69 @@ is recorded here with the sweep's figure at each corner run, from
      - tt
      - ss_cold
      - ff_hot
+     - ss, bcs, cold
      - Kept
    * - first cut
-     - half-size sampling dummies, 4/2 level shifter output drivers
+     - half-size sampling dummies, 4/2 level shifter output drivers, schematic
      - 0.149 %
      - 0.170 %
      - 0.051 %
+     - not run
      - no, misses the typical row
    * - 1
-     - dummies 0.8 of the nMOS and 0.45 of the pMOS switch on both gates, 8/4 output drivers
+     - dummies 0.8 of the nMOS and 0.45 of the pMOS switch on both gates, 8/4 output drivers,
+       schematic
      - 0.059 %
      - 0.163 %
      - 0.145 %
-     - yes
+     - 0.198 %
+     - replaced by attempt 3
    * - 2
-     - half-size dummies with the 8/4 output drivers
+     - half-size dummies with the 8/4 output drivers, schematic
      - 0.123 %
      - not run
      - 0.121 %
+     - not run
      - no, misses the typical row
+   * - 3a
+     - attempt 1's order, dummies 1.15 and 0.6, extracted
+     - 0.091 %
+     - not run
+     - 0.186 %
+     - 0.113 %
+     - no
+   * - 3b
+     - nMOS half opens one inverter before the pMOS half, dummies 0.85 and 0.25, extracted
+     - 0.081 %
+     - 0.133 %
+     - 0.078 %
+     - 0.123 %
+     - no
+   * - 3c
+     - as 3b with dummies 0.775 and 0.25, extracted
+     - 0.089 %
+     - 0.097 %
+     - 0.081 %
+     - 0.091 %
+     - yes
 
-At ss_cold the CDS step per frame falls steadily from 50.11 to 49.66 mV over the column range
-of 1.76 to 2.56 V, a curvature of the pMOS half's charge that both designs share. At ff_hot the
-faster gate edge raises the residual. Two candidates remain for a third attempt: OUT leading
-OUTB by one more inversion so that the pMOS half always opens last, and bottom-plate sampling,
-which changes how the held value is read.
+Attempt 3 tried both candidates that attempt 1 left. Bottom-plate sampling, with an nMOS switch
+opening each hold capacitor's bottom plate before its transmission gate, left the two plates
+floating together while the gate opened. The gate's edges then moved the pair by up to 1.2 V,
+and above 2.3 V of column at ff_hot the bottom plate fell to -0.2 V, where its switch's junction
+conducts, so it was dropped after the pedestal bench. The fixed order (3b, 3c) keeps the pMOS
+half on while the nMOS half opens, so the nMOS charge splits by the capacitances on the two
+sides at every level, and the dummies were sized from the pedestal bench's curves at the three
+corners and two crossings (``make pedestal-curves``). With 3c the three locked corners read
+under the stretch row's 0.10 %, with 11 % of margin left on the typical row. Fast transistors
+with bcs capacitors at 3.15 V and 85 C, a crossing, read 0.133 %.
 
 Deviation of each point at tt
 -----------------------------
 
-The typical sweep's fitted points, from ``signoff run signoff/buntia.toml`` on the schematic.
-The frames at 8.12, 8.70 and 9.28 us lie above 95 % of the span and are not fitted.
+The typical sweep's fitted points, extracted, from ``signoff sim signoff/buntia.toml sweep
+--corner tt --samples 0`` (the same deck as run A). The frames at 8.70 and 9.28 us lie above
+95 % of the span and are not fitted.
 
 .. list-table::
    :header-rows: 1
@@ -148,54 +251,58 @@ The frames at 8.12, 8.70 and 9.28 us lie above 95 % of the span and are not fitt
      - Deviation (%)
      - Deviation (uV)
    * - 0.58
-     - 59.750
-     - +0.0245
-     - +14.6
+     - 56.148
+     - -0.0850
+     - -47.8
    * - 1.16
-     - 114.417
-     - -0.0520
-     - -59.5
+     - 109.450
+     - +0.0497
+     - +54.4
    * - 1.74
-     - 169.151
-     - -0.0400
-     - -67.7
+     - 162.732
+     - +0.0842
+     - +137.1
    * - 2.32
-     - 223.934
-     - -0.0115
-     - -25.8
+     - 215.989
+     - +0.0900
+     - +194.5
    * - 2.90
-     - 278.750
-     - +0.0171
-     - +47.7
+     - 269.214
+     - +0.0818
+     - +220.4
    * - 3.48
-     - 333.574
-     - +0.0391
-     - +130.5
+     - 322.404
+     - +0.0654
+     - +210.8
    * - 4.06
-     - 388.383
-     - +0.0510
-     - +198.0
+     - 375.557
+     - +0.0437
+     - +164.0
    * - 4.64
-     - 443.152
-     - +0.0507
-     - +224.8
+     - 428.673
+     - +0.0187
+     - +80.1
    * - 5.22
-     - 497.856
-     - +0.0376
-     - +187.3
+     - 481.754
+     - -0.0080
+     - -38.5
    * - 5.80
-     - 552.486
-     - +0.0136
-     - +75.2
+     - 534.806
+     - -0.0348
+     - -186.2
    * - 6.38
-     - 607.048
-     - -0.0171
-     - -104.1
+     - 587.840
+     - -0.0597
+     - -351.0
    * - 6.96
-     - 661.587
-     - -0.0464
-     - -307.1
+     - 640.880
+     - -0.0796
+     - -510.2
    * - 7.54
-     - 716.162
-     - -0.0661
-     - -473.5
+     - 693.976
+     - -0.0885
+     - -614.2
+   * - 8.12
+     - 747.217
+     - -0.0766
+     - -572.7

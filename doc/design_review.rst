@@ -166,16 +166,22 @@ shifters, through ``signoff sim`` of the configuration and bench named.
        -20 C, although the devices on that node leak 0.02 to 0.04 fA.
      - minor
      - The current came from ngspice's Newton tolerance on a node without a DC path (see
-       Design failures). The photodiode carries its current through a 0 V source, whose
-       branch current is converged to abstol.
-     - on the first cut's cells at that crossing the ramp fell from 1.5 pA to 0.5 fA, with
-       reltol unchanged (settle bench)
+       Design failures), not from a device. The settle bench now measures the drift of the
+       released pixel output with no photocurrent at every corner and crossing.
+     - rows release_drift and release_drift_crossed, at most 10 uV/us (0.1 pA on Cf);
+       0.10 uV/us at that crossing, extracted (settle of crossings)
    * - C6
      - The sweep at slow transistors with bcs passives, 3.15 V and -20 C read 0.1977 % against
        0.20 %, a gain compression from the signal gate.
      - serious
-     - SIXFIX
-     - SIXCOVER
+     - The pixel output and the column were straight to 0.002 and 0.008 % there, so the bend
+       came from the signal gate, whose nMOS half turns off inside that corner's column range.
+       Each level shifter now opens the nMOS half one inverter before the pMOS half, so the
+       nMOS charge splits by the capacitances on the two sides at every level, and the dummies
+       are 0.775 and 0.25 of their switches, sized on a bench of the pedestal against the
+       column level.
+     - row nl_crossed of signoff/crossings.toml, 0.091 % at that crossing, extracted (sweep of
+       crossings); the other crossings by make crossing-sweeps, recorded in Error budget
    * - C7
      - The noise bench took its runner and helpers from the loop bench.
      - minor

@@ -117,16 +117,22 @@ Integrating node current at reltol 1e-5
    With a 0 V source in series with each element on the node, the currents summed to under
    1 fA and the ramp was gone, and at reltol 1e-6 it fell to 3 fA. The node has no DC path,
    and ngspice judged its Newton solution by the node voltage alone, to reltol times 0.74 V.
-   The photodiode bench model now carries its current through a 0 V source, whose branch
-   current is converged to abstol. On the first cut's cells the ramp is then 0.5 fA at reltol
-   1e-5.
+   A 0 V source in the photodiode, whose branch current is converged to abstol, removed it on
+   the first cut's cells but stalled the settle bench at the cold corners for over 30 minutes,
+   so it was taken out again. The drawn pixel's released output drifts by 0.10 uV/us at
+   that crossing, and the settle bench holds the drift to 10 uV/us at every corner and
+   crossing.
 
 Sweep bent by the signal gate at slow transistors with bcs capacitors
    The sweep read 0.1977 % at ss, bcs, 3.15 V and -20 C. The pixel output and the column were
    straight there to 0.002 % and 0.008 %, while the held step per frame fell from 60.75 to
    60.03 mV against a steady 60.68 mV at the column. The nMOS half of the signal gate turns
    off inside that corner's column range, and the share of its charge left on the hold node
-   changed with the level as it did. SIXFAILURE
+   changed with the level as it did. Dummies resized alone (1.15 and 0.6 of the switches) fixed
+   that crossing but bent the fast corner to 0.186 %. Each level shifter now opens the nMOS half
+   one inverter before the pMOS half, which still ties the hold node to the column, so the nMOS
+   charge splits by the capacitances on the two sides whatever the level. With dummies of 0.775
+   and 0.25 of the switches the crossing reads 0.091 % on the extracted core.
 
 Floating middle node of the feedback capacitor
    With Cf split into two units, the node between them has no DC path while reset is open,

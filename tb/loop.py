@@ -9,8 +9,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure.loop import phase_margin, tian_loop_gain, worse
 from measure.spicedata import read_wrdata
-from tb.bench import (AMPLIFIER_CURRENT, BOLTZMANN_OVER_CHARGE, PIXEL_PORTS, ROOT, SPAN, BenchError, amplifier_include,
-                      column_load, environment, run_bench, simulate, spice_number)
+from tb.bench import (AMPLIFIER_CURRENT, BOLTZMANN_OVER_CHARGE, PIXEL_PORTS, ROOT, SPAN, BenchError, column_load,
+                      environment, run_bench, simulate, spice_number)
 
 CAPACITANCE_TOLERANCE = 0.01
 
@@ -32,7 +32,7 @@ def probed_pixel(text):
     input_node, output_node, ground_node = nodes[0], nodes[1], nodes[6]
     nodes[1] = "loop_amplifier_output"
     nodes[6] = "loop_amplifier_ground"
-    lines[amplifier[0]] = " ".join([name] + nodes + ["ctia"])
+    lines[amplifier[0]] = " ".join([name] + nodes + ["ctia_loop"])
     lines[header[0]] = lines[header[0]].replace("pixel", "pixel_loop", 1)
     probe = [
         f"Vprobe loop_amplifier_output {output_node} dc 0 ac {{vac}}",
@@ -46,6 +46,70 @@ def probed_pixel(text):
         raise BenchError("cells/pixel.sp must end its one subcircuit with .ends")
     lines[ends[0]:ends[0]] = probe
     return "\n".join(lines) + "\n", output_node.lower()
+
+
+AMPLIFIER_PORTS = {"pd": "IN", "out": "OUT", "vbp": "VBP", "vcp": "VCP", "vcn": "VCN", "vdd": "VDD", "vss": "VSS"}
+AMPLIFIER_INNER = {"xamplifier_drain": "drain", "xamplifier_source": "source"}
+
+
+def subcircuit_body(text, name):
+    """Element lines of one subcircuit, continuation lines joined."""
+    lines = text.replace("\n+", " ").splitlines()
+    starts = [index for index, line in enumerate(lines) if re.match(rf"\s*\.subckt\s+{re.escape(name)}\s", line, re.I)]
+    if len(starts) != 1:
+        raise BenchError(f"the netlist defines {name} {len(starts)} times")
+    body = []
+    for line in lines[starts[0] + 1:]:
+        if line.strip().lower().startswith(".ends"):
+            return body
+        body.append(line)
+    raise BenchError(f"subcircuit {name} has no .ends")
+
+
+def schematic_nets(text):
+    """Nets of the schematic pixel: its ports and every node of its instances."""
+    nets = {port.lower() for port in PIXEL_PORTS}
+    for line in subcircuit_body(text, "pixel"):
+        fields = line.split()
+        if fields and fields[0][0] in "xX":
+            nodes = [field for field in fields[1:] if "=" not in field][:-1]
+            nets.update(node.lower() for node in nodes)
+    return nets
+
+
+def extracted_wiring(netlist_text, nets):
+    """The drawn pixel's wiring capacitors as lines for the schematic copy: those between its nets, and those
+    that reach the amplifier's inner nets, with any other end of those taken to VSS."""
+    if not re.search(r"^\s*\.subckt\s+pixel\s", netlist_text, re.I | re.M):
+        return [], []
+    pixel_lines, amplifier_lines = [], []
+    for line in subcircuit_body(netlist_text, "pixel"):
+        fields = line.split()
+        if not fields or fields[0][0] not in "cC":
+            continue
+        if len(fields) != 4:
+            raise BenchError(f"unexpected wiring capacitor '{line.strip()}'")
+        name, first, second, value = fields[0], fields[1].lower(), fields[2].lower(), spice_number(fields[3])
+        if first in AMPLIFIER_INNER or second in AMPLIFIER_INNER:
+            ends = [AMPLIFIER_INNER.get(node, AMPLIFIER_PORTS.get(node, "VSS")) for node in (first, second)]
+            amplifier_lines.append(f"Cwiring_{name} {ends[0]} {ends[1]} {value:.6g}")
+        elif first in nets and second in nets:
+            pixel_lines.append(f"Cwiring_{name} {first} {second} {value:.6g}")
+        else:
+            raise BenchError(f"wiring capacitor {name} joins {first} and {second}, which the schematic pixel lacks")
+    return pixel_lines, amplifier_lines
+
+
+def with_lines(text, name, new_name, lines):
+    """A subcircuit renamed, with lines added before its .ends."""
+    body = text.splitlines()
+    headers = [index for index, line in enumerate(body) if re.match(rf"\s*\.subckt\s+{re.escape(name)}\s", line, re.I)]
+    ends = [index for index, line in enumerate(body) if line.strip().lower().startswith(".ends")]
+    if len(headers) != 1 or len(ends) != 1:
+        raise BenchError(f"expected one subcircuit {name} in its file")
+    body[headers[0]] = re.sub(rf"(\.subckt\s+){re.escape(name)}", rf"\g<1>{new_name}", body[headers[0]], flags=re.I)
+    body[ends[0]:ends[0]] = lines
+    return "\n".join(body) + "\n"
 
 
 def tian_return_ratio(voltage_path, current_path):
@@ -69,7 +133,6 @@ def run_mode(work, mode, level, cpd, output):
     deck = Template((ROOT / "tb" / "loop.sp").read_text()).substitute(
         header=environment("SIGNOFF_HEADER"),
         netlist=netlist,
-        amplifier=amplifier_include(Path(netlist).read_text()),
         root=ROOT,
         pixel=work / "pixel_loop.sp",
         output=output,
@@ -112,8 +175,12 @@ def main():
     work = Path(environment("SIGNOFF_DIR"))
     cpd = os.environ.get("SIGNOFF_CPD") or "20f"
     temp = float(environment("SIGNOFF_TEMP"))
-    pixel, output = probed_pixel((ROOT / "cells" / "pixel.sp").read_text())
-    (work / "pixel_loop.sp").write_text(pixel)
+    # The drawn pixel's schematic has no wire loads, so the extracted wiring goes into the copies.
+    schematic = (ROOT / "cells" / "pixel.sp").read_text()
+    pixel, output = probed_pixel(schematic)
+    pixel_wiring, amplifier_wiring = extracted_wiring(Path(environment("SIGNOFF_NETLIST")).read_text(), schematic_nets(schematic))
+    amplifier = with_lines((ROOT / "cells" / "ctia.sp").read_text(), "ctia", "ctia_loop", amplifier_wiring)
+    (work / "pixel_loop.sp").write_text(with_lines(pixel, "pixel_loop", "pixel_loop", pixel_wiring) + amplifier)
 
     reset = run_mode(work, "reset", 0, cpd, output)
     integrate = run_mode(work, "integrate", 0, cpd, output)

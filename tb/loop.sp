@@ -1,7 +1,6 @@
 loop gain of the pixel CTIA
 .include "$header"
 .include "$netlist"
-$amplifier
 .include "$root/tb/photodiode.sp"
 .include "$pixel"
 

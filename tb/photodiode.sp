@@ -1,11 +1,5 @@
 .subckt photodiode PD VSS cpd=20f iphoto=1n bias=0.66
 
-* The integrating node has no DC path. With no branch current of its own, ngspice judged its
-* Newton solution by the node voltage alone and, at reltol 1e-5, left a steady 1.5 pA in the
-* node at ss, 3.45 V and -20 C. This 0 V source makes the photodiode's current a solved branch,
-* converged to abstol.
-Vcurrent PD cathode 0
-
 * The kit's dantenna card leaks about 71 pA at 27 C and 0.29 nA at 85 C per instance,
 * whatever its size, from its soft-breakdown fit. That is four decades above the
 * specified dark current and its shot noise would dominate .noise, so the n+/p-substrate
@@ -28,19 +22,19 @@ Vcurrent PD cathode 0
 .param perimeter = {4*side}
 
 * depletion charge, linear below 0.3 V forward
-Cjunction cathode VSS Q='area*area_cap*area_vj/(1-area_m)*((1+max(v(cathode,VSS),-0.3)/area_vj)**(1-area_m)-1)
-+ + perimeter*perimeter_cap*perimeter_vj/(1-perimeter_m)*((1+max(v(cathode,VSS),-0.3)/perimeter_vj)**(1-perimeter_m)-1)
-+ + (area*area_cap*(1-0.3/area_vj)**(-area_m) + perimeter*perimeter_cap*(1-0.3/perimeter_vj)**(-perimeter_m))*min(v(cathode,VSS)+0.3,0)'
+Cjunction PD VSS Q='area*area_cap*area_vj/(1-area_m)*((1+max(v(PD,VSS),-0.3)/area_vj)**(1-area_m)-1)
++ + perimeter*perimeter_cap*perimeter_vj/(1-perimeter_m)*((1+max(v(PD,VSS),-0.3)/perimeter_vj)**(1-perimeter_m)-1)
++ + (area*area_cap*(1-0.3/area_vj)**(-area_m) + perimeter*perimeter_cap*(1-0.3/perimeter_vj)**(-perimeter_m))*min(v(PD,VSS)+0.3,0)'
 
 * junction capacitance at the present level, in farads as volts, for printing
-Bcapacitance capacitance VSS V='area*area_cap*(1+max(v(cathode,VSS),-0.3)/area_vj)**(-area_m)
-+ + perimeter*perimeter_cap*(1+max(v(cathode,VSS),-0.3)/perimeter_vj)**(-perimeter_m)'
+Bcapacitance capacitance VSS V='area*area_cap*(1+max(v(PD,VSS),-0.3)/area_vj)**(-area_m)
++ + perimeter*perimeter_cap*(1+max(v(PD,VSS),-0.3)/perimeter_vj)**(-perimeter_m)'
 
 * forward conduction clamps PD if the amplifier saturates
-Bforward cathode VSS I='area*saturation*(1-exp(min(-v(cathode,VSS)/(1.009*8.617e-5*(temper+273.15)),40)))'
+Bforward PD VSS I='area*saturation*(1-exp(min(-v(PD,VSS)/(1.009*8.617e-5*(temper+273.15)),40)))'
 
 * dark current doubling every 7 K
-Bdark cathode VSS I='10f*pow(2,(temper-27)/7)'
+Bdark PD VSS I='10f*pow(2,(temper-27)/7)'
 
-Iphoto cathode VSS dc {iphoto}
+Iphoto PD VSS dc {iphoto}
 .ends photodiode

@@ -52,7 +52,7 @@ RSEL sel_drive sel 1k
 RSHR shr_drive shr 1k
 RSHS shs_drive shs 1k
 
-.save v(col) v(vr) v(vs) v(pd) v(xphotodiode.capacitance)
+.save v(col) v(vr) v(vs) v(pd) v(xphotodiode.capacitance) v(xchannel.xpixel.out)
 
 .control
 let span = 0.8
@@ -155,6 +155,20 @@ echo "step_down_V = $&step_down"
 let pulse_nA = 1e9*$pulse_value
 echo "pulse_current_nA = $&pulse_nA"
 wrdata settle.txt v(vr) v(vs)
+
+* drift of the released pixel output with no photocurrent, from 3 us to just before the step
+* With no DC path at the integrating node, a current that ngspice leaves in it at its
+* tolerances ramps OUT like a photocurrent. It read 1.5 pA at ss, 3.45 V and -20 C once.
+let out_early = -1
+let out_late = -1
+meas tran out_early find v(xchannel.xpixel.out) at=3u
+meas tran out_late find v(xchannel.xpixel.out) at=$&t_before_step
+if out_early <= 0 or out_late <= 0
+  echo settle: the released pixel output was not measured
+  quit 1
+end
+let release_drift_uV_per_us = (out_late - out_early)/(t_before_step - 3u)
+echo "release_drift_uV_per_us = $&release_drift_uV_per_us"
 
 * sample and tail windows of each case
 let t_sample = t_release + 1u
