@@ -45,7 +45,7 @@ there.
    * - Sampling instant and settling residue
      - 0.005 %
      - 3 uV
-     - settling error SETTLETT at tt, extracted (run A of the README)
+     - settling error 0.0014 % at tt, extracted (run A of the README)
    * - Simulator tolerance
      - 0.005 %
      - 3 uV
@@ -126,7 +126,9 @@ which lists the five largest device contributors.
      - 0.190 mV
    * - Total, root sum of squares, against 1.5 mV
      - 0.96 mV
-     - NOISETOTALS
+     - 0.414 mV at tt, 0.390 mV at ss_cold, 0.446 mV at ff_hot, extracted (run A)
+
+At 4095 clocks (81.9 us) the totals are 0.696, 0.645 and 0.758 mV.
 
 Conversion-gain mismatch
 ------------------------
@@ -161,7 +163,9 @@ Mismatch records
 ----------------
 
 ``make mismatch-records`` runs the settle bench at ten fixed seeds and the typical sweep at
-five. MISMATCHRECORDS
+five, extracted. The settling error of the ten samples lies between 0.0010 and 0.0040 %, and
+the nonlinearity of the five reads 0.080, 0.090, 0.091, 0.092 and 0.089 %, under the typical
+row's 0.10 % but with less margin than at the nominal point.
 
 Recorded attempts on nonlinearity
 ---------------------------------

@@ -118,7 +118,7 @@ The first cut was read block by block and bench by bench, and its loop, noise, l
 and sweep benches were run at the locked corners and at the crossings that they do not pair.
 Each case below was fixed at its cause and keeps a bench, a row or a test. Figures marked
 extracted come from the drawn pixel and column source with the schematic CDS, bias and level
-shifters, through ``signoff sim`` of the configuration and bench named.
+shifters, in the runs that the README names.
 
 .. list-table::
    :header-rows: 1
@@ -138,7 +138,7 @@ shifters, through ``signoff sim`` of the configuration and bench named.
        photocurrent pulse whose charge a first run calibrates and down through the reset, with
        both hold capacitors on it, and the reset release is the third case.
      - settle bench at every corner and crossing, which stops unless the step up is 0.8 V
-       within 2 mV; 0.0016 % at tt, extracted (settle of buntia)
+       within 2 mV; 0.0014 % at tt, extracted (run A of the README)
    * - C2
      - The bench column line was a MIM sized for 1 pF at tt, so 0.9 pF at every bcs corner.
      - minor
@@ -152,15 +152,16 @@ shifters, through ``signoff sim`` of the configuration and bench named.
      - The photodiode takes its bias as a parameter. The loop and noise benches set it from a
        first operating point and the settle bench from the reset level.
      - loop and noise benches print the photodiode's capacitance and stop if it is 1 % off;
-       10.00 and 30.00 fF at tt (loop of buntia)
+       10.00 and 30.00 fF at every corner (run A of the README)
    * - C4
      - The loop and noise benches checked the input device's current at the amplifier's VDD
        port, which carries the load current whatever the input device does.
      - minor
      - The loop bench senses the amplifier's VSS port and the noise bench the pixel's ground
        less the column source's current.
-     - with 1.4 uA drawn from PD in reset the old sense read 1.50 uA and the new one 0.10 uA,
-       which fails the check (loop bench, tt, schematic)
+     - loop and noise benches stop unless the sensed current lies within half and twice
+       1.5 uA. A loop run at tt with 1.4 uA drawn from PD in reset read 1.50 uA at the old
+       sense and 0.10 uA at the new one; that run is not kept as a test
    * - C5
      - 1.5 pA flowed into the integrating node after the reset release at ss, 3.45 V and
        -20 C, although the devices on that node leak 0.02 to 0.04 fA.
@@ -169,7 +170,7 @@ shifters, through ``signoff sim`` of the configuration and bench named.
        Design failures), not from a device. The settle bench now measures the drift of the
        released pixel output with no photocurrent at every corner and crossing.
      - rows release_drift and release_drift_crossed, at most 10 uV/us (0.1 pA on Cf);
-       0.10 uV/us at that crossing, extracted (settle of crossings)
+       -0.16 uV/us at that crossing, extracted (run B of the README)
    * - C6
      - The sweep at slow transistors with bcs passives, 3.15 V and -20 C read 0.1977 % against
        0.20 %, a gain compression from the signal gate.
@@ -180,8 +181,8 @@ shifters, through ``signoff sim`` of the configuration and bench named.
        nMOS charge splits by the capacitances on the two sides at every level, and the dummies
        are 0.775 and 0.25 of their switches, sized on a bench of the pedestal against the
        column level.
-     - row nl_crossed of signoff/crossings.toml, 0.091 % at that crossing, extracted (sweep of
-       crossings); the other crossings by make crossing-sweeps, recorded in Error budget
+     - row nl_crossed of signoff/crossings.toml, 0.091 % at that crossing, extracted (run B
+       of the README); the other crossings by make crossing-sweeps, recorded in Error budget
    * - C7
      - The noise bench took its runner and helpers from the loop bench.
      - minor
@@ -195,5 +196,6 @@ shifters, through ``signoff sim`` of the configuration and bench named.
        later and stayed there up to 10 ns, so the dummy is now driven through a dummy drive
        after the row's level shifter and resized to 0.32 um. The CDS bench holds its
        reset hold node on 1 G to a source.
-     - frame bench's pedestal row over 30 samples; the CDS bench's run.log shows no fallback
-       at any corner or crossing
+     - rows reset_pedestal and reset_dummy_timing of the reset bench at every corner: 14 to
+       23 mV, moving by at most 0.007 mV when the dummy's edge comes 5 ns later, extracted;
+       the CDS bench's run.log shows no fallback at any corner or crossing

@@ -116,10 +116,11 @@ Integrating node current at reltol 1e-5
    The 1.5 pA that ramped the integrating node at ss, 3.45 V and -20 C came from no device.
    With a 0 V source in series with each element on the node, the currents summed to under
    1 fA and the ramp was gone, and at reltol 1e-6 it fell to 3 fA. The node has no DC path,
-   and ngspice judged its Newton solution by the node voltage alone, to reltol times 0.74 V.
+   so only ngspice's tolerance on its voltage, reltol times 0.74 V, bounds the current that a
+   Newton solution leaves in it.
    A 0 V source in the photodiode, whose branch current is converged to abstol, removed it on
    the first cut's cells but stalled the settle bench at the cold corners for over 30 minutes,
-   so it was taken out again. The drawn pixel's released output drifts by 0.10 uV/us at
+   so it was taken out again. The drawn pixel's released output drifts by -0.16 uV/us at
    that crossing, and the settle bench holds the drift to 10 uV/us at every corner and
    crossing.
 
@@ -148,7 +149,7 @@ Reset pedestal with the middle-node switch
    extracted pixel at tt the released level rose by 117 mV with that drive and by 69 mV once the
    dummy's edge came 1 ns or more later, so the pedestal moved with the drive's timing. The
    dummy is now driven through a dummy drive after the row's level shifter and is 0.32 um wide,
-   which leaves 12 to 22 mV over the corners (reset bench).
+   which leaves 14 to 23 mV over the corners (reset bench).
 
 Input-device check read the load current
    The loop and noise benches took the input device's current at the amplifier's VDD port,

@@ -37,8 +37,8 @@ The pixel and the column source are drawn by one KLayout script each, which plac
 
 | block | area | extracted wiring | row on the block alone |
 | --- | --- | --- | --- |
-| pixel | 30.55 x 19.50 um, 596 um2 | 40.0 fF, of which 3.8 fF on PD and 12.0 fF on OUT | feedback capacitance from a 1 nA integration, 9 to 12.5 fF: PIXELCF |
-| colsrc | 15.78 x 7.24 um, 114 um2 | 14.7 fF | compliance at most 300 mV: COLSRCCOMP |
+| pixel | 30.55 x 19.50 um, 596 um2 | 40.0 fF, of which 3.8 fF on PD and 12.0 fF on OUT | feedback capacitance from a 1 nA integration, 9 to 12.5 fF: 11.13 at tt, 12.15 at ss_cold, 10.11 fF at ff_hot (C) |
+| colsrc | 15.78 x 7.24 um, 114 um2 | 14.7 fF | compliance at most 300 mV: 157 at tt, 140 at ss_cold, 201 mV at ff_hot (C) |
 
 ![pixel layout](doc/pixel_layout.png)
 
@@ -46,13 +46,28 @@ The pixel and the column source are drawn by one KLayout script each, which plac
 
 ## Results
 
-Figures marked extracted come from the drawn pixel and column source with the schematic CDS, bias, level shifters and dummy drive. The loop row is judged on the schematic, as the specification asks, and the pixel's schematic carries no wire loads since it was drawn. Each figure names the run that made it.
+Figures marked extracted come from the drawn pixel and column source with the schematic CDS, bias, level shifters and dummy drive. The loop row is judged on the schematic, as the specification asks, with the wiring capacitance that extraction finds on the drawn pixel's nets added to the bench's copy of it. Each figure names the run that made it.
 
-RESULTSTABLE
+| figure | limit | tt | ss_cold | ff_hot | source | run |
+| --- | --- | --- | --- | --- | --- | --- |
+| conversion gain, one frame (uV/e-) | 12 to 18 at tt, 11 to 20 at every corner | 14.76 | 13.52 | 16.35 | extracted | A |
+| nonlinearity, EMVA 1288 (%) | 0.10 at tt, 0.20 at every corner | 0.089 | 0.097 | 0.081 | extracted | A |
+| read noise at 85 C, .noise estimate (mV rms) | 1.5 | 0.414 | 0.390 | 0.446 | extracted | A |
+| CTIA phase margin, 10 and 30 fF (deg) | at least 60 | 71.7 | 72.2 | 71.2 | schematic with extracted wiring | A |
+| settling error in 2 us (% of 0.8 V) | 0.05 | 0.0014 | 0.0017 | 0.0022 | extracted | A |
+| power per channel (uW) | 40 at tt | 24.8 | | | extracted | A |
+| model against transistors (mV) | 0.4 | not built | | | | |
+| nonlinearity at every corner, stretch (%) | 0.10 | 0.089 | 0.097 | 0.081 | extracted | A |
+| conversion-gain mismatch, stretch (sigma/mean) | 0.003 | 0.0019 over 30 samples | | | extracted | A |
+| drift after the reset release, dark (uV/us) | 10 | 0.10 | -0.10 | 1.94 | extracted | A |
+| reset pedestal (mV) | 30 | 18.6 | 14.2 | 23.2 | extracted | A |
+| smallest colsrc Vds over the tt sweep (mV) | | 945 | | | extracted | A |
 
 Runs: A is `signoff run signoff/buntia.toml` and B is `signoff run signoff/crossings.toml`, both inside `make test` from the clean clone that checked this tree, and C is `signoff run` of signoff/pixel.toml and signoff/colsrc.toml in the same run. D is `make crossing-sweeps`, E is `make mismatch-records`, F is `make sweep-tight` after `make main`.
 
-CROSSINGSTEXT
+The crossings of the ranges that the locked corners do not pair (slow transistors with bcs capacitors, fast with wcs, slow and hot, fast and hot at 3.15 V, and the level shifters at 3.45 V against 1.08 V) are rows of signoff/crossings.toml, where every row is met (B). The sweep at slow transistors with bcs capacitors, 3.15 V and -20 C reads 0.091 % (B), and the other four crossings read 0.048 to 0.133 %, the highest fast and hot at 3.15 V (D, listed in Error budget). The worst phase margin there is 69.0 degrees at slow transistors with bcs capacitors and 10 fF, the worst read noise 0.451 mV and the worst settling error 0.011 % slow and hot.
+
+The feedback capacitor is 5.8 % larger drawn than in the schematic, from the coupling around its two units, so the extracted conversion gain is about 5 % below the schematic's.
 
 ## Use
 
@@ -69,7 +84,7 @@ Other targets are `make layout` (both GDS files), `make crossing-sweeps` (the sw
 
 ## Time
 
-TIMETEXT
+One extracted typical sweep (17 frames, 129 us of circuit time at reltol 1e-5) took 7.5 minutes of one core beside other runs. The whole CI run (`.ci/run`, with `signoff run` on the four configurations) took CITIME of wall time on 8 cores from a clean clone with an empty HOME, and its signoff runs add up to CORETIME core-minutes, under the 200 that a 2-core machine allows in 120 minutes.
 
 ## Documents
 
