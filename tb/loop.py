@@ -15,8 +15,9 @@ from tb.bench import (AMPLIFIER_CURRENT, BOLTZMANN_OVER_CHARGE, PIXEL_PORTS, ROO
 CAPACITANCE_TOLERANCE = 0.01
 
 
-def probed_pixel(text):
-    """The pixel with a Tian probe at the amplifier output, a sense in the amplifier's VSS port and a noiseless hold across Cf."""
+def probed_pixel(text, wiring=()):
+    """The pixel with a Tian probe at the amplifier output, a sense in the amplifier's VSS port, a noiseless hold across
+    Cf and the given wiring capacitors."""
     lines = text.splitlines()
     header = [index for index, line in enumerate(lines) if line.lower().startswith(".subckt pixel ")]
     amplifier = [index for index, line in enumerate(lines) if line.split() and line.split()[0][0] in "xX" and line.split()[-1].lower() == "ctia"]
@@ -33,7 +34,6 @@ def probed_pixel(text):
     nodes[1] = "loop_amplifier_output"
     nodes[6] = "loop_amplifier_ground"
     lines[amplifier[0]] = " ".join([name] + nodes + ["ctia_loop"])
-    lines[header[0]] = lines[header[0]].replace("pixel", "pixel_loop", 1)
     probe = [
         f"Vprobe loop_amplifier_output {output_node} dc 0 ac {{vac}}",
         "Iprobe 0 loop_amplifier_output dc 0 ac {iac}",
@@ -41,11 +41,7 @@ def probed_pixel(text):
         f"Vhold {output_node} loop_hold dc {{hold}}",
         f"Rhold loop_hold {input_node} 100G noisy=0",
     ]
-    ends = [index for index, line in enumerate(lines) if line.lower().startswith(".ends")]
-    if len(ends) != 1:
-        raise BenchError("cells/pixel.sp must end its one subcircuit with .ends")
-    lines[ends[0]:ends[0]] = probe
-    return "\n".join(lines) + "\n", output_node.lower()
+    return with_lines("\n".join(lines), "pixel", "pixel_loop", probe + list(wiring)), output_node.lower()
 
 
 AMPLIFIER_PORTS = {"pd": "IN", "out": "OUT", "vbp": "VBP", "vcp": "VCP", "vcn": "VCN", "vdd": "VDD", "vss": "VSS"}
@@ -177,10 +173,10 @@ def main():
     temp = float(environment("SIGNOFF_TEMP"))
     # The drawn pixel's schematic has no wire loads, so the extracted wiring goes into the copies.
     schematic = (ROOT / "cells" / "pixel.sp").read_text()
-    pixel, output = probed_pixel(schematic)
     pixel_wiring, amplifier_wiring = extracted_wiring(Path(environment("SIGNOFF_NETLIST")).read_text(), schematic_nets(schematic))
+    pixel, output = probed_pixel(schematic, pixel_wiring)
     amplifier = with_lines((ROOT / "cells" / "ctia.sp").read_text(), "ctia", "ctia_loop", amplifier_wiring)
-    (work / "pixel_loop.sp").write_text(with_lines(pixel, "pixel_loop", "pixel_loop", pixel_wiring) + amplifier)
+    (work / "pixel_loop.sp").write_text(pixel + amplifier)
 
     reset = run_mode(work, "reset", 0, cpd, output)
     integrate = run_mode(work, "integrate", 0, cpd, output)
