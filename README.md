@@ -84,7 +84,7 @@ Other targets are `make layout` (both GDS files), `make crossing-sweeps` (the sw
 
 ## Time
 
-One extracted typical sweep (17 frames, 129 us of circuit time at reltol 1e-5) took 7.5 minutes of one core beside other runs. The whole CI run (`.ci/run`, with `signoff run` on the four configurations) took CITIME of wall time on 8 cores from a clean clone with an empty HOME, and its signoff runs add up to CORETIME core-minutes, under the 200 that a 2-core machine allows in 120 minutes.
+One extracted typical sweep (17 frames, 129 us of circuit time at reltol 1e-5) took 399 s of one core inside the CI run, and the sweeps at ss_cold and ff_hot took 459 and 373 s. The whole CI run (`.ci/run`, with `signoff run` on the four configurations) took 17 minutes 11 seconds of wall time on 8 cores from a clean clone with an empty HOME, and its runs add up to 62 core-minutes, under the 200 that a 2-core machine allows in 120 minutes.
 
 ## Documents
 
