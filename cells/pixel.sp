@@ -11,9 +11,9 @@ XCfeedback_output middle OUT cap_cmim w=3.7u l=3.7u
 * reset
 XMreset OUT RST PD VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 * The dummy's gate turns on late, through a dummy drive after the row's level shifter, so the
-* switch has opened first. It takes the charge that the reset switch and the middle-node
-* switch leave on the integrating node, which keeps the released level within about 10 mV of
-* the reset level.
+* switch has opened first. It takes most of the charge that the reset switch and the
+* middle-node switch leave on the integrating node, and the released level sits 14 to 23 mV
+* above the reset level over the corners.
 XMreset_dummy PD RSTB PD VSS sg13_hv_nmos w=0.32u l=0.45u ng=1 m=1 as=0.166p ad=0.166p ps=1.58u pd=1.58u
 * The middle node of the feedback capacitor has no DC path, so it is reset with the amplifier.
 XMreset_middle middle RST OUT VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
