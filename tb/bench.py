@@ -58,13 +58,9 @@ def subcircuit_ports(text, name):
 def column_load(sample="both"):
     """The sampling network on the column, with both gates or only the signal gate closed."""
     reset_gate, reset_gate_bar = ("{vdd}", "0") if sample == "both" else ("0", "{vdd}")
-    if (ROOT / "cells" / "cds.sp").is_file():
-        return ("Xcds col shr shrb shs shsb vr vs vdd 0 cds\n"
-                f"Vshr shr 0 dc {reset_gate}\nVshrb shrb 0 dc {reset_gate_bar}\n"
-                "Vshs shs 0 dc {vdd}\nVshsb shsb 0 dc 0")
-    if sample == "both":
-        return "XCsample col 0 cap_cmim w=27.3u l=27.3u"
-    return "XCsample col 0 cap_cmim w=19.3u l=19.3u"
+    return ("Xcds col shr shrb shs shsb vr vs vdd 0 cds\n"
+            f"Vshr shr 0 dc {reset_gate}\nVshrb shrb 0 dc {reset_gate_bar}\n"
+            "Vshs shs 0 dc {vdd}\nVshsb shsb 0 dc 0")
 
 
 def spice_number(text):

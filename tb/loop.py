@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from measure.loop import phase_margin, tian_loop_gain, worse
 from measure.spicedata import read_wrdata
 from tb.bench import (AMPLIFIER_CURRENT, BOLTZMANN_OVER_CHARGE, PIXEL_PORTS, ROOT, SPAN, BenchError, column_load,
-                      environment, run_bench, simulate, spice_number)
+                      environment, run_bench, simulate, spice_number, subcircuit_ports)
 
 CAPACITANCE_TOLERANCE = 0.01
 
@@ -76,7 +76,7 @@ def schematic_nets(text):
 def extracted_wiring(netlist_text, nets):
     """The drawn pixel's wiring capacitors as lines for the schematic copy: those between its nets, and those
     that reach the amplifier's inner nets, with any other end of those taken to VSS."""
-    if not re.search(r"^\s*\.subckt\s+pixel\s", netlist_text, re.I | re.M):
+    if subcircuit_ports(netlist_text, "pixel") is None:
         return [], []
     pixel_lines, amplifier_lines = [], []
     for line in subcircuit_body(netlist_text, "pixel"):

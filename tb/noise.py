@@ -38,8 +38,7 @@ def cmim_instances(path):
 
 
 def sampling_capacitor_sizes():
-    cds = ROOT / "cells" / "cds.sp"
-    sampling = cmim_instances(cds) if cds.is_file() else [("19.3u", "19.3u")] * 2
+    sampling = cmim_instances(ROOT / "cells" / "cds.sp")
     if len(sampling) != 2:
         raise BenchError(f"expected two sampling capacitors, found {len(sampling)}")
     return {"reset_sample": sampling[0], "signal_sample": sampling[1]}
