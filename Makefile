@@ -4,7 +4,7 @@ VENV := build/venv
 PYTEST_VERSION := 9.0.2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl layout main test pytest logic signoff sweep-tight timing crossing-sweeps pedestal-curves clean
+.PHONY: all setup rtl layout main test pytest logic flow signoff sweep-tight timing crossing-sweeps pedestal-curves model-sweep datasheet clean
 
 all: rtl layout
 
@@ -42,6 +42,11 @@ pytest: setup
 
 logic: build/rtl/sequencer_directed.vvp
 	vvp -n $<
+	python3 tb/logic.py
+
+# the sequencer through the kit's OpenROAD flow, timed at the slow and fast corners
+flow:
+	python3 flow/run.py
 
 build/rtl/sequencer_directed.vvp: rtl/sequencer.sv tests/sequencer_directed.sv
 	mkdir -p build/rtl
@@ -94,6 +99,31 @@ pedestal-curves: rtl layout
 	for corner in tt ss_cold ff_hot ss_bcs_cold ff_wcs_hot; do \
 		echo "$$corner: $$(grep -h '^pedestal at' build/signoff/pedestal-$$corner/spec/pedestal/$$corner/run.log | \
 			awk '{printf "%s %s, ", $$3, $$5}')"; done
+
+# the model bench at the three corners, with the model's 4096 real-valued exposures
+MODEL_CORNERS := tt ss_cold ff_hot
+model-sweep: rtl layout
+	mkdir -p build/signoff
+	printf '%s\n' $(MODEL_CORNERS) | xargs -P 3 -I{} sh -c \
+		'signoff sim signoff/buntia.toml model --corner {} --samples 0 --out build/signoff/model-{} \
+		> build/signoff/model-{}.log 2>&1'; \
+	status=0; for corner in $(MODEL_CORNERS); do \
+		log=build/signoff/model-$$corner/spec/model/$$corner/command.log; \
+		echo "$$corner: $$(grep -h -E '^(nl_4096_pct|cg_4096_uV_per_e|max_err_mV|model exposures took)' $$log | tr '\n' ' ')"; \
+		grep -q '^nl_4096_pct' $$log || status=1; \
+	done; exit $$status
+
+# datasheet table and curves from the last signoff run, after make signoff
+PLOT_VENV := build/plot-venv
+MATPLOTLIB_VERSION := 3.10.8
+RUN ?= A
+datasheet: $(PLOT_VENV)/.done
+	$(PLOT_VENV)/bin/python doc/datasheet.py $(RUN)
+
+$(PLOT_VENV)/.done:
+	$(PYTHON_BASE) -m venv $(PLOT_VENV)
+	$(PLOT_VENV)/bin/pip install --quiet --no-cache-dir matplotlib==$(MATPLOTLIB_VERSION)
+	touch $@
 
 # wall time of one typical sweep
 timing: rtl layout

@@ -92,7 +92,7 @@ it is from the schematic of the first cut.
        the model is never compared.
      - minor
      - The model sweep takes real-valued exposures over 0 to 9.28 us.
-     - not built yet, listed as pending with the model
+     - the model bench runs 4096 real-valued exposures at each corner (make model-sweep)
    * - S1
      - The locked corners pair slow transistors with large capacitors and fast ones with small
        capacitors. The CTIA load is a MIM capacitor, so slow transistors with bcs capacitors
@@ -109,7 +109,8 @@ it is from the schematic of the first cut.
      - t_int is latched when start is accepted, start is ignored while busy, and t_int may
        change at any other time.
      - make logic runs the directed sequencer test, which writes t_int during a frame and
-       fails 20 checks when the counter is compared with the live port
+       fails 20 checks when the counter is compared with the live port, and the logic bench
+       writes t_int during frames and starts frames while busy
 
 Review of the first cut
 -----------------------

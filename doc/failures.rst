@@ -196,3 +196,28 @@ Dummy junction in the extracted pixel
    Magic gives the reset dummy, whose source and drain are both PD, PD's Metal1 area as its
    source junction, which adds about 2 fF to PD in the extracted netlist. The figures keep this
    pessimistic capacitance.
+
+Model curves from the first frame
+   The model's first curves came from the first frame after the operating point, and the model
+   then fell short of the extracted tt sweep by 0.18 mV at 0.58 us and 0.455 mV at 9.28 us. A
+   first frame integrates 0.35 mV less over the sweep than any later one, whether the frame
+   before it ran 1.5 or 10 us, which moves the later frames by only 20 uV. The block runs now
+   characterise the second frame, after a frame of no exposure as in the sweep. The node that
+   holds the first frame's difference was not isolated.
+
+Follower curve broken at the reset sample
+   The reset sample takes its 0.56 pF off the column, and the follower's lag along the 1 nA
+   ramp falls by 3.2 mV at tt. A follower curve read across that moment put a 3 mV step into
+   the model at the reset sample's level. The ramp run now opens its reset gate 0.5 us after
+   the release, and the reset gate's pedestal, read against that curve, carries the lag with
+   both gates closed.
+
+Gates that open together
+   With no exposure both gates open in one instant and hold the same level, while the two
+   pedestals read with one gate open at a time differ by 2.7 mV. The model gives both gates the
+   signal gate's pedestal when they open together, and the signal gate's run opens its gate
+   alone even at the reset sample's level.
+
+Block runs in one deck
+   The four characterisation channels in one deck ran for over 11 minutes of one core, since
+   the edges of each set the time steps of all. In four decks they take 20 to 130 s.

@@ -4,9 +4,11 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from measure.linearity import emva_nonlinearity
+from measure.linearity import emva_nonlinearity, weighted_fit
 
 SPAN = 0.8
+PHOTOCURRENT = 1e-9
+ELECTRON = 1.602176634e-19
 
 
 def read_sweep(path):
@@ -22,6 +24,12 @@ def read_sweep(path):
     return exposure, signal
 
 
+def conversion_gain(deviations, current=PHOTOCURRENT):
+    """Slope of the fit through the fitted points, in uV per electron at that photocurrent."""
+    _, slope = weighted_fit([x for x, _, _ in deviations], [y for _, y, _ in deviations])
+    return 1e6 * slope * ELECTRON / current
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     exposure, signal = read_sweep(folder / "sweep.txt")
@@ -31,6 +39,7 @@ def main():
               f"{deviation / 100 * value * 1e6:+.1f} uV")
     print(f"fitted {len(deviations)} of {len(exposure) - 1} frames between 5 and 95 % of {SPAN} V")
     print(f"nl_pct = {nl:.5f}")
+    print(f"cg_fit_uV_per_e = {conversion_gain(deviations):.5g}")
 
 
 if __name__ == "__main__":

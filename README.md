@@ -25,7 +25,8 @@ BUNTIA is a capacitive trans-impedance amplifier (CTIA) pixel-and-column readout
 | lshift | cells/lshift.sp | cross-coupled hv level shifter, both outputs from one latch node, OUTB one inverter after OUT |
 | dummy_drive | cells/dummy_drive.sp | two hv inverters that turn a dummy on after its switch has opened |
 | channel | cells/channel.sp | connections only: pixel, colsrc, cds, bias, four level shifters with their kit buffer and inverter cells, the reset dummy's drive |
-| sequencer | rtl/sequencer.sv | reset, integration and the two samples, 50 MHz, t_int latched when start is accepted |
+| sequencer | rtl/sequencer.sv, flow/ | reset, integration and the two samples, 50 MHz, t_int latched when start is accepted; through the kit's OpenROAD flow on sg13g2_stdcell by flow/run.py |
+| model | model/channel.sv | real-number SystemVerilog model of the channel, with curves that the model bench takes from block runs at each corner |
 
 The frame timing is given in clocks of 20 ns from the accepted start: the sampling gates close at 0.4 us, RST is released at 1.4 us, SHR opens at 2.4 us, SHS opens t_int clocks later and SEL falls 0.5 us after that. Start is ignored while busy, and t_int may change at any other time.
 
@@ -56,14 +57,18 @@ Figures marked extracted come from the drawn pixel and column source with the sc
 | CTIA phase margin, 10 and 30 fF (deg) | at least 60 | 71.7 | 72.2 | 71.2 | schematic with extracted wiring | A |
 | settling error in 2 us (% of 0.8 V) | 0.05 | 0.0014 | 0.0017 | 0.0022 | extracted | A |
 | power per channel (uW) | 40 at tt | 24.8 | | | extracted | A |
-| model against transistors (mV) | 0.4 | not built | | | | |
+| model against transistors, worst of 17 frames (mV) | 0.4 | 0.105 | 0.079 | 0.188 | model against extracted | G |
+| model nonlinearity, 4096 real-valued exposures (%) | | 0.135 | 0.153 | 0.110 | model | G |
+| sequencer bench failures, reset test unknown outputs | 0, 0 | 0, 0 | | | RTL with the model | A |
+| sequencer routing violations | 0 | 0 | | | layout from the kit's flow | A |
+| sequencer setup and hold slack, slow and fast corners, 5 % derate (ns) | at least 0 | setup 12.27 and 13.28, hold 0.248 and 0.103 | | | layout from the kit's flow | A |
 | nonlinearity at every corner, stretch (%) | 0.10 | 0.089 | 0.097 | 0.081 | extracted | A |
 | conversion-gain mismatch, stretch (sigma/mean) | 0.003 | 0.0019 over 30 samples | | | extracted | A |
 | drift after the reset release, dark (uV/us) | 10 | 0.10 | -0.10 | 1.94 | extracted | A |
 | reset pedestal (mV) | 30 | 18.6 | 14.2 | 23.2 | extracted | A |
 | smallest colsrc Vds over the tt sweep (mV) | | 945 | | | extracted | A |
 
-Runs: A is `signoff run signoff/buntia.toml` and B is `signoff run signoff/crossings.toml`, both inside `make test` from the clean clone that checked this tree, and C is `signoff run` of signoff/pixel.toml and signoff/colsrc.toml in the same run. D is `make crossing-sweeps`, E is `make mismatch-records`, F is `make sweep-tight` after `make main`.
+Runs: A is `signoff run signoff/buntia.toml` and B is `signoff run signoff/crossings.toml`, both inside `make test` from the clean clone that checked this tree, and C is `signoff run` of signoff/pixel.toml and signoff/colsrc.toml in the same run. D is `make crossing-sweeps`, E is `make mismatch-records`, F is `make sweep-tight` after `make main`, G is `make model-sweep`, and H is the model bench at tt on a copy of the tree with the CDS fault patch applied.
 
 The crossings of the ranges that the locked corners do not pair (slow transistors with bcs capacitors, fast with wcs, slow and hot, fast and hot at 3.15 V, and the level shifters at 3.45 V against 1.08 V) are rows of signoff/crossings.toml, where every row is met (B). The sweep at slow transistors with bcs capacitors, 3.15 V and -20 C reads 0.091 % (B), and the other four crossings read 0.048 to 0.133 %, the highest fast and hot at 3.15 V (D, listed in Error budget). The worst phase margin there is 69.0 degrees at slow transistors with bcs capacitors and 10 fF, the worst read noise 0.451 mV and the worst settling error 0.011 % slow and hot.
 
@@ -78,9 +83,9 @@ make main
 make test
 ```
 
-The project needs the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, ngspice 45 with its XSPICE code models, Icarus Verilog 13, KLayout 0.30, Magic, netgen and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failed item stands in signoff/pending, which CI prints. The Python measurement code uses the standard library only, and the tests run under pytest 9.0.2 in a virtual environment that `make test` creates in build/.
+The project needs the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, ngspice 45 with its XSPICE code models, Icarus Verilog 13, KLayout 0.30, Magic, netgen, the OpenROAD flow scripts in `$FLOW_HOME` with their Yosys, OpenROAD and OpenSTA, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failed item stands in signoff/pending, which CI prints. The Python measurement code uses the standard library only, and the tests run under pytest 9.0.2 in a virtual environment that `make test` creates in build/.
 
-Other targets are `make layout` (both GDS files), `make crossing-sweeps` (the sweep at the four crossings that CI does not run), `make mismatch-records` (the typical sweep at five fixed seeds and the settle bench at ten), `make pedestal-curves` (the signal sample's pedestal against the column level at five corners, which sized the sampling dummies), `make sweep-tight` (the typical sweep again at ten times tighter simulator tolerances, after `make main`), `make timing` (the wall time of one typical sweep) and `make logic` (the directed sequencer test in Icarus).
+Other targets are `make layout` (both GDS files), `make model-sweep` (the model bench at the three corners, with the model's 4096-point sweep), `make flow` (the sequencer through the kit's OpenROAD flow, timed at the slow and fast corners), `make datasheet RUN=A` (the datasheet's table and curves from the last `signoff run`, with a pinned matplotlib in its own virtual environment), `make crossing-sweeps` (the sweep at the four crossings that CI does not run), `make mismatch-records` (the typical sweep at five fixed seeds and the settle bench at ten), `make pedestal-curves` (the signal sample's pedestal against the column level at five corners, which sized the sampling dummies), `make sweep-tight` (the typical sweep again at ten times tighter simulator tolerances, after `make main`), `make timing` (the wall time of one typical sweep) and `make logic` (the directed sequencer test and the self-checking bench with the reset test, in Icarus).
 
 ## Time
 
@@ -88,4 +93,4 @@ One extracted typical sweep (17 frames, 129 us of circuit time at reltol 1e-5) t
 
 ## Documents
 
-The folder doc/ holds three documents: Design review, with the failing cases found in the plan and in the first cut and what covers each; Error budget, with the nonlinearity, noise and mismatch budgets, the measured figure beside each line and the recorded attempts on the stretch rows; and Design failures, with each failure met so far, its cause and its fix.
+The folder doc/ holds five documents: the Datasheet, with the pins, operating conditions, timing, electrical characteristics over the corners and the main curves; Channel model, with the model's equations, where each of its curves comes from and its agreement with the transistors; Design review, with the failing cases found in the plan and in the first cut and what covers each; Error budget, with the nonlinearity, noise and mismatch budgets, the measured figure beside each line and the recorded attempts on the stretch rows; and Design failures, with each failure met so far, its cause and its fix.
