@@ -52,8 +52,17 @@ build/rtl/sequencer_directed.vvp: rtl/sequencer.sv tests/sequencer_directed.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 
+# The configurations run side by side, so that the short runs of one fill the cores that the
+# long sweeps of another leave idle. Each log is printed once all have ended.
 signoff: rtl layout
-	set -e; for config in $(CONFIGS); do signoff run $$config; done
+	mkdir -p build/signoff
+	status=0; pids=""; \
+	for config in $(CONFIGS); do \
+		signoff run $$config > build/signoff/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/signoff/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 test: rtl layout pytest logic signoff
 

@@ -85,8 +85,9 @@ sweep does, and the curves come from its second frame.
        and the signal gate closed as in the sweep before its signal sample. Below its first
        point the curve goes on at the follower's gain over those 2 us.
    * - reset_gate
-     - held VR 70 ns after the gate's edge less the ramp run's column at the edge, at 18 levels
-       29 clocks apart, the gate opening for 80 ns at each with the signal gate closed
+     - held VR 70 ns after the gate's edge less the ramp run's column at the edge, at 9 levels
+       58 clocks apart from the reset sample's, the gate opening for 80 ns at each with the signal
+       gate closed
    * - signal_gate
      - the same for VS, with the reset gate open
    * - saturation_level, column_top
@@ -107,12 +108,15 @@ pedestals) for the sequencer's bench, which checks timing and not the circuit.
 Agreement with the transistors
 ------------------------------
 
-The model bench runs its own transistor sweep of 17 frames at 1 nA, the sweep bench's deck at ten
-times looser tolerances (reltol 1e-4), and the same sweep on the model through the sequencer in
-Icarus. It prints the worst difference as ``model.max_err_mV``, which the specification holds to
-0.4 mV at every corner, and the model's conversion gain and nonlinearity from the fit. At tt the
-looser tolerances move the extracted sweep by 15 uV at most against the sweep bench's (both
-from ``signoff sim``).
+The model bench runs its own transistor sweep of the sweep bench's 17 frames at 1 nA, and the
+same sweep on the model through the sequencer in Icarus. It prints the worst difference as
+``model.max_err_mV``, which the specification holds to 0.4 mV at every corner, and the model's
+conversion gain and nonlinearity from the fit. Its transistor sweep runs at ten times looser
+tolerances (reltol 1e-4) than the sweep bench, and it takes the sequencer's edge times on bench
+control lines in place of the cosimulation. At tt the looser tolerances moved the extracted
+sweep by 15 uV at most against the sweep bench's, and the control lines moved it by 2 uV at
+most against the cosimulated sequencer at the same tolerances (all from single runs of the
+decks at tt).
 
 The figures below are from ``make model-sweep`` (run G of the README), the model against the
 extracted core.

@@ -20,6 +20,9 @@ PHOTOCURRENT = 1e-9
 CLOCK = 20e-9
 SWEEP_FRAMES = 17
 SWEEP_STEP_CLOCKS = 29
+FIRST_ACCEPT = 520e-9
+FRAME_END_CLOCKS = 145
+COSIMULATION_DELAY = 10e-9
 MODEL_EXPOSURES = 4096
 LONGEST_EXPOSURE = 9.28e-6
 
@@ -39,10 +42,10 @@ RESET_SAMPLE = FRAME_START + 2.4e-6
 EDGE = 3e-9
 DRIVE_RESISTANCE = "1k"
 EARLY_RESET_SAMPLE = RESET_RELEASE + 0.5e-6
-# Each gate samples at the sweep's own steps of 29 clocks, open for 80 ns and closed again,
-# so the kick of each reclosing has half a microsecond to die before the next sample.
-SAMPLE_STEP = SWEEP_STEP_CLOCKS * CLOCK
-SAMPLES = 18
+# Each gate samples at every second level of the sweep, 58 clocks apart, open for 80 ns and
+# closed again, so the kick of each reclosing has a microsecond to die before the next sample.
+SAMPLE_STEP = 2 * SWEEP_STEP_CLOCKS * CLOCK
+SAMPLES = 9
 SAMPLE_OPEN = 80e-9
 HOLD_READ = 70e-9
 STOP = RESET_SAMPLE + (SAMPLES - 1) * SAMPLE_STEP + 0.5e-6
@@ -108,30 +111,46 @@ def characterisation_schedules():
 
 
 def characterisation_deck(name, header, netlist, vddl):
-    photocurrent, stop, lines = characterisation_schedules()[name]
+    photocurrent, stop, lines = sweep_schedule() if name == "transistor_sweep" else characterisation_schedules()[name]
     return Template((ROOT / "tb" / "model_characterise.sp").read_text()).substitute(
         header=header, netlist=netlist, pixel_include=pixel_include(Path(netlist).read_text()), root=ROOT,
         stdcells=standard_cells(), tolerances=TOLERANCES, photocurrent=f"{photocurrent:g}", name=name,
         stop=f"{stop:.9g}", **{line: pwl(transitions, vddl) for line, transitions in lines.items()})
 
 
-def sweep_deck(header, netlist):
-    """The sweep bench's deck on signoff's netlist, at the model bench's tolerances."""
-    text = (ROOT / "tb" / "sweep.sp").read_text()
-    replacements = {
-        ".include cells/pixel.sp": f'.include "{header}"\n.include "{netlist}"\n{pixel_include(Path(netlist).read_text())}',
-        ".include cells/channel.sp": f'.include "{standard_cells()}"\n.include "{ROOT}/cells/channel.sp"',
-        ".include tb/photodiode.sp": f'.include "{ROOT}/tb/photodiode.sp"',
-        "$ROOT": str(ROOT),
-    }
-    for old, new in replacements.items():
-        if old not in text:
-            raise BenchError(f"the sweep deck has no '{old}'")
-        text = text.replace(old, new)
-    tolerances = re.compile(r"^\.options method=gear .*$", re.M)
-    if len(tolerances.findall(text)) != 1:
-        raise BenchError("the sweep deck has not one line of tolerances")
-    return tolerances.sub(f".options method=gear {TOLERANCES}", text)
+def sweep_frames():
+    """(accepting edge, exposure, frame end) of the sweep bench's 17 frames, as its sequencer times them."""
+    frames, accept = [], FIRST_ACCEPT
+    for frame in range(SWEEP_FRAMES):
+        clocks = SWEEP_STEP_CLOCKS * frame
+        frames.append((accept, clocks * CLOCK, accept + (FRAME_END_CLOCKS + clocks) * CLOCK))
+        accept += (FRAME_END_CLOCKS + 1 + clocks) * CLOCK
+    return frames
+
+
+# The transistor sweep takes the sequencer's edge times on bench control lines, 10 ns after
+# each clock edge as the sweep bench's cosimulation gives them, without the cosimulation's
+# steps at every clock.
+def sweep_schedule():
+    lines = {"rst": [], "sel": [], "shr": [], "shs": []}
+    for accept, exposure, end in sweep_frames():
+        edge = accept + COSIMULATION_DELAY
+        lines["rst"] += [(edge, 1), (edge + RESET_RELEASE - FRAME_START, 0)]
+        lines["sel"] += [(edge, 1), (end + COSIMULATION_DELAY, 0)]
+        lines["shr"] += [(edge + GATES_CLOSE - FRAME_START, 1), (edge + RESET_SAMPLE - FRAME_START, 0)]
+        lines["shs"] += [(edge + GATES_CLOSE - FRAME_START, 1), (edge + RESET_SAMPLE - FRAME_START + exposure, 0)]
+    return PHOTOCURRENT, sweep_frames()[-1][2] + 0.2e-6, lines
+
+
+def transistor_sweep(work):
+    """Exposure and CDS output of each frame of the transistor sweep, read just before SEL falls."""
+    (_, _, reset_sample, signal_sample), _ = waveforms(work / "transistor_sweep.txt")
+    exposure, cds = [], []
+    for _, frame_exposure, end in sweep_frames():
+        moment = end + COSIMULATION_DELAY - 5e-9
+        exposure.append(frame_exposure)
+        cds.append(signal_sample(moment) - reset_sample(moment))
+    return exposure, cds
 
 
 def interpolate(xs, ys, x):
@@ -274,9 +293,9 @@ def main():
         return result
 
     names = list(characterisation_schedules())
-    # the sweep is the longest run, and the four block runs share two more threads beside it
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        sweep = pool.submit(timed, "sweep", sweep_deck(header, netlist))
+    # the sweep is the longest run, and the four block runs take turns on a second thread beside it
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        sweep = pool.submit(timed, "transistor_sweep", characterisation_deck("transistor_sweep", header, netlist, vddl))
         runs = {name: pool.submit(timed, name, characterisation_deck(name, header, netlist, vddl)) for name in names}
         characterised = {name: run.result() for name, run in runs.items()}
         sweep.result()
@@ -285,7 +304,7 @@ def main():
         raise BenchError("the characterisation printed no dark current")
     parameters = block_curves(work, abs(float(dark[1])))
     write_parameters(work / "model_parameters.txt", parameters)
-    transistor_exposure, transistor_cds = read_sweep(work / "sweep.txt")
+    transistor_exposure, transistor_cds = transistor_sweep(work)
     if len(transistor_exposure) != SWEEP_FRAMES:
         raise BenchError(f"the transistor sweep gave {len(transistor_exposure)} frames, {SWEEP_FRAMES} expected")
 

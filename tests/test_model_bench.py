@@ -131,3 +131,21 @@ def test_control_line_must_move():
     assert model.pwl([(1e-6, 1), (2e-6, 0)], 1.2) == "PWL(0 0 1e-06 0 1.003e-06 1.2 2e-06 1.2 2.003e-06 0)"
     with pytest.raises(BenchError):
         model.pwl([(1e-6, 1), (2e-6, 1)], 1.2)
+
+
+def test_sweep_frames_follow_the_sequencer():
+    frames = model.sweep_frames()
+    assert len(frames) == 17
+    # 146 clocks for the frame of no exposure, then 29 more for each later frame
+    assert frames[1][0] - frames[0][0] == pytest.approx(146 * 20e-9)
+    assert frames[2][0] - frames[1][0] == pytest.approx(175 * 20e-9)
+    assert frames[-1][1] == pytest.approx(9.28e-6)
+    assert frames[-1][2] == pytest.approx(129.02e-6)
+
+
+def test_sweep_schedule_opens_the_signal_gate_after_the_reset_gate():
+    _, _, lines = model.sweep_schedule()
+    reset_opens = [moment for moment, level in lines["shr"] if level == 0]
+    signal_opens = [moment for moment, level in lines["shs"] if level == 0]
+    for (_, exposure, _), reset, signal in zip(model.sweep_frames(), reset_opens, signal_opens):
+        assert signal - reset == pytest.approx(exposure, abs=1e-15)
