@@ -130,25 +130,25 @@ extracted core.
      - ss_cold
      - ff_hot
    * - worst error of the 17 frames (mV), limit 0.4
-     - 0.105
-     - 0.079
-     - 0.188
+     - 0.046
+     - 0.058
+     - 0.095
    * - conversion gain, sweep fit, model (uV/e-)
-     - 14.694
-     - 13.456
-     - 16.278
+     - 14.695
+     - 13.457
+     - 16.276
    * - conversion gain, sweep fit, transistors (uV/e-)
      - 14.696
      - 13.457
      - 16.282
    * - nonlinearity, 17 frames, model (%)
-     - 0.0862
-     - 0.0988
-     - 0.0796
+     - 0.0828
+     - 0.0973
+     - 0.0742
    * - nonlinearity, 17 frames, transistors (%)
      - 0.0884
      - 0.0971
-     - 0.0810
+     - 0.0809
    * - feedback capacitance (fF)
      - 11.133
      - 12.155
@@ -166,16 +166,15 @@ extracted core.
      - 0.10
      - 3121
 
-Every error but frame 0's is negative, and it grows with the exposure, so the model integrates
-0.01 to 0.02 % less than the transistors over the sweep's span. At tt the frame before the
-characterised one accounts for about 20 uV of it, since a longer frame before moves the next
-ramp that much (see Design failures). The rest was not traced. At ff_hot the reset sample's hold node leaks 58
-uV/us upward at 85 C, 0.54 mV over the longest exposure, and without its drift the model was
-0.349 mV high there.
+The frames whose signal sample falls on a level of the signal gate's curve, every second frame,
+agree within 5 to 24 uV at tt and ss_cold and within 73 uV at ff_hot. The frames between them
+take the pedestal interpolated over 58 clocks and read from 58 uV low to 68 uV high. At ff_hot
+the reset sample's hold node leaks 58 uV/us upward at 85 C, 0.54 mV over the longest exposure,
+and the model carries that drift on both held samples.
 
-The bench took 534 to 568 s of wall time at each corner, with its transistor sweep (502 to 539
-s) beside the four block runs (63 to 255 s each) on three threads, while the three corners ran at
-once on eight cores. The model's 17 frames take 0.2 s in Icarus.
+The bench took 393 to 442 s of wall time at each corner, with its transistor sweep (364 to 409
+s) on one thread and the four block runs (33 to 94 s each) on a second, while the three corners
+ran at once. The model's 17 frames take 0.2 s in Icarus.
 
 Full sweep
 ----------
@@ -194,30 +193,27 @@ nonlinearity of that sweep by the same EMVA 1288 fit.
      - ss_cold
      - ff_hot
    * - nonlinearity (%)
-     - 0.135
-     - 0.153
-     - 0.110
+     - 0.139
+     - 0.146
+     - 0.097
    * - conversion gain, fit (uV/e-)
-     - 14.694
-     - 13.457
-     - 16.275
-   * - fitted exposures, 5 to 95 % of 0.8 V
-     - 3466
-     - 3781
-     - 3132
+     - 14.695
+     - 13.458
+     - 16.274
    * - run time in Icarus (s)
-     - 33.3
-     - 27.8
-     - 31.9
+     - 28.3
+     - 32.1
+     - 27.5
 
-The 4096 exposures read more nonlinearity than the 17 frames, because they fit from the first
-exposure above 5 % of the span, at 40 mV, where the 17 frames begin at 56 to 62 mV. The largest
-relative deviation lies at that first point at tt and ss_cold (-0.186 and +0.190 %, about 75 uV),
-and at the top of the span at ff_hot. Below the first exposed sample of the signal gate's curve,
-29 clocks after the reset sample, the model interpolates that gate's pedestal linearly from the
-reset sample's level, which no transistor frame checks.
+The 4096 exposures read more nonlinearity than the 17 frames at tt and ss_cold, because they fit
+from the first exposure above 5 % of the span, at 40 mV, where the 17 frames begin at 56 to 62
+mV, and the relative deviation of a few tens of microvolts grows as the signal falls. Between the
+reset sample's level and the signal gate's next sample, 58 clocks higher, the model interpolates
+that gate's pedestal linearly, and no transistor frame checks the exposures below 29 clocks.
 
 The circuit fault of the CDS block, the signal sampling capacitor at a tenth of its width
 (``tests/faults/cds_signal_capacitor_decimal.patch``), moves the model's figures at tt to a
-conversion gain of 14.24 uV/e- and a nonlinearity of 1.32 %, from 14.69 uV/e- and 0.086 %
-(run H of the README). Its row is the CDS bench's signal capacitance.
+conversion gain of 14.28 uV/e- and a nonlinearity of 1.44 %, from 14.70 uV/e- and 0.083 %
+(run H of the README). Its row in the sign-off is the CDS bench's signal capacitance, which runs
+in seconds. The model then also misses the transistors by 238 mV, at the frame of no exposure,
+where the gates that open together no longer hold the same level.

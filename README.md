@@ -52,13 +52,14 @@ Figures marked extracted come from the drawn pixel and column source with the sc
 | figure | limit | tt | ss_cold | ff_hot | source | run |
 | --- | --- | --- | --- | --- | --- | --- |
 | conversion gain, one frame (uV/e-) | 12 to 18 at tt, 11 to 20 at every corner | 14.76 | 13.52 | 16.35 | extracted | A |
+| conversion gain, slope of the sweep's fit (uV/e-) | | 14.70 | 13.46 | 16.28 | extracted | A |
 | nonlinearity, EMVA 1288 (%) | 0.10 at tt, 0.20 at every corner | 0.089 | 0.097 | 0.081 | extracted | A |
 | read noise at 85 C, .noise estimate (mV rms) | 1.5 | 0.414 | 0.390 | 0.446 | extracted | A |
 | CTIA phase margin, 10 and 30 fF (deg) | at least 60 | 71.7 | 72.2 | 71.2 | schematic with extracted wiring | A |
 | settling error in 2 us (% of 0.8 V) | 0.05 | 0.0014 | 0.0017 | 0.0022 | extracted | A |
 | power per channel (uW) | 40 at tt | 24.8 | | | extracted | A |
-| model against transistors, worst of 17 frames (mV) | 0.4 | 0.105 | 0.079 | 0.188 | model against extracted | G |
-| model nonlinearity, 4096 real-valued exposures (%) | | 0.135 | 0.153 | 0.110 | model | G |
+| model against transistors, worst of 17 frames (mV) | 0.4 | 0.046 | 0.058 | 0.095 | model against extracted | A |
+| model nonlinearity, 4096 real-valued exposures (%) | | 0.139 | 0.146 | 0.097 | model | G |
 | sequencer bench failures, reset test unknown outputs | 0, 0 | 0, 0 | | | RTL with the model | A |
 | sequencer routing violations | 0 | 0 | | | layout from the kit's flow | A |
 | sequencer setup and hold slack, slow and fast corners, 5 % derate (ns) | at least 0 | setup 12.27 and 13.28, hold 0.248 and 0.103 | | | layout from the kit's flow | A |
@@ -76,7 +77,7 @@ The feedback capacitor is 5.8 % larger drawn than in the schematic, from the cou
 
 ## Use
 
-Two commands do all set-up on a fresh machine of this kind. The first builds the layouts and runs the main job, a frame and the 17-frame sweep at the typical corner, and prints the conversion gain and the nonlinearity. The second builds everything from source, runs the measurement tests and the directed sequencer test, and then `signoff run` whole on each configuration in signoff/.
+Two commands do all set-up on a fresh machine of this kind. The first builds the layouts and runs the main job, a frame and the 17-frame sweep at the typical corner, and prints the conversion gain and the nonlinearity. The second builds everything from source, runs the measurement tests, the directed sequencer test and the sequencer's self-checking bench with its reset test, and then `signoff run` whole on each configuration in signoff/, the four side by side.
 
 ```
 make main
@@ -89,7 +90,9 @@ Other targets are `make layout` (both GDS files), `make model-sweep` (the model 
 
 ## Time
 
-One extracted typical sweep (17 frames, 129 us of circuit time at reltol 1e-5) took 399 s of one core inside the CI run, and the sweeps at ss_cold and ff_hot took 459 and 373 s. The whole CI run (`.ci/run`, with `signoff run` on the four configurations) took 17 minutes 11 seconds of wall time on 8 cores from a clean clone with an empty HOME, and its runs add up to 62 core-minutes, under the 200 that a 2-core machine allows in 120 minutes.
+The whole CI run (`.ci/run`, with `signoff run` on the four configurations side by side) took 21 minutes 56 seconds of wall time on 8 cores from a clean clone with an empty HOME. Its processes add up to 155.5 core-minutes of user and system time, under the 200 that a 2-core machine allows in 120 minutes.
+
+Inside that run each extracted sweep (17 frames, 129 us of circuit time at reltol 1e-5) took 1098 to 1197 s of wall time, as twelve or more simulations shared the cores. The model bench took 547 to 699 s at each corner, of which 515 to 665 s was its own transistor sweep, and the sequencer's flow about three minutes on two threads. With only the model bench at the three corners running (`make model-sweep`, run G), it took 393 to 442 s at each corner.
 
 ## Documents
 
