@@ -221,3 +221,22 @@ Gates that open together
 Block runs in one deck
    The four characterisation channels in one deck ran for over 11 minutes of one core, since
    the edges of each set the time steps of all. In four decks they take 20 to 130 s.
+
+Hold-node leak at 85 C
+   The model's first complete bench read 0.349 mV at ff_hot, growing with the exposure, from the
+   model bench at that corner. The reset sample's hold node leaks 58 uV/us upward at 85 C, which
+   the model held flat. The ramp run now gives that drift from its held reset sample, and the
+   model applies it to both held samples from the moment each gate opens.
+
+Gate pedestals read 29 clocks apart
+   With the gates reopened every 29 clocks, each reclosing's kick had half a microsecond to die,
+   and the model read 0.08 to 0.11 mV low at the top of the sweep at the three corners. At every
+   second level, 58 clocks apart, the kick has a microsecond, and the worst error fell to 0.05 to
+   0.10 mV (``make model-sweep``).
+
+CI over 30 minutes
+   With the model bench's cosimulated sweep and the four configurations run one after another,
+   a clean CI run took 37 minutes 23 seconds on 8 cores. The model bench now drives its sweep by
+   bench control lines at the sequencer's edge times, which moves no frame by more than 2 uV,
+   and `make signoff` runs the configurations side by side. The clean run then took 21 minutes
+   56 seconds.

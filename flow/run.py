@@ -137,10 +137,10 @@ def flow(work):
                 raise FlowError(f"missing result: {environment[name]}")
         run([setting["OPENSTA_EXE"], "-no_init", "-no_splash", "-exit", str(FLOW / "timing.tcl")],
             folder / "sta.log", work, environment)
-        session = read(folder / "sta.log")
-        if re.search(r"^(Error|Warning)", session, re.M):
+        timing_log = read(folder / "sta.log")
+        if re.search(r"^(Error|Warning)", timing_log, re.M):
             raise FlowError(f"OpenSTA reported a problem, see {folder / 'sta.log'}")
-        if not annotated(session):
+        if not annotated(timing_log):
             raise FlowError(f"some nets have no parasitics at {corner}, see {folder / 'sta.log'}")
         figures[f"setup_slack_{corner}_ns"] = worst_slack(read(folder / "setup.rpt"))
         figures[f"hold_slack_{corner}_ns"] = worst_slack(read(folder / "hold.rpt"))

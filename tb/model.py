@@ -9,14 +9,12 @@ from string import Template
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from measure.linearity import emva_nonlinearity, weighted_fit
+from measure.linearity import emva_nonlinearity
 from measure.spicedata import read_wrdata
 from tb.bench import ROOT, SPAN, BenchError, environment, run_bench, simulate
 from tb.noise import pixel_include
-from tb.sweep_post import read_sweep
+from tb.sweep_post import PHOTOCURRENT, fitted_slope, per_electron, read_sweep
 
-ELECTRON = 1.602176634e-19
-PHOTOCURRENT = 1e-9
 CLOCK = 20e-9
 SWEEP_FRAMES = 17
 SWEEP_STEP_CLOCKS = 29
@@ -177,23 +175,22 @@ def waveforms(path):
 def block_curves(work, dark_current):
     """Parameters and curves of the model from the characterisation's waveforms."""
     (out, column_c, held_c, _), _ = waveforms(work / "ramp.txt")
-    (_, column_a, held_a, _), _ = waveforms(work / "reset_gate.txt")
+    (_, _, held_a, _), _ = waveforms(work / "reset_gate.txt")
     (_, column_b, _, held_b), _ = waveforms(work / "signal_gate.txt")
     _, saturating = waveforms(work / "saturation.txt")
     saturating_out, saturating_column = saturating[1], saturating[2]
-    at = lambda wave, moment: wave(moment)
     current = PHOTOCURRENT + dark_current
 
     # short integration, once the early reset sample has taken its gate's load off the column
     early, late = EARLY_RESET_SAMPLE + 0.5e-6, EARLY_RESET_SAMPLE + 2.5e-6
-    feedback = current * (late - early) / (at(out, late) - at(out, early))
-    gain = (at(column_c, late) - at(column_c, early)) / (at(out, late) - at(out, early))
+    feedback = current * (late - early) / (out(late) - out(early))
+    gain = (column_c(late) - column_c(early)) / (out(late) - out(early))
 
     # integrator from the release on, continued at its last slope towards saturation
     integrator = []
     moment = RESET_RELEASE
     while moment <= STOP - INTEGRATOR_STEP:
-        integrator.append((current * (moment - RESET_RELEASE), at(out, moment)))
+        integrator.append((current * (moment - RESET_RELEASE), out(moment)))
         moment += INTEGRATOR_STEP
     last_slope = (integrator[-1][1] - integrator[-101][1]) / (integrator[-1][0] - integrator[-101][0])
     integrator.append((integrator[-1][0] + 20e-15, integrator[-1][1] + 20e-15 * last_slope))
@@ -202,25 +199,25 @@ def block_curves(work, dark_current):
     follower = []
     moment = EARLY_RESET_SAMPLE + FOLLOWER_SETTLE
     while moment <= STOP - FOLLOWER_STEP:
-        point = (at(out, moment), at(column_c, moment))
+        point = (out(moment), column_c(moment))
         if not follower or point[0] > follower[-1][0] + 1e-6:
             follower.append(point)
         moment += FOLLOWER_STEP
     follower.insert(0, (follower[0][0] - 0.5, follower[0][1] - 0.5 * gain))
 
-    # gates, against the column of channel c at the digital edge
+    # gates, against the ramp run's column at the digital edge
     reset_gate, signal_gate, kicks = [], [], []
     for moment in sample_times():
-        level = at(column_c, moment)
-        reset_gate.append((level, at(held_a, moment + HOLD_READ) - level))
-        signal_gate.append((level, at(held_b, moment + HOLD_READ) - level))
-        kicks.append(abs(at(column_b, moment) - level))
+        level = column_c(moment)
+        reset_gate.append((level, held_a(moment + HOLD_READ) - level))
+        signal_gate.append((level, held_b(moment + HOLD_READ) - level))
+        kicks.append(abs(column_b(moment) - level))
     for curve, name in ((reset_gate, "reset gate"), (signal_gate, "signal gate")):
         if any(later[0] <= earlier[0] for earlier, later in zip(curve, curve[1:])):
             raise BenchError(f"the column does not rise through the {name}'s samples")
 
     # leakage of a hold node, from the reset sample that the ramp run holds after its early opening
-    drift = (at(held_c, EARLY_RESET_SAMPLE + 9e-6) - at(held_c, EARLY_RESET_SAMPLE + 1e-6)) / 8e-6
+    drift = (held_c(EARLY_RESET_SAMPLE + 9e-6) - held_c(EARLY_RESET_SAMPLE + 1e-6)) / 8e-6
 
     saturation = max(saturating_out)
     if not saturating_out[-1] > saturation - 0.01:
@@ -228,12 +225,12 @@ def block_curves(work, dark_current):
     if not saturation > integrator[-2][1]:
         raise BenchError(f"the pixel saturates at {saturation:.3f} V inside the integrator's curve")
     return {
-        "reset_level": at(out, RESET_RELEASE),
+        "reset_level": out(RESET_RELEASE),
         "saturation_level": saturation,
         "column_top": max(saturating_column),
         "dark_current": dark_current,
         "hold_drift": drift,
-        "deselected_column": at(column_c, FIRST_FRAME - 10e-9),
+        "deselected_column": column_c(FIRST_FRAME - 10e-9),
         "feedback_capacitance": feedback,
         "follower_gain": gain,
         "curves": {"integrator": integrator, "follower": follower, "reset_gate": reset_gate, "signal_gate": signal_gate},
@@ -273,8 +270,7 @@ def agreement(model_exposure, model_cds, transistor_exposure, transistor_cds):
 def fit(exposure, signal):
     """EMVA 1288 nonlinearity in percent and the fitted slope in V/s."""
     nl, deviations = emva_nonlinearity(exposure, signal, span=SPAN)
-    _, slope = weighted_fit([x for x, _, _ in deviations], [y for _, y, _ in deviations])
-    return nl, slope
+    return nl, fitted_slope(deviations)
 
 
 def main():
@@ -339,11 +335,11 @@ def main():
     print(f"bench took {time.monotonic() - started:.1f} s")
     figures = {
         "max_err_mV": 1e3 * max(abs(error) for error in errors),
-        "cg_uV_per_e": 1e6 * model_slope * ELECTRON / PHOTOCURRENT,
+        "cg_uV_per_e": per_electron(model_slope),
         "nl_pct": model_nl,
         "nl_4096_pct": long_nl,
-        "cg_4096_uV_per_e": 1e6 * long_slope * ELECTRON / PHOTOCURRENT,
-        "transistor_cg_uV_per_e": 1e6 * transistor_slope * ELECTRON / PHOTOCURRENT,
+        "cg_4096_uV_per_e": per_electron(long_slope),
+        "transistor_cg_uV_per_e": per_electron(transistor_slope),
         "transistor_nl_pct": transistor_nl,
         "feedback_fF": 1e15 * parameters["feedback_capacitance"],
         "follower_gain": parameters["follower_gain"],

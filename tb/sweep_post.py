@@ -24,10 +24,20 @@ def read_sweep(path):
     return exposure, signal
 
 
+def fitted_slope(deviations):
+    """Slope of the fit through the fitted points, in V/s."""
+    _, slope = weighted_fit([x for x, _, _ in deviations], [y for _, y, _ in deviations])
+    return slope
+
+
+def per_electron(slope, current=PHOTOCURRENT):
+    """A slope in V/s at that photocurrent, in uV per electron."""
+    return 1e6 * slope * ELECTRON / current
+
+
 def conversion_gain(deviations, current=PHOTOCURRENT):
     """Slope of the fit through the fitted points, in uV per electron at that photocurrent."""
-    _, slope = weighted_fit([x for x, _, _ in deviations], [y for _, y, _ in deviations])
-    return 1e6 * slope * ELECTRON / current
+    return per_electron(fitted_slope(deviations), current)
 
 
 def main():
