@@ -229,14 +229,15 @@ Hold-node leak at 85 C
    model applies it to both held samples from the moment each gate opens.
 
 Gate pedestals read 29 clocks apart
-   With the gates reopened every 29 clocks, each reclosing's kick had half a microsecond to die,
-   and the model read 0.08 to 0.11 mV low at the top of the sweep at the three corners. At every
-   second level, 58 clocks apart, the kick has a microsecond, and the worst error fell to 0.05 to
-   0.10 mV (``make model-sweep``).
+   With the signal gate reopened every 29 clocks, its run's column still stood up to 0.13 mV off
+   the undisturbed ramp at the next sample, from the kick of each reclosing, and the model read
+   0.08 to 0.19 mV low at the top of the sweep at the three corners. At every second level, 58
+   clocks apart, the kick has a microsecond to die, the column stands within 0.2 uV of the ramp,
+   and the worst error fell to 0.05 to 0.10 mV (``make model-sweep``).
 
 CI over 30 minutes
    With the model bench's cosimulated sweep and the four configurations run one after another,
    a clean CI run took 37 minutes 23 seconds on 8 cores. The model bench now drives its sweep by
-   bench control lines at the sequencer's edge times, which moves no frame by more than 2 uV,
-   and `make signoff` runs the configurations side by side. The clean run then took 21 minutes
+   bench control lines at the sequencer's edge times, which moved no frame by more than 2 uV at
+   tt, and `make signoff` runs the configurations side by side. The clean run then took 21 minutes
    56 seconds.
