@@ -1,17 +1,13 @@
-.subckt cds COL SHR SHRB SHS SHSB VR VS VDD VSS
+.subckt cds COL SHR SHRB SHS SHSB RESET_DUMMY_N RESET_DUMMY_P SIGNAL_DUMMY_N SIGNAL_DUMMY_P VR VS VDD VSS
 
 * reset sample gate
 * It copies the signal gate so that the two pedestals cancel in the dark frame.
 XMRN COL SHR VR VSS sg13_hv_nmos w=10u l=0.45u ng=2 m=1 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 XMRP COL SHRB VR VDD sg13_hv_pmos w=40u l=0.4u ng=8 m=1 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-XMRND VR RESET_DUMMY_N VR VSS sg13_hv_nmos w=7.75u l=0.45u ng=1 m=1 as=2.64p ad=2.64p ps=16.18u pd=16.18u
+XMRND VR RESET_DUMMY_N VR VSS sg13_hv_nmos w=7.75u l=0.45u ng=1 m=1 as=2.635p ad=2.635p ps=16.18u pd=16.18u
 XMRPD VR RESET_DUMMY_P VR VDD sg13_hv_pmos w=10u l=0.4u ng=2 m=1 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 * 19.3 um square gives 0.56 pF typical and 0.506 pF at the bcs corner
 XCR VR VSS cap_cmim w=19.3u l=19.3u
-
-* reset dummy drive
-XDRIVE_RESET_DUMMY_N SHRB RESET_DUMMY_N VDD VSS dummy_drive
-XDRIVE_RESET_DUMMY_P SHR RESET_DUMMY_P VDD VSS dummy_drive
 
 * signal sample gate
 * The signal sample takes a 0.1 V/us ramp, so its lag R C slope moves with the
@@ -27,12 +23,8 @@ XDRIVE_RESET_DUMMY_P SHR RESET_DUMMY_P VDD VSS dummy_drive
 * two crossings.
 XMSN COL SHS VS VSS sg13_hv_nmos w=10u l=0.45u ng=2 m=1 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 XMSP COL SHSB VS VDD sg13_hv_pmos w=40u l=0.4u ng=8 m=1 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-XMSND VS SIGNAL_DUMMY_N VS VSS sg13_hv_nmos w=7.75u l=0.45u ng=1 m=1 as=2.64p ad=2.64p ps=16.18u pd=16.18u
+XMSND VS SIGNAL_DUMMY_N VS VSS sg13_hv_nmos w=7.75u l=0.45u ng=1 m=1 as=2.635p ad=2.635p ps=16.18u pd=16.18u
 XMSPD VS SIGNAL_DUMMY_P VS VDD sg13_hv_pmos w=10u l=0.4u ng=2 m=1 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 XCS VS VSS cap_cmim w=19.3u l=19.3u
-
-* signal dummy drive
-XDRIVE_SIGNAL_DUMMY_N SHSB SIGNAL_DUMMY_N VDD VSS dummy_drive
-XDRIVE_SIGNAL_DUMMY_P SHS SIGNAL_DUMMY_P VDD VSS dummy_drive
 
 .ends cds

@@ -1,13 +1,10 @@
 .subckt dummy_drive IN OUT VDD VSS
 
 * A dummy gate follows its switch's complement through two inverters, so the dummy turns on
-* only after its switch has opened. The first inverter is long for its delay.
-XMdelay_p delay IN VDD VDD sg13_hv_pmos w=0.6u l=1u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMdelay_n delay IN VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* only after its switch has opened. The first inverter is narrow and long for its delay, 1.3 to
+* 1.6 ns on either edge once drawn, where 0.6/1 and 0.3/1 devices gave 0.4 ns.
+XMdelay_p delay IN VDD VDD sg13_hv_pmos w=0.3u l=2u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMdelay_n delay IN VSS VSS sg13_hv_nmos w=0.3u l=7u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMoutput_p OUT delay VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMoutput_n OUT delay VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* estimated wire load
-Cdelay delay VSS 1f
-Coutput OUT VSS 2f
 .ends dummy_drive

@@ -1,4 +1,4 @@
-.subckt lshift IN INB OUT OUTB VDDL VDD VSS
+.subckt lshift IN INB OUT OUTB OUT_LATE VDDL VDD VSS
 
 * cross-coupled latch
 * The pMOS are long and narrow so the pull-downs, driven only by VDDL, win.
@@ -11,10 +11,11 @@ XMN2 NODEB INB VSS VSS sg13_hv_nmos w=6u l=0.45u ng=2 m=1 as=2.04p ad=1.14p ps=1
 * output drivers
 * Both outputs come from NODEB, whose falling edge is the fast one. Taken from
 * NODEA and NODEB, OUT would trail OUTB by the 3 ns latch flip. OUTB follows OUT
-* by one more small inverter, so a sampling gate's nMOS half always opens while
-* its pMOS half still ties the hold node to the column. The nMOS charge then
-* splits by the two capacitances whatever the column level, and only the pMOS
-* half's charge depends on how it turns off.
+* through the delay stage, so a sampling gate's nMOS half opens and
+* its charge is shared with the column through the pMOS half before the pMOS half
+* opens. The share then settles at every column level, where one inverter of delay
+* left the pedestal moving by 15 mV for 0.5 ns of skew. OUT_LATE, the drive of OUTB,
+* turns the pMOS dummies on after both halves have opened.
 XMP5 NODEC NODEB VDD VDD sg13_hv_pmos w=4u l=0.4u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMN5 NODEC NODEB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * Twice the size the 0.1 pF switch gate needs for speed alone. A slower gate edge
@@ -22,16 +23,16 @@ XMN5 NODEC NODEB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 m=1 as=0.68p ad=0.68p ps
 * sampled pedestal with it.
 XMP3 OUT NODEC VDD VDD sg13_hv_pmos w=8u l=0.4u ng=2 m=1 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XMN3 OUT NODEC VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* one inverter of delay for OUTB
-XMP6 NODED NODEC VDD VDD sg13_hv_pmos w=4u l=0.4u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMN6 NODED NODEC VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMP4 OUTB NODED VDD VDD sg13_hv_pmos w=8u l=0.4u ng=2 m=1 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XMN4 OUTB NODED VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-
-* estimated wire load
-CWA NODEA VSS 2f
-CWB NODEB VSS 2f
-CWC NODEC VSS 1f
-CWD NODED VSS 1f
+* delay for OUTB
+* The opening edge is the slow pull-down of the 0.3/20 nMOS, which puts OUTB 3.1 to 3.3 ns
+* after OUT over the corners once drawn.
+XMP7 NODEE NODEC VDD VDD sg13_hv_pmos w=0.3u l=2u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMN7 NODEE NODEC VSS VSS sg13_hv_nmos w=0.3u l=20u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP8 NODEF NODEE VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMN8 NODEF NODEE VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMP6 OUT_LATE NODEF VDD VDD sg13_hv_pmos w=4u l=0.4u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMN6 OUT_LATE NODEF VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMP4 OUTB OUT_LATE VDD VDD sg13_hv_pmos w=8u l=0.4u ng=2 m=1 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XMN4 OUTB OUT_LATE VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 .ends lshift

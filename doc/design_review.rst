@@ -57,9 +57,10 @@ it is from the schematic of the first cut.
      - RST released 0.4 us before SHR opens leaves 1.1 mV of the reset pedestal unsettled on
        2.2 pF of column and sampling capacitance.
      - serious
-     - RST is released at 1.4 us, 1 us before SHR opens, and the reset switch has a dummy.
-       The dummy is one third of the switch rather than half, because a half-size dummy
-       over-cancelled (see Design failures).
+     - RST is released at 1.4 us, 1 us before SHR opens, and the reset switch has a dummy of
+       0.32/0.45 against the switch's 0.6/0.45. It takes the charge of the reset switch and of
+       the middle-node switch, and a dummy drive turns it on after both have opened (see
+       C8 and Design failures).
      - settle bench includes the release at every corner
    * - R7
      - A top sweep point of 528 clocks drives the column to 2.84 V at ss_cold, leaving 0.31 V

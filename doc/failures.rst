@@ -195,7 +195,10 @@ Via stack parameters
 Dummy junction in the extracted pixel
    Magic gives the reset dummy, whose source and drain are both PD, PD's Metal1 area as its
    source junction, which adds about 2 fF to PD in the extracted netlist. The figures keep this
-   pessimistic capacitance.
+   pessimistic capacitance. The CDS block's dummies meet the same fault once on each hold node,
+   on VR's nMOS dummy and on VS's pMOS dummy, which adds 11 to 15 fF of junction that is not
+   drawn and leaves CR and CS 1.3 to 1.5 fF apart in the extracted netlist, where they agree
+   within 0.2 fF without it.
 
 Model curves from the first frame
    The model's first curves came from the first frame after the operating point, and the model
@@ -223,10 +226,17 @@ Block runs in one deck
    the edges of each set the time steps of all. In four decks they take 20 to 130 s.
 
 Hold-node leak at 85 C
-   The model's first complete bench read 0.349 mV at ff_hot, growing with the exposure, from the
-   model bench at that corner. The reset sample's hold node leaks 58 uV/us upward at 85 C, which
-   the model held flat. The ramp run now gives that drift from its held reset sample, and the
-   model applies it to both held samples from the moment each gate opens.
+   The model's first complete bench read 0.349 mV at ff_hot, growing with the exposure, and the
+   model then took one upward drift of 58 uV/us for both held samples. That rate was only what
+   the reset sample's node shows while SEL is high. Block runs of the CDS cell at ff_hot, with
+   each hold node forced and both gates open, show two currents into each node through its
+   40/0.4 pMOS half. Gate-induced drain leakage from the n-well gives 52 pA at a 1.1 V hold
+   level, 10 pA at 2.0 V and 4.6 pA at 2.8 V, whatever the column does, and subthreshold
+   current adds 0.48 to 0.65 nA once the column sits at VDD with no row selected. At tt both are
+   under 3 pA. The hold bench reads -3.84 mV at ff_hot and -11.5 uV at tt over a conversion's
+   45 us (schematic). The model now carries each node's drift as a function of its own level
+   and the column's, from a block run at its corner, and the every-corner hold row stays open
+   (Error budget, Recorded attempts on the hold).
 
 Gate pedestals read 29 clocks apart
    With the signal gate reopened every 29 clocks, its run's column still stood up to 0.13 mV off
@@ -241,3 +251,42 @@ CI over 30 minutes
    bench control lines at the sequencer's edge times, which moved no frame by more than 2 uV at
    tt, and `make signoff` runs the configurations side by side. The clean run then took 21 minutes
    56 seconds.
+
+Pedestal moved by the skew of the gate halves
+   With OUTB one inverter after OUT, the pMOS half opened 0.1 ns after the nMOS half, before
+   the nMOS half's charge had shared out through it. The signal gate's pedestal then moved by
+   -15.3 and +2.0 mV at 2.0 V of column when the pMOS half's edge came 0.5 ns early or late
+   (tt, schematic, ``signoff sim signoff/buntia.toml gate_order``), and the skew itself changes
+   with the column level. Two more fast inverters (0.3 ns of skew) and a delay inverter of 1 um length
+   (0.4 ns) left -8 mV. A 0.3/20 nMOS delay inverter now puts OUTB 3.1 to 3.4 ns after OUT, and
+   the pMOS dummy is driven from OUT_LATE, the drive of OUTB, so that it still turns on after
+   both halves. The pedestal then moves by at most 0.58 mV at the three corners.
+
+Sweep short of the fit range's ends
+   With fixed steps of 29 clocks the first fitted point lay at 56 to 62 mV and the top point
+   short of 760 mV at some corners, so the fit range from 40 mV was never sampled. The sweep now
+   measures the channel's slope and offset on a frame of 25 and one of 300 clocks, then places
+   18 more frames evenly from 43 to 745 mV. The t_int bits are bench levels that the control
+   section rewrites once, after the calibration frames.
+
+Cosimulation lost at a second analysis
+   A second transient after ``reset`` left the Icarus cosimulation with no inputs or outputs,
+   so the calibrated sweep could not run as two analyses. It stops once with ``stop when``,
+   rewrites the t_int levels with ``alter`` and resumes, which keeps one Icarus run.
+
+Timing vectors counting from zero
+   ngspice's ``vector(4)`` holds 0, 1, 2 and 3, not four zeros, so the gate order bench first
+   shifted the pMOS half by 1 s and never opened it. The bench now starts from ``0*vector(4)``.
+
+Dummy drive as drawn
+   The dummy drive's first inverter of 0.6/1 and 0.3/1 gave 0.4 ns once drawn, against 1.3 ns in
+   the schematic, because the kit's schematic devices carry estimated overlap and fringe
+   capacitance that extraction replaces. It is now 0.3/2 and 0.3/7, 1.3 to 1.6 ns drawn.
+
+Metal areas and notches in the bias, level shifter and dummy drive
+   Single-contact gate heads left Metal1 pads under 0.09 um2 (M1.d), a one-ended wire left a
+   lone Metal3 via pad (M3.d), Metal1 to Metal3 via stacks left 0.058 um2 of Metal2 (M2.d),
+   latch wires that began at a strip's edge came 0.15 um from a gate bar (M1.b), and two pMOS
+   implants stood 0.01 um apart (pSD.b). Each script now draws patches, landings and spacing
+   for these.
+

@@ -13,7 +13,8 @@ RGATEA3 vss shs_a 1k
 RGATEA4 vdd shsb_a 1k
 VPROBER probe_r vss dc {vdd/2} ac 1
 VPROBES probe_s vss dc {vdd/2} ac 1
-XCAP col_a shr_a shrb_a shs_a shsb_a probe_r probe_s vdd vss cds
+* both gates open, their dummies on
+XCAP col_a shr_a shrb_a shs_a shsb_a vdd vss vdd vss probe_r probe_s vdd vss cds
 
 * signal gate closed, swept over the column range
 VCOLB col_source_b vss dc {vdd/2} ac 1
@@ -22,7 +23,8 @@ RGATEB1 vss shr_b 1k
 RGATEB2 vdd shrb_b 1k
 RGATEB3 vdd shs_b 1k
 RGATEB4 vss shsb_b 1k
-XLAG col_b shr_b shrb_b shs_b shsb_b vr_b vs_b vdd vss cds
+* the reset gate's dummies on and the signal gate's off
+XLAG col_b shr_b shrb_b shs_b shsb_b vdd vss vss vdd vr_b vs_b vdd vss cds
 * The reset hold node floats with its gate open. A path of 1 G to a column level defines its
 * operating point at every corner, and at 1 MHz it is 4,000 times the hold capacitor's impedance.
 VHOLDB hold_level_b vss 1.5

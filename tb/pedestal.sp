@@ -18,11 +18,16 @@ VSHS shs_drive 0 PWL(0 {vddl} 1.2u {vddl} {1.2u+3n} 0)
 RSHS shs_drive shs 1k
 XBUFFER_SIGNAL signal_logic shs vddl 0 sg13g2_buf_1
 XINVERT_SIGNAL signal_logic_bar signal_logic vddl 0 sg13g2_inv_1
-XSHIFT_SIGNAL signal_logic signal_logic_bar signal_gate signal_gate_bar vddl vdd 0 lshift
+XSHIFT_SIGNAL signal_logic signal_logic_bar signal_gate signal_gate_bar signal_gate_late vddl vdd 0 lshift
 XBUFFER_RESET reset_logic 0 vddl 0 sg13g2_buf_1
 XINVERT_RESET reset_logic_bar reset_logic vddl 0 sg13g2_inv_1
-XSHIFT_RESET reset_logic reset_logic_bar reset_gate reset_gate_bar vddl vdd 0 lshift
-XCDS col reset_gate reset_gate_bar signal_gate signal_gate_bar vr vs vdd 0 cds
+XSHIFT_RESET reset_logic reset_logic_bar reset_gate reset_gate_bar reset_gate_late vddl vdd 0 lshift
+XCDS col reset_gate reset_gate_bar signal_gate signal_gate_bar reset_dummy_n reset_dummy_p
++ signal_dummy_n signal_dummy_p vr vs vdd 0 cds
+XDRIVE_RESET_DUMMY_N reset_gate_bar reset_dummy_n vdd 0 dummy_drive
+XDRIVE_RESET_DUMMY_P reset_gate_late reset_dummy_p vdd 0 dummy_drive
+XDRIVE_SIGNAL_DUMMY_N signal_gate_bar signal_dummy_n vdd 0 dummy_drive
+XDRIVE_SIGNAL_DUMMY_P signal_gate_late signal_dummy_p vdd 0 dummy_drive
 * The reset hold node floats with its gate open, so 1 G to a source defines it.
 VHOLD_RESET reset_hold 0 1.5
 RHOLD_RESET vr reset_hold 1g

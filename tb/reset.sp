@@ -32,14 +32,14 @@ VRST rst_drive 0 PWL(0 {vddl} 1u {vddl} 1.003u 0)
 RRST rst_drive rst 1k
 XBUFFER_RESET reset_logic rst vddl 0 sg13g2_buf_1
 XINVERT_RESET reset_logic_bar reset_logic vddl 0 sg13g2_inv_1
-XSHIFT_RESET reset_logic reset_logic_bar reset_gate reset_gate_bar vddl vdd 0 lshift
+XSHIFT_RESET reset_logic reset_logic_bar reset_gate reset_gate_bar reset_gate_late vddl vdd 0 lshift
 
 * The dummy's drive comes from a second shifter, whose input can fall later than the reset's.
 VLATE late_drive 0 PWL(0 {vddl} {1u+dummy_delay} {vddl} {1.003u+dummy_delay} 0)
 RLATE late_drive late 1k
 XBUFFER_LATE late_logic late vddl 0 sg13g2_buf_1
 XINVERT_LATE late_logic_bar late_logic vddl 0 sg13g2_inv_1
-XSHIFT_LATE late_logic late_logic_bar late_gate late_gate_bar vddl vdd 0 lshift
+XSHIFT_LATE late_logic late_logic_bar late_gate late_gate_bar late_gate_late vddl vdd 0 lshift
 XDRIVE_RESET_DUMMY late_gate_bar reset_dummy_gate vdd 0 dummy_drive
 
 .save v(xpixel.out) v(pd)

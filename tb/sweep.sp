@@ -37,8 +37,27 @@ XCHANNEL pd col vr vs iref rst sel shr shs vddl vdd 0 channel
 ACLOCK 0 clock clock_oscillator
 .model clock_oscillator d_osc cntl_array=[-1 1] freq_array=[50meg 50meg] duty_cycle=0.5
 + init_phase=180 rise_delay=100p fall_delay=100p
-ASTIMULUS [reset_n start t_int11 t_int10 t_int9 t_int8 t_int7 t_int6 t_int5 t_int4 t_int3 t_int2 t_int1 t_int0] stimulus
-.model stimulus d_source input_file="sweep_stimulus.txt"
+ARESET [reset_n] reset_stimulus
+.model reset_stimulus d_source input_file="sweep_reset.txt"
+* Start and t_int are levels that the control section sets from the calibration frames, so the
+* exposures land on both ends of the span at whatever conversion gain the corner gives.
+VSTART start_level 0 PWL(0 0 1 0)
+VTINT11 t_int_level11 0 PWL(0 0 1 0)
+VTINT10 t_int_level10 0 PWL(0 0 1 0)
+VTINT9 t_int_level9 0 PWL(0 0 1 0)
+VTINT8 t_int_level8 0 PWL(0 0 1 0)
+VTINT7 t_int_level7 0 PWL(0 0 1 0)
+VTINT6 t_int_level6 0 PWL(0 0 1 0)
+VTINT5 t_int_level5 0 PWL(0 0 1 0)
+VTINT4 t_int_level4 0 PWL(0 0 1 0)
+VTINT3 t_int_level3 0 PWL(0 0 1 0)
+VTINT2 t_int_level2 0 PWL(0 0 1 0)
+VTINT1 t_int_level1 0 PWL(0 0 1 0)
+VTINT0 t_int_level0 0 PWL(0 0 1 0)
+ALEVELS [start_level t_int_level11 t_int_level10 t_int_level9 t_int_level8 t_int_level7 t_int_level6
++ t_int_level5 t_int_level4 t_int_level3 t_int_level2 t_int_level1 t_int_level0]
++ [start t_int11 t_int10 t_int9 t_int8 t_int7 t_int6 t_int5 t_int4 t_int3 t_int2 t_int1 t_int0] levels
+.model levels adc_bridge in_low=0.4 in_high=0.6
 ASEQUENCER [clock reset_n start t_int11 t_int10 t_int9 t_int8 t_int7 t_int6 t_int5 t_int4 t_int3 t_int2 t_int1 t_int0]
 + [rst_digital sel_digital shr_digital shs_digital busy] sequencer
 * Icarus cannot step back in time. Its outputs wait 10 ns, beyond the 5 ns largest step,
@@ -57,50 +76,123 @@ RSHS shs_drive shs 1k
 .save v(col) v(vr) v(vs) v(rst) v(sel) v(shs) v(vdd) v(xchannel.xpixel.xamplifier_drain)
 
 .control
-shell rm -f sweep.txt sweep_stimulus.txt
+shell rm -f sweep.txt sweep_reset.txt
+echo 0 0s > sweep_reset.txt
+echo 50n 1s >> sweep_reset.txt
 
-* stimulus
-* Start is held high, so each frame is accepted one clock after the last one ends. The
-* next t_int is written 110 ns into each frame, after the sequencer has latched its own.
-let frames = 17
-let step_clocks = 29
+* Start is held high, so each frame is accepted one clock after the last one ends, and a
+* frame of t_int clocks lasts 146 + t_int clocks. Each t_int is set 110 ns after the accept
+* of the frame before, once the sequencer has latched that frame's own.
 let clock_period = 20e-9
 let first_accept = 520e-9
-echo 0 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s > sweep_stimulus.txt
-echo 50n 1s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s >> sweep_stimulus.txt
-echo 510n 1s 1s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s >> sweep_stimulus.txt
+let overhead_clocks = 146
+let calibration_frames = 3
+let fitted_targets = 18
+let frames = calibration_frames + fitted_targets
+let t_int_clocks = vector(frames)
+let t_int_clocks[1] = 25
+let t_int_clocks[2] = 300
+let low_target = 43e-3
+let high_target = 745e-3
+
+* calibration frames: dark, low and middle of the span
 let frame = 0
-while frame < frames
-  let accept = first_accept + clock_period*(146*frame + step_clocks*frame*(frame - 1)/2)
-  let change = accept + 110e-9
-  let t_int_next = step_clocks*(frame + 1)
-  echo -n $&change >> sweep_stimulus.txt
-  if frame < frames - 1
-    echo -n " 1s 1s" >> sweep_stimulus.txt
-  else
-    echo -n " 1s 0s" >> sweep_stimulus.txt
-    let t_int_next = step_clocks*frame
-  end
-  let weight = 2048
-  while weight >= 1
-    if floor(t_int_next/weight) - 2*floor(t_int_next/(2*weight)) > 0
-      echo -n " 1s" >> sweep_stimulus.txt
-    else
-      echo -n " 0s" >> sweep_stimulus.txt
-    end
-    let weight = weight/2
-  end
-  echo "" >> sweep_stimulus.txt
-  let frame = frame + 1
+let accept = first_accept
+set start_points = ( 0 0 509e-9 0 510e-9 1 )
+alter vstart pwl = [ $start_points ]
+let bit = 0
+while bit < 12
+  let weight = 2^bit
+  let bit_low = floor(t_int_clocks[1]/weight) - 2*floor(t_int_clocks[1]/(2*weight))
+  let bit_middle = floor(t_int_clocks[2]/weight) - 2*floor(t_int_clocks[2]/(2*weight))
+  let change_low = first_accept + 110e-9
+  let change_middle = change_low + clock_period*(overhead_clocks + t_int_clocks[0])
+  let after_low = change_low + 1e-9
+  let after_middle = change_middle + 1e-9
+  set bit_points = ( 0 0 $&change_low 0 $&after_low $&bit_low $&change_middle $&bit_low $&after_middle $&bit_middle )
+  alter vtint$&bit pwl = [ $bit_points ]
+  let bit = bit + 1
 end
-let last_end = accept + clock_period*(145 + step_clocks*(frames - 1))
-let stop = last_end + 200e-9
-echo sweep of $&frames frames ending at $&last_end s
 
 * ngspice lowers trtol to 1 whenever XSPICE parts are present, which costs 1.7 times
 * the run time here. At tt the usual 7 moves each fitted sample by less than 1 uV.
 set xtrtol=7
-tran 5n $&stop
+let accept_middle = first_accept + clock_period*(2*overhead_clocks + t_int_clocks[1])
+let calibration_stop = accept_middle + clock_period*(overhead_clocks - 21 + t_int_clocks[2])
+let longest = 300e-6
+stop when time > $&calibration_stop
+tran 5n $&longest
+
+* line through the two lit calibration frames
+let calibration_levels = vector(3)
+let frame = 0
+while frame < 3
+  let edge = frame + 1
+  let signal_open = -1
+  meas tran signal_open when v(shs)=0.5 fall=$&edge
+  if signal_open < 0
+    echo sweep: the signal sample of calibration frame $&frame is missing
+    quit 1
+  end
+  let sample_index = floor(mean(time le signal_open + 50e-9)*length(time) + 0.5) - 1
+  let calibration_levels[frame] = v(vs)[sample_index] - v(vr)[sample_index]
+  let frame = frame + 1
+end
+let volts_per_clock = (calibration_levels[2] - calibration_levels[1])/(t_int_clocks[2] - t_int_clocks[1])
+let offset = calibration_levels[1] - calibration_levels[0] - volts_per_clock*t_int_clocks[1]
+if volts_per_clock < 0.5e-3 or volts_per_clock > 5e-3
+  echo sweep: the calibration frames give $&volts_per_clock V per clock
+  quit 1
+end
+
+* exposures from the low end of the span to the high end
+let target = 0
+while target < fitted_targets
+  let level = low_target + (high_target - low_target)*target/(fitted_targets - 1)
+  let t_int_clocks[calibration_frames + target] = floor((level - offset)/volts_per_clock + 0.5)
+  let target = target + 1
+end
+
+* t_int levels from the first computed frame on
+let accept = accept_middle + clock_period*(overhead_clocks + t_int_clocks[2])
+let changes = vector(frames)
+let frame = calibration_frames
+while frame < frames
+  let changes[frame] = accept + 110e-9
+  let accept = accept + clock_period*(overhead_clocks + t_int_clocks[frame])
+  let frame = frame + 1
+end
+let last_end = accept - clock_period
+let bit = 0
+while bit < 12
+  let weight = 2^bit
+  let value = floor(t_int_clocks[calibration_frames]/weight) - 2*floor(t_int_clocks[calibration_frames]/(2*weight))
+  set bit_points = ( 0 $&value )
+  let frame = calibration_frames
+  while frame < frames - 1
+    let next_value = floor(t_int_clocks[frame + 1]/weight) - 2*floor(t_int_clocks[frame + 1]/(2*weight))
+    let change_now = changes[frame]
+    let change_after = change_now + 1e-9
+    set bit_points = ( $bit_points $&change_now $&value $&change_after $&next_value )
+    let value = next_value
+    let frame = frame + 1
+  end
+  alter vtint$&bit pwl = [ $bit_points ]
+  let bit = bit + 1
+end
+let change_now = changes[frames - 1]
+let change_after = change_now + 1e-9
+set start_points = ( 0 1 $&change_now 1 $&change_after 0 )
+alter vstart pwl = [ $start_points ]
+let stop = last_end + 200e-9
+if stop > longest
+  echo sweep: the exposures need $&stop s, beyond the $&longest s run
+  quit 1
+end
+echo sweep of $&frames frames ending at $&last_end s
+delete all
+stop when time > $&stop
+resume
 
 * frames
 let t_int_seconds = vector(frames)
@@ -133,12 +225,12 @@ while frame < frames
   let sample_index = floor(mean(time le frame_end)*length(time) + 0.5) - 1
   let reset_level = v(vr)[sample_index]
   let signal_level = v(vs)[sample_index]
-  let t_int_seconds[frame] = step_clocks*frame*clock_period
+  let t_int_seconds[frame] = t_int_clocks[frame]*clock_period
   let cds_volts[frame] = signal_level - reset_level
   let colsrc_headroom[frame] = v(vdd)[0] - column_top
   let input_headroom[frame] = input_drain_bottom
   let cds_millivolts = 1e3*cds_volts[frame]
-  let clocks = step_clocks*frame
+  let clocks = t_int_clocks[frame]
   echo frame $&frame of $&clocks clocks gives $&cds_millivolts mV
   let frame = frame + 1
 end

@@ -40,6 +40,14 @@ def conversion_gain(deviations, current=PHOTOCURRENT):
     return per_electron(fitted_slope(deviations), current)
 
 
+def span_ends(deviations):
+    """Lowest and highest fitted signal, in mV above dark."""
+    if not deviations:
+        raise ValueError("no fitted points")
+    levels = [1e3 * value for _, value, _ in deviations]
+    return min(levels), max(levels)
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     exposure, signal = read_sweep(folder / "sweep.txt")
@@ -48,7 +56,10 @@ def main():
         print(f"point at {t_int * 1e6:.2f} us: {value * 1e3:.3f} mV above dark, deviation {deviation:+.4f} %, "
               f"{deviation / 100 * value * 1e6:+.1f} uV")
     print(f"fitted {len(deviations)} of {len(exposure) - 1} frames between 5 and 95 % of {SPAN} V")
+    lowest, highest = span_ends(deviations)
     print(f"nl_pct = {nl:.5f}")
+    print(f"first_fitted_mV = {lowest:.3f}")
+    print(f"last_fitted_mV = {highest:.3f}")
     print(f"cg_fit_uV_per_e = {conversion_gain(deviations):.5g}")
 
 

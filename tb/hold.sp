@@ -1,0 +1,103 @@
+hold of both samples while the next row moves the column
+
+.include cells/pixel.sp
+.include cells/channel.sp
+.include tb/photodiode.sp
+
+.options method=gear reltol=1e-5 abstol=1e-15 vntol=1e-7 chgtol=1e-18
+
+* frame edges at the sequencer's times for t_int of 290 clocks, then the next row
+.param frame_start = 0.5u
+.param gates_close = 0.9u
+.param release = 1.9u
+.param reset_sample = 2.9u
+.param signal_sample = 8.7u
+.param frame_end = 9.2u
+.param next_select = 14u
+.param next_release = 20u
+.param next_end = 36u
+.param edge = 3n
+
+* supplies
+VDD vdd 0 {vdd}
+VDDL vddl 0 {vddl}
+
+* reference current through 1 G of output resistance and 1 pF of pad
+VREFERENCE reference_supply 0 {vdd}
+IREFERENCE reference_supply iref 1u
+RREFERENCE reference_supply iref 1g
+CREFERENCE iref 0 1p
+
+* photodiodes and column line
+XPHOTODIODE pd 0 photodiode cpd=20f iphoto=1n bias=0.66
+* The next row integrates 3 nA, so the column climbs from its reset level to the top of
+* the span and beyond within its frame.
+XPHOTODIODE_NEXT pd_next 0 photodiode cpd=20f iphoto=3n bias=0.66
+CCOLUMN col 0 1p
+
+* channel, with RST high and SEL low between frames as the sequencer holds them
+XCHANNEL pd col vr vs iref rst sel shr shs vddl vdd 0 channel
+.ic v(vr)=1.5 v(vs)=1.5 v(xchannel.xpixel.middle)=1
+
+VRST rst_drive 0 PWL(0 {vddl} {release} {vddl} {release+edge} 0 {frame_end} 0 {frame_end+edge} {vddl})
+VSEL sel_drive 0 PWL(0 0 {frame_start} 0 {frame_start+edge} {vddl} {frame_end} {vddl} {frame_end+edge} 0)
+VSHR shr_drive 0 PWL(0 0 {gates_close} 0 {gates_close+edge} {vddl} {reset_sample} {vddl} {reset_sample+edge} 0)
+VSHS shs_drive 0 PWL(0 0 {gates_close} 0 {gates_close+edge} {vddl} {signal_sample} {vddl} {signal_sample+edge} 0)
+RRST rst_drive rst 1k
+RSEL sel_drive sel 1k
+RSHR shr_drive shr 1k
+RSHS shs_drive shs 1k
+
+* next row of the column, driven as the channel drives its own pixel
+XPIXEL_NEXT pd_next col next_reset_gate next_dummy_gate next_select_gate
++ xchannel.vbp xchannel.vcp xchannel.vcn vdd 0 pixel
+VRST_NEXT next_rst_drive 0 PWL(0 {vddl} {next_release} {vddl} {next_release+edge} 0 {next_end} 0
++ {next_end+edge} {vddl})
+VSEL_NEXT next_sel_drive 0 PWL(0 0 {next_select} 0 {next_select+edge} {vddl} {next_end} {vddl}
++ {next_end+edge} 0)
+RRST_NEXT next_rst_drive next_rst 1k
+RSEL_NEXT next_sel_drive next_sel 1k
+XBUFFER_RST_NEXT next_reset_logic next_rst vddl 0 sg13g2_buf_1
+XINVERT_RST_NEXT next_reset_logic_bar next_reset_logic vddl 0 sg13g2_inv_1
+XSHIFT_RST_NEXT next_reset_logic next_reset_logic_bar next_reset_gate next_reset_gate_bar next_reset_gate_late vddl vdd 0 lshift
+XDRIVE_DUMMY_NEXT next_reset_gate_bar next_dummy_gate vdd 0 dummy_drive
+XBUFFER_SEL_NEXT next_select_logic next_sel vddl 0 sg13g2_buf_1
+XINVERT_SEL_NEXT next_select_logic_bar next_select_logic vddl 0 sg13g2_inv_1
+XSHIFT_SEL_NEXT next_select_logic next_select_logic_bar next_select_gate next_select_gate_bar next_select_gate_late vddl vdd 0 lshift
+
+.save v(col) v(vr) v(vs) v(shs) v(sel) v(vdd)
+
+.control
+* The first point after the signal gate has opened is taken once its dummies have turned on.
+let t_open = 8.8e-6
+let t_end = t_open + 45e-6
+let t_stop = t_end + 20e-9
+tran 5n $&t_stop
+
+let held = v(vs) - v(vr)
+let start_level = -100
+let end_level = -100
+let reset_start = -100
+let reset_end = -100
+let column_low = -100
+let column_high = -100
+meas tran start_level find held at=$&t_open
+meas tran end_level find held at=$&t_end
+meas tran reset_start find v(vr) at=$&t_open
+meas tran reset_end find v(vr) at=$&t_end
+meas tran column_low min v(col) from=$&t_open to=$&t_end
+meas tran column_high max v(col) from=$&t_open to=$&t_end
+if start_level < -10 or end_level < -10 or reset_start < -10 or reset_end < -10 or column_low < -10 or column_high < -10
+  echo hold: a measure failed
+  quit 1
+end
+
+let change_uV = 1e6*(end_level - start_level)
+let reset_drift_uV_per_us = 1e6*(reset_end - reset_start)/45
+let held_mV = 1e3*start_level
+let column_low_V = column_low
+let column_high_V = column_high
+print change_uV reset_drift_uV_per_us held_mV column_low_V column_high_V
+.endc
+
+.end
