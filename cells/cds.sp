@@ -4,7 +4,7 @@
 * It copies the signal gate so that the two pedestals cancel in the dark frame.
 XMRN COL SHR VR VSS sg13_hv_nmos w=10u l=0.45u ng=2 m=1 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 XMRP COL SHRB VR VDD sg13_hv_pmos w=40u l=0.4u ng=8 m=1 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-XMRND VR RESET_DUMMY_N VR VSS sg13_hv_nmos w=7.75u l=0.45u ng=1 m=1 as=2.635p ad=2.635p ps=16.18u pd=16.18u
+XMRND VR RESET_DUMMY_N VR VSS sg13_hv_nmos w=3.75u l=0.45u ng=1 m=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
 XMRPD VR RESET_DUMMY_P VR VDD sg13_hv_pmos w=10u l=0.4u ng=2 m=1 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 * 19.3 um square gives 0.56 pF typical and 0.506 pF at the bcs corner
 XCR VR VSS cap_cmim w=19.3u l=19.3u
@@ -16,14 +16,15 @@ XCR VR VSS cap_cmim w=19.3u l=19.3u
 * and the lag spread under 7 uV at the three corners (11 uV slow and hot).
 * A wider nMOS flattens R no further but adds channel charge that turns off
 * inside the column range.
-* The level shifter opens the nMOS half first, while the pMOS half still ties the
-* hold node to the column, so the nMOS charge splits by the capacitances on the two
-* sides whatever the level. The dummies are 0.775 of the nMOS switch and 0.25 of
-* the pMOS switch, sized from the pedestal bench's curves at the three corners and
-* two crossings.
+* The level shifter opens the nMOS half 3 ns before the pMOS half, so the nMOS
+* charge spreads through the pMOS half and splits by the capacitances on the two
+* sides whatever the level. The hold node's share, 0.56 pF against itself and the
+* 1 pF column, is 0.375, so the nMOS dummy is 0.375 of the nMOS switch and takes
+* back that share at every level, also where the nMOS half turns off inside the
+* column range at ss_cold. The pMOS dummy is 0.25 of the pMOS switch.
 XMSN COL SHS VS VSS sg13_hv_nmos w=10u l=0.45u ng=2 m=1 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 XMSP COL SHSB VS VDD sg13_hv_pmos w=40u l=0.4u ng=8 m=1 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-XMSND VS SIGNAL_DUMMY_N VS VSS sg13_hv_nmos w=7.75u l=0.45u ng=1 m=1 as=2.635p ad=2.635p ps=16.18u pd=16.18u
+XMSND VS SIGNAL_DUMMY_N VS VSS sg13_hv_nmos w=3.75u l=0.45u ng=1 m=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
 XMSPD VS SIGNAL_DUMMY_P VS VDD sg13_hv_pmos w=10u l=0.4u ng=2 m=1 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 XCS VS VSS cap_cmim w=19.3u l=19.3u
 

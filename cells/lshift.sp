@@ -24,10 +24,12 @@ XMN5 NODEC NODEB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 m=1 as=0.68p ad=0.68p ps
 XMP3 OUT NODEC VDD VDD sg13_hv_pmos w=8u l=0.4u ng=2 m=1 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XMN3 OUT NODEC VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * delay for OUTB
-* The opening edge is the slow pull-down of the 0.3/20 nMOS, which puts OUTB 3.1 to 3.3 ns
-* after OUT over the corners once drawn.
+* The opening edge is the slow pull-down of the 0.3/5 nMOS into an 18 fF MIM, which puts OUTB
+* about 3 ns after OUT over the corners. A 0.3/20 nMOS alone gave the same delay, but the
+* channel's operating point then failed to converge at ss_cold.
 XMP7 NODEE NODEC VDD VDD sg13_hv_pmos w=0.3u l=2u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMN7 NODEE NODEC VSS VSS sg13_hv_nmos w=0.3u l=20u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMN7 NODEE NODEC VSS VSS sg13_hv_nmos w=0.3u l=5u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XCdelay NODEE VSS cap_cmim w=3.5u l=3.5u
 XMP8 NODEF NODEE VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMN8 NODEF NODEE VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMP6 OUT_LATE NODEF VDD VDD sg13_hv_pmos w=4u l=0.4u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -227,7 +227,41 @@ corner) is recorded here with the sweep's figure at each corner run, from
      - 0.097 %
      - 0.081 %
      - 0.091 %
+     - replaced by attempt 5
+   * - 3c, denser
+     - as 3c, swept with 20 fitted points from 43 mV, pixel and column source extracted
+     - 0.089 %
+     - not run
+     - not run
+     - not run
+     - the starting point of attempts 4 and 5
+   * - 4
+     - pMOS half opens 3.1 to 3.4 ns after the nMOS half, pMOS dummy driven from OUT_LATE,
+       20 fitted points, pixel and column source extracted
+     - 0.030 %
+     - 0.177 %
+     - 0.044 %
+     - not run
+     - replaced by attempt 5
+   * - 5
+     - as 4 with the nMOS dummies at 0.375 of their switch, the hold node's capacitive share,
+       17 frames, every block but the CDS extracted
+     - 0.060 %
+     - 0.064 %
+     - 0.060 %
+     - not run
      - yes
+
+Attempts 4 and 5 remove the level dependence at its cause. With one inverter between the
+halves, the nMOS half's charge had not finished spreading through the pMOS half when the pMOS
+half opened, so the part left on the hold node depended on the column level and on each
+corner's edge speeds, and the dummies cancelled it at one corner only. Once the pMOS half opens
+3 ns later (attempt 4), the share is set by capacitances alone, 0.375 of the nMOS half's charge
+at the signal sample. The 0.775 dummy then took back twice that share, which left a kink where
+the nMOS half turns off inside ss_cold's column range (0.177 %). At 0.375 (attempt 5) the dummy
+takes back exactly the share at every level and corner. The runs are
+``signoff sim signoff/buntia.toml sweep --corner C --samples 0`` on copies of the tree with each
+change, and the extracted figures of the kept design are those of run A.
 
 Attempt 3 tried both candidates that attempt 1 left. Bottom-plate sampling, with an nMOS switch
 opening each hold capacitor's bottom plate before its transmission gate, left the two plates
@@ -239,6 +273,60 @@ sides at every level, and the dummies were sized from the pedestal bench's curve
 corners and two crossings (``make pedestal-curves``). With 3c the three locked corners read
 under the stretch row's 0.10 %, with 11 % of margin left on the typical row. Fast transistors
 with bcs capacitors at 3.15 V and 85 C, a crossing, read 0.133 %.
+
+Holding the samples
+-------------------
+
+VR and VS must hold from the signal sample through a conversion of 45 us while the next row
+moves the column from its reset level to the top of its range and the column parks at VDD
+with no row selected. The budget is one code of the planned converter (230 uV) at every corner
+and a fifth of it (50 uV) at tt, on the change of VS - VR (``signoff sim signoff/buntia.toml
+hold``). Each hold node leaks through the pMOS half of its gate, whose gate sits at VDD while it
+is open. At 85 C the kit's model gives that device gate-induced drain leakage from its n-well,
+proportional to its width and falling with the hold level (52 pA at 1.1 V, 10 pA at 2.0 V,
+4.6 pA at 2.8 V for 40 um), and subthreshold current of about 0.5 nA from a column at VDD.
+VR sits at the reset level and VS above it, so the two nodes leak apart. At 27 C both currents
+are under 3 pA.
+
+Recorded attempts on the hold
+-----------------------------
+
+Each attempt was run on the hold bench with the CDS block, level shifters, bias and dummy
+drives as schematic, ``signoff sim signoff/buntia.toml hold --corner C --schematic``, on a copy
+of the tree with the change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - tt
+     - ff_hot
+     - Kept
+   * - 1
+     - the transmission gates as drawn
+     - -11.5 uV
+     - -3842 uV
+     - yes
+   * - 2
+     - pMOS half split into two 40/0.4 devices in series, the middle node pulled to VSS by a
+       0.5/0.45 nMOS on the nMOS dummy's drive
+     - -1.2 uV
+     - -1446 uV
+     - no, the ramp lag spread rises to 13.6 uV at tt and 22.6 uV at ss_cold against 12 uV
+   * - 3
+     - as 2 with the column-side device 120/0.4
+     - -1.1 uV
+     - -1446 uV
+     - no, the gate-induced leakage of the hold-side device is unchanged
+
+The split gate removes the column's part, so the change no longer depends on what the column
+does, and leaves the gate-induced leakage, which no series device reaches. That leakage scales
+with the hold-side pMOS width over the hold capacitance, while the ramp lag spread scales with
+the capacitance over the width, so their product is fixed for a transmission gate at this
+temperature. Today it is about 35 uV/us times 5.5 uV against the 5 uV/us times 12 uV that both
+budgets allow. The every-corner hold row stays open with the drawn gates' figure, and the
+model carries each node's drift.
 
 Deviation of each point at tt
 -----------------------------

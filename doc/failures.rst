@@ -265,9 +265,9 @@ Pedestal moved by the skew of the gate halves
 Sweep short of the fit range's ends
    With fixed steps of 29 clocks the first fitted point lay at 56 to 62 mV and the top point
    short of 760 mV at some corners, so the fit range from 40 mV was never sampled. The sweep now
-   measures the channel's slope and offset on a frame of 25 and one of 300 clocks, then places
-   18 more frames evenly from 43 to 745 mV. The t_int bits are bench levels that the control
-   section rewrites once, after the calibration frames.
+   measures the channel's slope and offset on a frame of 30 and one of 300 clocks, then places
+   14 more frames evenly from 43 to 745 mV, 17 frames in all as before. The t_int bits are
+   bench levels that the control section rewrites once, after the calibration frames.
 
 Cosimulation lost at a second analysis
    A second transient after ``reset`` left the Icarus cosimulation with no inputs or outputs,

@@ -2,7 +2,7 @@ import pya
 
 # device sizes, as in the schematic: PCell, width, length, fingers
 devices = {
-    "dummy_n": ("nmosHV", 7.75, 0.45, 1),
+    "dummy_n": ("nmosHV", 3.75, 0.45, 1),
     "switch_n": ("nmosHV", 10.0, 0.45, 2),
     "switch_p": ("pmosHV", 40.0, 0.4, 8),
     "dummy_p": ("pmosHV", 10.0, 0.4, 2),

@@ -8,7 +8,7 @@ devices = {
     "MP5": ("pmosHV", 4.0, 0.4, 1),
     "MN3": ("nmosHV", 4.0, 0.45, 1),
     "MP3": ("pmosHV", 8.0, 0.4, 2),
-    "MN7": ("nmosHV", 0.3, 20.0, 1),
+    "MN7": ("nmosHV", 0.3, 5.0, 1),
     "MP7": ("pmosHV", 0.3, 2.0, 1),
     "MN8": ("nmosHV", 0.5, 0.45, 1),
     "MP8": ("pmosHV", 1.0, 0.4, 1),
@@ -31,14 +31,21 @@ nodec_level = 5.0
 pair_gate_level = 6.1
 cross_levels = {"A": 6.7, "B": 7.2}
 
-# The delay stage takes a row of its own above the well tie, pMOS below and nMOS above, because
-# its 20 um nMOS is longer than the latch row is wide. Its pMOS share the well and the tie.
+# The delay stage takes a row of its own above the well tie, pMOS below and nMOS above, with its
+# MIM over MN7. Its pMOS share the well and the tie.
 delay_pmos_top = 12.4
 delay_gate_level = 13.3
 delay_nmos_bottom = 13.8
 delay_node_level = 14.05
 # between MN7 and MN8, which keeps MP7's and MP8's implants 0.31 um apart (pSD.b)
 delay_space = 0.67
+# MN7's left edge, which keeps its drain clear of NODEC's riser where it lands over MP7's gate
+delay_left = 0.5
+capacitor_side = 3.5
+# from the MIM's edge to the centre of its top plate's via, for Metal5's spacing to the bottom plate
+plate_space = 1.2
+# Via4 under the bottom plate's tie stays outside the MIM.
+plate_tie_space = 0.35
 strap_level = 0.5
 late_level = 1.5
 
@@ -57,8 +64,8 @@ def layer(number, datatype=0):
     return top.shapes(layout.layer(number, datatype))
 
 
-poly, metal1, metal2, metal3, nwell, thick_oxide = (layer(n) for n in (5, 8, 10, 30, 31, 44))
-metals = {1: metal1, 2: metal2, 3: metal3}
+poly, metal1, metal2, metal3, top_metal, nwell, thick_oxide = (layer(n) for n in (5, 8, 10, 30, 126, 31, 44))
+metals = {1: metal1, 2: metal2, 3: metal3, 6: top_metal}
 pins = {n: layer(number, 2) for n, number in ((1, 8), (2, 10))}
 texts = {n: layer(number, 25) for n, number in ((1, 8), (2, 10))}
 
@@ -99,11 +106,11 @@ def gates(name):
 vias = {}
 
 
-def via(x, y, bottom, upper):
-    key = (bottom, upper)
+def via(x, y, bottom, upper, size=1):
+    key = (bottom, upper, size)
     if key not in vias:
         vias[key] = layout.create_cell("via_stack", "SG13_dev", {
-            "b_layer": bottom, "t_layer": upper, "vn_columns": 1, "vn_rows": 1})
+            "b_layer": bottom, "t_layer": upper, "vn_columns": size, "vn_rows": size})
     top.insert(pya.DCellInstArray(vias[key].cell_index(), pya.DTrans(x, y)))
 
 
@@ -157,12 +164,9 @@ for name, twin in mirrors.items():
     mos[name] = place(pcell(twin), -diffusion(twin).right, diffusion(twin).bottom, not mirrored)
 pmos_top = max(diffusion(name).top for name in mos)
 
-# delay stage centred on the block, MP7 on MN7's drain column, the NODEF inverter to the right
-mos["MN7"] = place(pcell("MN7"), 0.0, delay_nmos_bottom)
+# delay stage in the right half, MP7 on MN7's drain column, the NODEF inverter to the right
+mos["MN7"] = place(pcell("MN7"), delay_left, delay_nmos_bottom)
 mos["MN8"] = place(pcell("MN8"), diffusion("MN7").right + delay_space, delay_nmos_bottom)
-centre = (diffusion("MN7").left + diffusion("MN8").right) / 2
-for name in ("MN7", "MN8"):
-    mos[name].transform(pya.DTrans(-centre, 0))
 for stage in ("7", "8"):
     pmos = f"MP{stage}"
     mos[pmos] = place(pcell(pmos), diffusion(f"MN{stage}").left, delay_pmos_top - devices[pmos][1])
@@ -275,6 +279,18 @@ wire(3, inverter_drains["8"], delay_node_level, inverter_gates["6"], delay_node_
 wire(3, inverter_gates["6"], delay_node_level, inverter_gates["6"], nodec_level)
 to_metal3(inverter_gates["6"], nodec_level)
 wire(1, inverter_gates["6"], gap_level, inverter_gates["6"], nodec_level)
+# delay capacitor over MN7, top plate to NODEE on TopMetal1, bottom plate to the delay stage's tie
+plate_x = (inverter_drains["7"] + inverter_gates["8"]) / 2
+capacitor_right = plate_x - plate_space
+capacitor_top = delay_vss_bar.center().y - plate_tie_space
+capacitor = layout.create_cell("cmim", "SG13_dev", {"w": f"{capacitor_side:g}u", "l": f"{capacitor_side:g}u"})
+capacitor_origin = pya.DPoint(capacitor_right - capacitor_side, capacitor_top - capacitor_side)
+top.insert(pya.DCellInstArray(capacitor.cell_index(), pya.DTrans(capacitor_origin.x, capacitor_origin.y)))
+capacitor_x = capacitor_origin.x + capacitor_side / 2
+via(plate_x, delay_gate_level, "Metal1", "TopMetal1", 2)
+# TopMetal1 as wide as the via's pad (TM1.a)
+wire(6, capacitor_x, delay_gate_level, plate_x, delay_gate_level, 1.64)
+via(capacitor_x, delay_vss_bar.center().y, "Metal1", "Metal5", 2)
 # OUT_LATE to the OUTB driver, outputs to the edges
 wire(1, inverter_drains["6"], gap_level, inverter_gates["4"], gap_level)
 out_bar = to_edge(1, inverter_drains["3"], gap_level, edge_right)
@@ -283,7 +299,7 @@ via(inverter_drains["6"], late_level, "Metal1", "Metal2")
 late_bar = to_edge(2, inverter_drains["6"], late_level, edge_left)
 
 # The delay stage's substrate tie reaches VSS on Metal3 at the left edge, clear of VDDL.
-strap_x = terminals("MN7")[0][0].center().x
+strap_x = left + 0.1
 wire(1, strap_x, vss_bar.center().y, strap_x, strap_level)
 to_metal3(strap_x, strap_level)
 wire(3, strap_x, strap_level, strap_x, delay_vss_bar.center().y)

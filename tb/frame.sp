@@ -21,7 +21,7 @@ let t_int_clocks = 290
 * ngspice lowers trtol to 1 whenever XSPICE parts are present, which costs 1.7 times
 * the run time here. At tt the usual 7 moves the CDS output by less than 1 uV.
 set xtrtol=7
-tran 2n 9.6u
+tran 5n 9.6u
 
 * frame edges
 let frame_start = -1

@@ -17,10 +17,10 @@ CCOLUMN col 0 1p
 
 * The nMOS half, the pMOS half and the dummies each take their edge from a shifter of their
 * own, so that the pMOS half's edge and the dummies' can be moved against the nMOS half's.
-* Each logic input closes the gate from the start and opens it at 1.2 us.
-VNMOS nmos_drive 0 PWL(0 {vddl} 1.2u {vddl} {1.2u+3n} 0)
-VPMOS pmos_drive 0 PWL(0 {vddl} {1.2u+pmos_shift} {vddl} {1.203u+pmos_shift} 0)
-VDUMMY dummy_drive 0 PWL(0 {vddl} {1.2u+dummy_delay} {vddl} {1.203u+dummy_delay} 0)
+* Each logic input closes the gate from the start and opens it at 0.6 us.
+VNMOS nmos_drive 0 PWL(0 {vddl} 0.6u {vddl} {0.6u+3n} 0)
+VPMOS pmos_drive 0 PWL(0 {vddl} {0.6u+pmos_shift} {vddl} {0.603u+pmos_shift} 0)
+VDUMMY dummy_drive 0 PWL(0 {vddl} {0.6u+dummy_delay} {vddl} {0.603u+dummy_delay} 0)
 RNMOS nmos_drive nmos_logic_in 1k
 RPMOS pmos_drive pmos_logic_in 1k
 RDUMMY dummy_drive dummy_logic_in 1k
@@ -77,11 +77,11 @@ while index < 3
     alterparam pmos_shift = $&shift
     alterparam dummy_delay = $&delay
     reset
-    tran 1n 1.6u
+    tran 1n 1u
     let held = -100
     let column = -100
-    meas tran held find v(vs) at=1.55u
-    meas tran column find v(col) at=1.55u
+    meas tran held find v(vs) at=0.95u
+    meas tran column find v(col) at=0.95u
     if held < -10 or column < -10
       echo gate_order: the held level at $&point V was not measured
       quit 1

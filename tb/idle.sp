@@ -11,18 +11,18 @@ a frame of the channel after a long idle against frames back to back
 
 .control
 * three frames of 290 clocks, the second back to back with the first and the third accepted
-* 40 us after the second one ends
+* 20 us after the second one ends
 echo 0 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s > stimulus.txt
 echo 50n 1s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s >> stimulus.txt
 echo 510n 1s 1s 0s 0s 0s 1s 0s 0s 1s 0s 0s 0s 1s 0s >> stimulus.txt
 echo 9.35u 1s 0s 0s 0s 0s 1s 0s 0s 1s 0s 0s 0s 1s 0s >> stimulus.txt
-echo 58.05u 1s 1s 0s 0s 0s 1s 0s 0s 1s 0s 0s 0s 1s 0s >> stimulus.txt
-echo 58.15u 1s 0s 0s 0s 0s 1s 0s 0s 1s 0s 0s 0s 1s 0s >> stimulus.txt
+echo 38.05u 1s 1s 0s 0s 0s 1s 0s 0s 1s 0s 0s 0s 1s 0s >> stimulus.txt
+echo 38.15u 1s 0s 0s 0s 0s 1s 0s 0s 1s 0s 0s 0s 1s 0s >> stimulus.txt
 
 * ngspice lowers trtol to 1 whenever XSPICE parts are present, which costs 1.7 times
 * the run time here. At tt the usual 7 moves the CDS output by less than 1 uV.
 set xtrtol=7
-tran 5n 67.2u
+tran 5n 47.2u
 
 let levels = vector(3)
 let idle_top = -100

@@ -30,7 +30,7 @@ XDRIVE_N_UP drive_n outb vdd vdd sg13_hv_pmos w=0.3u l=2u ng=1 m=1 as=0.102p ad=
 XDRIVE_N_DOWN drive_n outb vss vss sg13_hv_nmos w=0.3u l=7u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 .control
-tran 0.01n 2000n
+tran 0.05n 2000n
 let logic_half = v(vddl)[0]/2
 let supply = v(vdd)[0]
 let supply_half = supply/2

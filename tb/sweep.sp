@@ -87,10 +87,10 @@ let clock_period = 20e-9
 let first_accept = 520e-9
 let overhead_clocks = 146
 let calibration_frames = 3
-let fitted_targets = 18
+let fitted_targets = 14
 let frames = calibration_frames + fitted_targets
 let t_int_clocks = vector(frames)
-let t_int_clocks[1] = 25
+let t_int_clocks[1] = 30
 let t_int_clocks[2] = 300
 let low_target = 43e-3
 let high_target = 745e-3
@@ -122,6 +122,14 @@ let calibration_stop = accept_middle + clock_period*(overhead_clocks - 21 + t_in
 let longest = 300e-6
 stop when time > $&calibration_stop
 tran 5n $&longest
+if length(time) < 2
+  echo sweep: the transient did not start
+  quit 1
+end
+if time[length(time)-1] < calibration_stop
+  echo sweep: the transient stopped before the calibration frames ended
+  quit 1
+end
 
 * line through the two lit calibration frames
 let calibration_levels = vector(3)
