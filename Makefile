@@ -118,7 +118,7 @@ model-sweep: rtl layout
 		> build/signoff/model-{}.log 2>&1'; \
 	status=0; for corner in $(MODEL_CORNERS); do \
 		log=build/signoff/model-$$corner/spec/model/$$corner/command.log; \
-		echo "$$corner: $$(grep -h -E '^(nl_4096_pct|cg_4096_uV_per_e|max_err_mV|model exposures took)' $$log | tr '\n' ' ')"; \
+		echo "$$corner: $$(grep -h -E '^(nl_4096_pct|cg_4096_uV_per_e|max_err_mV|max_err_low_mV|model exposures took)' $$log | tr '\n' ' ')"; \
 		grep -q '^nl_4096_pct' $$log || status=1; \
 	done; exit $$status
 

@@ -13,19 +13,31 @@ The model follows the signal through the channel.
 
 - While RST is high the pixel output sits at its reset level. From the release on, the
   photocurrent and the dark current charge the feedback capacitor, Q = (I + I_dark) t, and the
-  pixel output is the integrator's curve at Q, up to the top of the amplifier's range. The curve
-  carries the reset pedestal and Q / Cf with whatever bend the amplifier adds.
+  pixel output is V_reset + R(t) + G(Q), up to the top of the amplifier's range. R is the release
+  transient against the time t since the release, which carries the reset pedestal and holds its
+  last value once settled. G is the integrator's rise against the charge, Q / Cf with whatever
+  bend the amplifier adds, and G(0) = 0.
 - The column is the follower's curve at the pixel output while SEL is high, up to the column's
-  top, and the deselected level otherwise.
+  top, and the deselected level otherwise. The follower's curve carries the column's lag behind
+  a 1 nA ramp with one gate tracking. While both gates track, the column lags further by
+  tau_track times its slope, which the model takes from the photocurrent and the slopes of G
+  and the follower's curve. Once the reset gate has opened, the column moves along the opening
+  transient O(t) against the time since that opening, which starts at the further lag and
+  carries the gate's kick.
 - Each sampling gate tracks the column while it is closed. As it opens, it holds the column of
-  that instant plus its pedestal at that column level. Gates that open in one instant hold the
-  same level.
+  that instant, with the other gate as it was just before, plus its pedestal at that column
+  level. Gates that open in one instant hold the same level.
+- From its opening on, each held sample drifts at dV/dt = D(V, V_column), the leakage of its
+  own hold node at its own level and the column's, bilinear between the points of the hold run
+  and held at its edges. It also follows a share k of the column's move since its opening, the
+  hold node's coupling to the column.
 - The CDS output is VS less VR.
 
 Between table points the curves are linear. Beyond its ends a curve goes on along its end
-segment. The model updates its outputs at every edge and every 100 ns between edges, and it
-integrates the charge exactly from edge to edge, so the held samples do not depend on the update
-step.
+segment, except R and O, which hold their last value. The model updates its outputs at every
+edge and every 100 ns between edges. It integrates the charge exactly from edge to edge, and the
+drift in steps of at most 100 ns, which at the drift's rates holds the samples to far below a
+microvolt.
 
 Ports
 -----
@@ -63,10 +75,11 @@ Parameters
 ----------
 
 The model bench (``signoff sim signoff/buntia.toml model``) makes every parameter at the corner
-it runs, on the blocks as signoff gives them, with the pixel and the column source extracted and
-the CDS, bias, level shifters and dummy drive schematic. Four runs of the whole channel with
-bench control lines each isolate one curve. Every run has a first frame of no exposure, as the
-sweep does, and the curves come from its second frame.
+it runs, on the blocks as signoff gives them, each extracted from its layout. Five runs of the
+whole channel with bench control lines isolate the curves, and a run of the CDS cell alone gives
+the drift.
+Every channel run has a first frame of no exposure, as the sweep does, with RST high between
+frames as the sequencer holds it, and the curves come from its second frame.
 
 .. list-table::
    :header-rows: 1
@@ -76,50 +89,84 @@ sweep does, and the curves come from its second frame.
      - Block run
    * - reset_level
      - pixel output just before the release, ramp run
+   * - release
+     - R, the pixel output less the reset level and G, every 5 ns over the 1 us from the
+       release to the reset sample, ramp run at 1 nA
    * - integrator
-     - pixel output against the charge, every 20 ns from the release, ramp run at 1 nA
+     - G, the pixel output against the charge every 20 ns from 1 us after the release, less its
+       level there, plus the charge there times the slope of the next 0.5 us. Below that charge
+       it is the same slope down to no charge.
    * - feedback_capacitance
      - charge over the pixel output's rise in the 2 us after the reset sample, ramp run
    * - follower, follower_gain
      - column against pixel output along the same ramp, every 40 ns, with the reset gate open
        and the signal gate closed as in the sweep before its signal sample. Below its first
        point the curve goes on at the follower's gain over those 2 us.
+   * - tracking_lag
+     - tau_track, the ramp run's column less the reset gate run's with both gates closed, over
+       the ramp run's column slope, at the reset sample's level
+   * - reset_opening
+     - O, the column of a run whose reset gate opens at the reset sample less the ramp run's,
+       whose reset gate opened 1.5 us before, every 5 ns over 1.5 us
+   * - reset_coupling, signal_coupling
+     - k, the held node's move less its drift from D over the column's move, over 2 us from
+       0.5 us after its gate opened, VR in the ramp run and VS in the opening run, whose signal
+       gate opens 1.5 us after its reset gate
    * - reset_gate
-     - held VR 70 ns after the gate's edge less the ramp run's column at the edge, at 9 levels
-       58 clocks apart from the reset sample's, the gate opening for 80 ns at each with the signal
-       gate closed
+     - held VR 70 ns after the gate's edge less its own run's column at the edge, at 9 levels
+       58 clocks apart from the reset sample's, the gate opening for 80 ns at each with the
+       signal gate closed
    * - signal_gate
-     - the same for VS, with the reset gate open
+     - the same for VS less the ramp run's column, with the reset gate open
    * - saturation_level, column_top
      - highest pixel output and column of a run at 10 nA
    * - dark_current
      - current of the photodiode bench model at its operating level, no photocurrent
    * - deselected_column
      - column before the first frame, SEL low
+   * - reset_drift, signal_drift
+     - D, the current that a source at each hold node takes from the CDS cell at its
+       operating point, over the node's capacitance at 1 MHz, with both gates open, the late
+       dummies on and the column driven, at node levels of 1.1 to 3.1 V in steps of 0.1 V and
+       column levels of 1.1 to 3.1 V in steps of 0.4 V and VDD
 
-The pedestals are read against the column of an undisturbed ramp at the digital edge of the gate,
-so each carries the gate's charge, the lag of the column behind the pixel output with the other
-gate as the sweep has it, and the delay of the level shifter, all at the 1 nA ramp. At other
-photocurrents the lag and the delay move the held level in proportion to the ramp's slope.
+The pedestals are read against the column at the digital edge of the gate in a run that tracks
+as a frame does, so each carries the gate's charge and the delay of the level shifter at the
+1 nA ramp. At other photocurrents the delay moves the held level in proportion to the ramp's
+slope, in both samples alike. The opening transient carries the further lag at the 1 nA slope,
+which has fallen to 4 uV when the signal gate opens 29 clocks later.
+
+On a charge axis the release transient would stretch by 1 nA / I, and a further lag taken at
+1 nA would stay at its 1 nA value at every photocurrent. With R in time but without tau_track,
+the model bench at tt read 2.9 to 3.0 mV high in every exposed frame at 0.1 nA, nine tenths of
+the further lag of 3.1 mV at 1 nA.
+
+The hold run reads the cds cell from the netlist that signoff gives and connects its ports by
+name, so it follows the cell. A port it has no hold level for stops the bench.
 
 ``tests/cases/model_nominal.txt`` holds nominal curves (10 fF, a follower gain of 0.85, no
-pedestals) for the sequencer's bench, which checks timing and not the circuit.
+pedestals, no transients and no drift) for the sequencer's bench, which checks timing and not
+the circuit.
 
 Agreement with the transistors
 ------------------------------
 
-The model bench runs its own transistor sweep of the sweep bench's 17 frames at 1 nA, and the
-same sweep on the model through the sequencer in Icarus. It prints the worst difference as
-``model.max_err_mV``, which the specification holds to 0.4 mV at every corner, and the model's
-conversion gain and nonlinearity from the fit. Its transistor sweep runs at ten times looser
-tolerances (reltol 1e-4) than the sweep bench, and it takes the sequencer's edge times on bench
-control lines in place of the cosimulation. At tt the looser tolerances moved the extracted
-sweep by 15 uV at most against the sweep bench's, and the control lines moved it by 2 uV at
-most against the cosimulated sequencer at the same tolerances (all from single runs of the
-decks at tt).
+The model bench runs its own transistor sweep of the sweep bench's 17 frames at 1 nA and five
+frames at 0.1 nA, of 0, 29, 116, 232 and 4095 clocks, and the same frames on the model through
+the sequencer in Icarus. The 0.1 nA frames reach from the frame of no exposure past the end of
+the release transient stretched ten times, to the low end of the span at 232 clocks and to its
+top at 4095 clocks. The bench prints the worst difference of the 17 frames as
+``model.max_err_mV``, which the specification holds to 0.4 mV at every corner, the worst of the
+0.1 nA frames as ``model.max_err_low_mV``, and the model's conversion gain and nonlinearity from
+the fit. Its transistor sweeps run at ten times looser tolerances (reltol 1e-4) than the sweep
+bench, and they take the sequencer's edge times on bench control lines in place of the
+cosimulation. The 0.1 nA deck steps at most 20 ns where the others step 5 ns. At tt the looser
+tolerances moved the extracted sweep by 15 uV at most against the sweep bench's, and the control
+lines moved it by 2 uV at most against the cosimulated sequencer at the same tolerances (all from
+single runs of the decks at tt, before RST was held high between frames).
 
-The figures below are from ``make model-sweep`` (run G of the README), the model against the
-extracted core.
+The figures below are from the model bench at each corner, ``signoff sim signoff/buntia.toml
+model --corner CORNER --samples 0``, the model against the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -129,60 +176,88 @@ extracted core.
      - tt
      - ss_cold
      - ff_hot
-   * - worst error of the 17 frames (mV), limit 0.4
+   * - worst error of the 17 frames at 1 nA (mV), limit 0.4
+     - 0.065
      - 0.046
-     - 0.058
-     - 0.095
+     - 0.087
+   * - worst error of the 0.1 nA frames (mV)
+     - 0.332
+     - 0.085
+     - 1.942
    * - conversion gain, sweep fit, model (uV/e-)
-     - 14.695
-     - 13.457
-     - 16.276
+     - 14.383
+     - 13.232
+     - 15.844
    * - conversion gain, sweep fit, transistors (uV/e-)
-     - 14.696
-     - 13.457
-     - 16.282
+     - 14.382
+     - 13.231
+     - 15.841
    * - nonlinearity, 17 frames, model (%)
-     - 0.0828
-     - 0.0973
-     - 0.0742
+     - 0.0258
+     - 0.1848
+     - 0.0283
    * - nonlinearity, 17 frames, transistors (%)
-     - 0.0884
-     - 0.0971
-     - 0.0809
+     - 0.0260
+     - 0.1877
+     - 0.0135
    * - feedback capacitance (fF)
-     - 11.133
-     - 12.155
-     - 10.112
+     - 11.132
+     - 12.154
+     - 10.111
    * - follower gain
-     - 0.9983
-     - 0.9984
-     - 0.9978
-   * - hold drift (uV/us)
-     - 0.03
-     - 0.001
-     - 57.8
+     - 0.9985
+     - 0.9985
+     - 0.9982
+   * - settled release transient (mV)
+     - 8.03
+     - 6.98
+     - 10.23
+   * - further lag with both gates tracking (ns)
+     - 33.8
+     - 34.1
+     - 33.4
+   * - coupling of VR to the column (%)
+     - 0.654
+     - 0.601
+     - 0.720
+   * - coupling of VS to the column (%)
+     - 0.458
+     - 0.421
+     - 0.503
+   * - largest drift of a hold node (uV/us)
+     - 4.33
+     - 0.19
+     - 1095
    * - dark current (fA)
-     - 10.0
+     - 10
      - 0.10
      - 3121
 
-The frames whose signal sample falls on a level of the signal gate's curve, every second frame,
-agree within 5 to 24 uV at tt and ss_cold and within 73 uV at ff_hot. The frames between them
-take the pedestal interpolated over 58 clocks and read from 58 uV low to 68 uV high. At ff_hot
-the reset sample's hold node leaks 58 uV/us upward at 85 C, 0.54 mV over the longest exposure,
-and the model carries that drift on both held samples.
+Every frame is read just before SEL falls, on the transistors and on the model, because the held
+samples follow their share of the column as it swings at that edge. At tt the 17 frames agree
+within 65 uV. The frames whose signal sample falls between two levels of the signal gate's curve
+take its pedestal interpolated over 58 clocks and carry the largest errors, 62 and 65 uV at 7.54
+and 8.70 us. The 0.1 nA frames agree within 54 uV up to 4.64 us. The frame of 4095 clocks reads
+332 uV high, after VR has followed its coupling over 0.73 V of the column for 82 us, with the
+coupling taken over 2 us at 1 nA. At ss_cold the 17 frames agree within 46 uV and the 0.1 nA
+frames within 85 uV. At ff_hot the 17 frames agree within 87 uV, and the 0.1 nA frames read 1.2
+to 1.9 mV low from 0.58 us on, beyond the 0.4 mV held at 1 nA. The model does not yet carry what
+moves them.
 
-The bench took 393 to 442 s of wall time at each corner, with its transistor sweep (364 to 409
-s) on one thread and the four block runs (33 to 94 s each) on a second, while the three corners
-ran at once. The model's 17 frames take 0.2 s in Icarus.
+The 0.1 nA frames add 104 us of circuit time at a 20 ns step. They took 200, 211 and 226 s at
+tt, ss_cold and ff_hot on the second thread, beside the 1 nA sweep's 770, 780 and 755 s on the
+first, on a machine loaded with other runs, and the whole bench took 879, 887 and 913 s of wall
+time. The block runs took 53 to 208 s each and the hold run about 40 s. The model's frames take
+about a second in Icarus.
 
 Full sweep
 ----------
 
-``make model-sweep`` runs the model bench at the three corners. Beside the 17 frames it drives the
-model's lines directly with the frame timing over 4096 real-valued exposures from 0 to 9.28 us at
-1 nA, each exposure as long as the femtosecond step of the simulation allows, and gives the
-nonlinearity of that sweep by the same EMVA 1288 fit.
+``make model-sweep`` runs the model bench at the three corners. Beside the frames above it drives
+the model's lines directly with the frame timing over 4096 real-valued exposures from 0 to 9.28
+us at 1 nA, each exposure as long as the femtosecond step of the simulation allows, and gives the
+nonlinearity of that sweep by the same EMVA 1288 fit. The figures below are from the same runs of
+the model bench.
 
 .. list-table::
    :header-rows: 1
@@ -193,27 +268,35 @@ nonlinearity of that sweep by the same EMVA 1288 fit.
      - ss_cold
      - ff_hot
    * - nonlinearity (%)
-     - 0.139
-     - 0.146
-     - 0.097
+     - 0.048
+     - 0.280
+     - 0.141
    * - conversion gain, fit (uV/e-)
-     - 14.695
-     - 13.458
-     - 16.274
+     - 14.383
+     - 13.236
+     - 15.845
    * - run time in Icarus (s)
-     - 28.3
-     - 32.1
-     - 27.5
+     - 65.8
+     - 47.0
+     - 91.9
 
-The 4096 exposures read more nonlinearity than the 17 frames at tt and ss_cold, because they fit
-from the first exposure above 5 % of the span, at 40 mV, where the 17 frames begin at 56 to 62
-mV, and the relative deviation of a few tens of microvolts grows as the signal falls. Between the
-reset sample's level and the signal gate's next sample, 58 clocks higher, the model interpolates
-that gate's pedestal linearly, and no transistor frame checks the exposures below 29 clocks.
+The 4096 exposures fit from the first exposure above 5 % of the span, at 40 mV, up to 760 mV,
+where the 17 frames at 1 nA fit from 56 mV and stop at their last frame below 760 mV. At tt the
+4096 exposures deviate from their fit by -0.022 % at 40 mV and +0.074 % at 760 mV, and the end
+points that the 17 frames leave out set the figure. At ff_hot they read -0.245 % at 40 mV, where
+the model already reads 87 and 80 uV below the transistors at 29 and 58 clocks, so that figure
+overstates the channel's.
+
+Before the model carried the reset gate's opening transient, its 4096 exposures read 0.144 % at
+tt where a transistor sweep of 20 frames fitted from 41 mV up read 0.085 %. The column settles
+with a time constant of about 85 ns after the reset gate opens, from the further lag and the
+gate's kick, and the signal gate still sees that at the low end of the span. Without O(t) the
+model read 41 uV low at 20 clocks and 6 uV low at 29 clocks, and with it the model's error at 22
+to 38 clocks was within 3 uV at tt and within 2 uV of a constant 45 uV at ss_cold. On the same
+frames the model and the transistors then read 0.079 and 0.085 % at tt and 0.099 and 0.102 % at
+ss_cold. These figures are from single runs at tt and ss_cold of the model bench's transistor
+deck with those frames, on the CDS and level shifters before they were drawn.
 
 The circuit fault of the CDS block, the signal sampling capacitor at a tenth of its width
-(``tests/faults/cds_signal_capacitor_decimal.patch``), moves the model's figures at tt to a
-conversion gain of 14.28 uV/e- and a nonlinearity of 1.44 %, from 14.70 uV/e- and 0.083 %
-(run H of the README). Its row in the sign-off is the CDS bench's signal capacitance, which runs
-in seconds. The model then also misses the transistors by 238 mV, at the frame of no exposure,
-where the gates that open together no longer hold the same level.
+(``tests/faults/cds_signal_capacitor_decimal.patch``), has its row in the sign-off on the CDS
+bench's signal capacitance, which runs in seconds.

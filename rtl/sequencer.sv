@@ -37,7 +37,7 @@ module sequencer (
             phase    <= IDLE;
             count    <= '0;
             exposure <= '0;
-            rst      <= 1'b0;
+            rst      <= 1'b1;
             sel      <= 1'b0;
             shr      <= 1'b0;
             shs      <= 1'b0;
@@ -49,7 +49,6 @@ module sequencer (
                         phase    <= SETTLE;
                         count    <= '0;
                         exposure <= t_int;
-                        rst      <= 1'b1;
                         sel      <= 1'b1;
                         busy     <= 1'b1;
                     end
@@ -90,6 +89,7 @@ module sequencer (
                     count <= count_next;
                     if (count_next == 12'(SELECT_HOLD)) begin
                         count <= '0;
+                        rst   <= 1'b1;
                         sel   <= 1'b0;
                         busy  <= 1'b0;
                         phase <= IDLE;

@@ -58,7 +58,7 @@ def subcircuit_ports(text, name):
 def column_load(sample="both"):
     """The sampling network on the column, with both gates or only the signal gate closed."""
     reset_gate, reset_gate_bar = ("{vdd}", "0") if sample == "both" else ("0", "{vdd}")
-    return ("Xcds col shr shrb shs shsb vr vs vdd 0 cds\n"
+    return ("Xcds col shr shrb shs shsb shrb shr shsb shs vr vs vdd 0 cds\n"
             f"Vshr shr 0 dc {reset_gate}\nVshrb shrb 0 dc {reset_gate_bar}\n"
             "Vshs shs 0 dc {vdd}\nVshsb shsb 0 dc 0")
 
@@ -77,3 +77,13 @@ def amplifier_include(netlist_text):
     if subcircuit_ports(netlist_text, "ctia") is not None:
         return ""
     return f'.include "{ROOT / "cells" / "ctia.sp"}"'
+
+
+def pixel_include(netlist_text):
+    """Nothing where the netlist that signoff gives holds the pixel, else includes of its schematic."""
+    ports = subcircuit_ports(netlist_text, "pixel")
+    if ports is not None:
+        if [port.upper() for port in ports] != PIXEL_PORTS:
+            raise BenchError(f"the pixel in the netlist has ports {ports}, {PIXEL_PORTS} expected")
+        return ""
+    return "\n".join(filter(None, [amplifier_include(netlist_text), f'.include "{ROOT / "cells" / "pixel.sp"}"']))

@@ -12,10 +12,10 @@ PARAMETERS = ROOT / "tests" / "cases" / "model_nominal.txt"
 TIME_LIMIT_SECONDS = 600
 SHOWN_LINES = 20
 
-# name, figure, sources, plusargs
+# name, figures, sources, plusargs
 BENCHES = [
-    ("logic", "failures", ["rtl/sequencer.sv", "model/channel.sv", "tb/logic.sv"], [f"+model_parameters={PARAMETERS}"]),
-    ("logic_reset", "unknown_outputs", ["rtl/sequencer.sv", "tb/logic_reset.sv"], []),
+    ("logic", ["failures"], ["rtl/sequencer.sv", "model/channel.sv", "tb/logic.sv"], [f"+model_parameters={PARAMETERS}"]),
+    ("logic_reset", ["unknown_outputs", "idle_errors"], ["rtl/sequencer.sv", "tb/logic_reset.sv"], []),
 ]
 
 
@@ -56,27 +56,28 @@ def simulate(out, name, program, plusargs):
 
 
 def run(out, benches, root):
-    """Every bench built and run, then its figure read; (figure, count, the bench's failure lines) in order."""
+    """Every bench built and run, then its figures read; ({figure: count}, the bench's failure lines) in order."""
     out.mkdir(parents=True, exist_ok=True)
     programs = [build(out, name, sources, root) for name, _, sources, _ in benches]
     results = []
-    for (name, figure, _, plusargs), program in zip(benches, programs):
+    for (name, figures, _, plusargs), program in zip(benches, programs):
         text = simulate(out, name, program, plusargs)
         shown = [line for line in text.splitlines() if line.startswith(("FAIL ", "UNKNOWN "))]
-        results.append((figure, read_count(text, figure), shown))
+        results.append(({figure: read_count(text, figure) for figure in figures}, shown))
     return results
 
 
 def main():
     out = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
     results = run(out, BENCHES, ROOT)
-    for _, _, shown in results:
+    for _, shown in results:
         for line in shown[:SHOWN_LINES]:
             print(line)
         if len(shown) > SHOWN_LINES:
             print(f"and {len(shown) - SHOWN_LINES} more lines in the log")
-    for figure, count, _ in results:
-        print(f"{figure} = {count}")
+    for counts, _ in results:
+        for figure, count in counts.items():
+            print(f"{figure} = {count}")
 
 
 if __name__ == "__main__":

@@ -17,6 +17,7 @@ module logic_bench;
     localparam real CDS_TOLERANCE     = 1e-6;
     localparam real SATURATION_CHARGE = 13e-15;
     localparam int  TIME_LIMIT_NS     = 2_000_000;
+    localparam int  IDLE_CLOCKS       = 2500;
 
     localparam int OUTPUTS      = 5;
     localparam int RESET        = 0;
@@ -61,6 +62,7 @@ module logic_bench;
     longint frame_end_edge[MAX_FRAMES];
     int     frame_exposure[MAX_FRAMES];
     real    frame_current[MAX_FRAMES];
+    real    frame_cds[MAX_FRAMES];
 
     longint edge_count = 0;
     bit     active = 1'b0;
@@ -122,11 +124,16 @@ module logic_bench;
         $display("FAIL %s", text);
     endtask
 
+    // level between frames and in reset
+    function automatic logic idle_level(input int index);
+        return index == RESET;
+    endfunction
+
     // expected level, clocks after acceptance
     function automatic logic expected_level(input int index, input longint clocks, input int exposure);
-        if (clocks < 0) return 1'b0;
+        if (clocks < 0) return idle_level(index);
         case (index)
-            RESET:       return clocks < RESET_RELEASE;
+            RESET:       return clocks < RESET_RELEASE || clocks >= RESET_SAMPLE + exposure + SELECT_HOLD;
             SELECT:      return clocks < RESET_SAMPLE + exposure + SELECT_HOLD;
             RESET_GATE:  return clocks >= GATES_CLOSE && clocks < RESET_SAMPLE;
             SIGNAL_GATE: return clocks >= GATES_CLOSE && clocks < RESET_SAMPLE + exposure;
@@ -205,6 +212,7 @@ module logic_bench;
         expected = model.follower_gain * frame_current[frame] * frame_exposure[frame] * CLOCK_NS * 1e-9
             / model.feedback_capacitance;
         came = cds_output;
+        frame_cds[frame] = came;
         checks++;
         if (!(came - expected <= CDS_TOLERANCE && expected - came <= CDS_TOLERANCE))
             fail($sformatf("%s: cds_output %0.4f mV, expected %0.4f mV (%0.3g A over %0d clocks)",
@@ -283,7 +291,7 @@ module logic_bench;
         active = 1'b0;
         open_window(-1);
         for (int index = 0; index < OUTPUTS; index++)
-            if (level_now(index) !== 1'b0) expect_event(index, $time, 1'b0);
+            if (level_now(index) !== idle_level(index)) expect_event(index, $time, idle_level(index));
         rst_n = 1'b0;
         clocks(count);
         rst_n = 1'b1;
@@ -432,6 +440,21 @@ module logic_bench;
         assert_reset(2);
         clocks(2);
         run_frame(1, 5e-9);
+        clocks(4);
+
+        // a frame after 50 us of idle reads as the back-to-back frame before it
+        run_frame(29, 5e-9);
+        before_edge(last_end() + 1);
+        pulse_start();
+        wait_idle();
+        clocks(IDLE_CLOCKS);
+        run_frame(29, 5e-9);
+        clocks(1);
+        checks++;
+        if (frame_cds[frame_count - 1] != frame_cds[frame_count - 2])
+            fail($sformatf("%s: cds_output %0.6f mV after %0d clocks of idle, %0.6f mV back to back",
+                           window_name(frame_window(frame_count - 1)), frame_cds[frame_count - 1] * 1e3,
+                           IDLE_CLOCKS, frame_cds[frame_count - 2] * 1e3));
         clocks(4);
 
         // longest frame

@@ -9,8 +9,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure.noise import cds_weighted_rms, ktc_rms, root_sum_square, shot_rms
 from measure.spicedata import read_wrdata
-from tb.bench import (AMPLIFIER_CURRENT, PIXEL_PORTS, ROOT, SPAN, BenchError, amplifier_include, column_load, environment,
-                      run_bench, simulate, spice_number, subcircuit_ports)
+from tb.bench import (AMPLIFIER_CURRENT, ROOT, SPAN, BenchError, column_load, environment, pixel_include, run_bench,
+                      simulate, spice_number)
 
 PERIOD = 9e-6
 PERIOD_LONGEST = 4095 * 20e-9
@@ -42,16 +42,6 @@ def sampling_capacitor_sizes():
     if len(sampling) != 2:
         raise BenchError(f"expected two sampling capacitors, found {len(sampling)}")
     return {"reset_sample": sampling[0], "signal_sample": sampling[1]}
-
-
-def pixel_include(netlist_text):
-    """Nothing where the netlist that signoff gives holds the pixel, else includes of its schematic."""
-    ports = subcircuit_ports(netlist_text, "pixel")
-    if ports is not None:
-        if [port.upper() for port in ports] != PIXEL_PORTS:
-            raise BenchError(f"the pixel in the netlist has ports {ports}, {PIXEL_PORTS} expected")
-        return ""
-    return "\n".join(filter(None, [amplifier_include(netlist_text), f'.include "{ROOT / "cells" / "pixel.sp"}"']))
 
 
 def hold_network(gain=HOLD_GAIN, crossover=HOLD_CROSSOVER, feedback=NOMINAL_FEEDBACK, resistor=HOLD_RESISTOR):

@@ -42,11 +42,11 @@ module sequencer_directed;
             expected.push_back(entry(accept_ns + 2400, 5'b01011));
             expected.push_back(entry(accept_ns + 2400 + 20 * exposure, 5'b01001));
         end
-        expected.push_back(entry(accept_ns + 2900 + 20 * exposure, 5'b00000));
+        expected.push_back(entry(accept_ns + 2900 + 20 * exposure, 5'b10000));
     endtask
 
-    // log every change of the outputs one step after the clock edge
-    logic [4:0] last_outputs = 5'b00000;
+    // log every change of the outputs one step after the clock edge, from the idle levels on
+    logic [4:0] last_outputs = 5'b10000;
     always @(posedge clk) begin
         #1;
         if ({rst, sel, shr, shs, busy} !== last_outputs) begin
@@ -59,10 +59,10 @@ module sequencer_directed;
         // reset test
         #1 rst_n = 1'b0;
         #4;
-        check({rst, sel, shr, shs, busy} === 5'b00000, "outputs known and low in reset");
+        check({rst, sel, shr, shs, busy} === 5'b10000, "outputs known and idle in reset, rst high");
         #40 rst_n = 1'b1;
         #15;
-        check({rst, sel, shr, shs, busy} === 5'b00000, "outputs low after reset release");
+        check({rst, sel, shr, shs, busy} === 5'b10000, "outputs idle after the reset release");
 
         // frame of 290 clocks
         #40 t_int = 12'd290;
@@ -101,7 +101,13 @@ module sequencer_directed;
         #20 start = 1'b0;
         t_int = 12'd1;
 
-        #90000;
+        // the first frame again after 45 us of idle
+        #129980 t_int = 12'd290;
+        start = 1'b1;
+        expect_frame(150010, 290);
+        #20 start = 1'b0;
+
+        #10000;
         check(observed.size() == expected.size(),
               $sformatf("%0d output changes, expected %0d", observed.size(), expected.size()));
         for (int index = 0; index < expected.size(); index++) begin

@@ -3,7 +3,7 @@ import stat
 
 import pytest
 
-from tb.bench import ROOT, BenchError, amplifier_include, simulate, spice_number, subcircuit_ports
+from tb.bench import ROOT, BenchError, amplifier_include, pixel_include, simulate, spice_number, subcircuit_ports
 
 NETLIST = """* cells
 .subckt ctia IN OUT VBP VCP VCN VDD VSS
@@ -14,6 +14,8 @@ XMinput drain IN VSS VSS sg13_hv_nmos w=5u l=0.9u
 Xamplifier PD OUT VBP VCP VCN VDD VSS ctia
 .ends pixel
 """
+PIXEL = ".subckt pixel PD COL RST RSTB SEL VBP VCP VCN VDD VSS\n.ends pixel\n"
+AMPLIFIER = ".subckt ctia IN OUT VBP VCP VCN VDD VSS\n.ends ctia\n"
 
 
 @pytest.mark.parametrize("text, value", [
@@ -73,3 +75,18 @@ def test_simulate_fails_on_errors_and_the_transient_fallback(tmp_path, monkeypat
     monkeypatch.setenv("PATH", fake_ngspice(tmp_path, output, code))
     with pytest.raises(BenchError):
         simulate(tmp_path, "deck", "title\n.end\n")
+
+
+def test_pixel_from_the_netlist_when_it_has_one():
+    assert pixel_include(PIXEL + AMPLIFIER) == ""
+    assert pixel_include(PIXEL) == ""
+
+
+def test_schematic_pixel_when_the_netlist_has_none():
+    assert pixel_include(AMPLIFIER) == f'.include "{ROOT / "cells" / "pixel.sp"}"'
+    assert pixel_include("") == f'.include "{ROOT / "cells" / "ctia.sp"}"\n.include "{ROOT / "cells" / "pixel.sp"}"'
+
+
+def test_pixel_with_other_ports_fails():
+    with pytest.raises(BenchError):
+        pixel_include(PIXEL.replace(" VDD VSS", " VSS VDD"))

@@ -48,9 +48,17 @@ def bench(folder, name, body):
 def test_benches_are_built_run_and_read(tmp_path):
     counted = bench(tmp_path, "counted", '  $display("FAIL one edge late");\n  $display("failures = 3");\n  $finish;')
     clean = bench(tmp_path, "clean", '  $display("unknown_outputs = 0");\n  $finish;')
-    benches = [("counted", "failures", [counted], []), ("clean", "unknown_outputs", [clean], [])]
+    benches = [("counted", ["failures"], [counted], []), ("clean", ["unknown_outputs"], [clean], [])]
     found = logic.run(tmp_path / "out", benches, root=tmp_path)
-    assert found == [("failures", 3, ["FAIL one edge late"]), ("unknown_outputs", 0, [])]
+    assert found == [({"failures": 3}, ["FAIL one edge late"]), ({"unknown_outputs": 0}, [])]
+
+
+def test_each_figure_of_a_bench_is_read(tmp_path):
+    both = bench(tmp_path, "both", '  $display("unknown_outputs = 0");\n  $display("idle_errors = 2");\n  $finish;')
+    found = logic.run(tmp_path / "out", [("both", ["unknown_outputs", "idle_errors"], [both], [])], root=tmp_path)
+    assert found == [({"unknown_outputs": 0, "idle_errors": 2}, [])]
+    with pytest.raises(BenchError):
+        logic.run(tmp_path / "out", [("both", ["unknown_outputs", "failures"], [both], [])], root=tmp_path)
 
 
 @pytest.mark.parametrize("body", [
@@ -61,13 +69,13 @@ def test_benches_are_built_run_and_read(tmp_path):
 def test_a_fatal_error_a_compile_error_or_a_missing_figure_fails(tmp_path, body):
     source = bench(tmp_path, "broken", body)
     with pytest.raises(BenchError):
-        logic.run(tmp_path / "out", [("broken", "failures", [source], [])], root=tmp_path)
+        logic.run(tmp_path / "out", [("broken", ["failures"], [source], [])], root=tmp_path)
 
 
 def test_no_figure_is_printed_when_a_bench_fails(tmp_path, monkeypatch, capsys):
     good = bench(tmp_path, "good", '  $display("failures = 0");\n  $finish;')
     bad = bench(tmp_path, "bad", '  $fatal(1, "stop");')
-    monkeypatch.setattr(logic, "BENCHES", [("good", "failures", [good], []), ("bad", "unknown_outputs", [bad], [])])
+    monkeypatch.setattr(logic, "BENCHES", [("good", ["failures"], [good], []), ("bad", ["unknown_outputs"], [bad], [])])
     monkeypatch.setattr(logic, "ROOT", tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "out"))
     with pytest.raises(SystemExit) as stop:

@@ -3,11 +3,8 @@ import math
 
 import pytest
 
-from tb.bench import ROOT, BenchError
-from tb.noise import device_totals, hold_network, pixel_include, read_spectra
-
-PIXEL = ".subckt pixel PD COL RST RSTB SEL VBP VCP VCN VDD VSS\n.ends pixel\n"
-AMPLIFIER = ".subckt ctia IN OUT VBP VCP VCN VDD VSS\n.ends ctia\n"
+from tb.bench import BenchError
+from tb.noise import device_totals, hold_network, read_spectra
 
 
 def test_device_totals_keep_whole_devices():
@@ -72,18 +69,3 @@ def test_hold_network_known_answer(crossover):
 def test_bad_hold_network_fails(arguments):
     with pytest.raises(BenchError):
         hold_network(**arguments)
-
-
-def test_pixel_from_the_netlist_when_it_has_one():
-    assert pixel_include(PIXEL + AMPLIFIER) == ""
-    assert pixel_include(PIXEL) == ""
-
-
-def test_schematic_pixel_when_the_netlist_has_none():
-    assert pixel_include(AMPLIFIER) == f'.include "{ROOT / "cells" / "pixel.sp"}"'
-    assert pixel_include("") == f'.include "{ROOT / "cells" / "ctia.sp"}"\n.include "{ROOT / "cells" / "pixel.sp"}"'
-
-
-def test_pixel_with_other_ports_fails():
-    with pytest.raises(BenchError):
-        pixel_include(PIXEL.replace(" VDD VSS", " VSS VDD"))
