@@ -602,8 +602,8 @@ def sequencer_edges(t_int):
 
 
 def expected_edges(t_int):
-    return sorted([(0, "rst", 1), (0, "sel", 1), (0, "busy", 1), (20, "shr", 1), (20, "shs", 1), (70, "rst", 0),
-                   (120, "shr", 0), (120 + t_int, "shs", 0), (145 + t_int, "sel", 0), (145 + t_int, "busy", 0)])
+    return sorted([(0, "sel", 1), (0, "busy", 1), (20, "shr", 1), (20, "shs", 1), (70, "rst", 0), (120, "shr", 0),
+                   (120 + t_int, "shs", 0), (145 + t_int, "rst", 1), (145 + t_int, "sel", 0), (145 + t_int, "busy", 0)])
 
 
 def timing_curve(plt, t_int, path):

@@ -5,7 +5,9 @@ one frame of the channel at 1 nA
 .include tb/photodiode.sp
 .include tb/frame_circuit.sp
 
-.options method=gear reltol=1e-5 abstol=1e-15 vntol=1e-7 chgtol=1e-18
+* The frame runs at every mismatch sample, so it takes reltol 1e-4, which moved its conversion
+* gain by under 0.001 uV/e- and its pedestal by 6 uV at tt against 1e-5. The sweep keeps 1e-5.
+.options method=gear reltol=1e-4 abstol=1e-15 vntol=1e-7 chgtol=1e-18
 
 .save v(pd) v(col) v(vr) v(vs) v(rst) v(sel) v(shr) v(shs) v(vdd) v(vddl) v(reference_supply)
 + i(VDD) i(VDDL) i(VREFERENCE)

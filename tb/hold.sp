@@ -38,6 +38,9 @@ CCOLUMN col 0 1p
 * channel, with RST high and SEL low between frames as the sequencer holds them
 XCHANNEL pd col vr vs iref rst sel shr shs vddl vdd 0 channel
 .ic v(vr)=1.5 v(vs)=1.5 v(xchannel.xpixel.middle)=1
+* With two pixels on the bias lines the operating point went to NaN at the cold corners, and
+* these guesses near the reference's and the integrating nodes' levels let it converge.
+.nodeset v(iref)=1.5 v(pd)=0.8 v(pd_next)=0.8
 
 VRST rst_drive 0 PWL(0 {vddl} {release} {vddl} {release+edge} 0 {frame_end} 0 {frame_end+edge} {vddl})
 VSEL sel_drive 0 PWL(0 0 {frame_start} 0 {frame_start+edge} {vddl} {frame_end} {vddl} {frame_end+edge} 0)
@@ -72,7 +75,8 @@ XSHIFT_SEL_NEXT next_select_logic next_select_logic_bar next_select_gate next_se
 let t_open = 8.8e-6
 let t_end = t_open + 45e-6
 let t_stop = t_end + 20e-9
-tran 5n $&t_stop
+* The controls are bench sources, so the steps may grow to 20 ns between their edges.
+tran 5n $&t_stop 0 20n
 
 let held = v(vs) - v(vr)
 let start_level = -100
