@@ -31,15 +31,18 @@ CREFERENCE iref 0 1p
 * photodiodes and column line
 XPHOTODIODE pd 0 photodiode cpd=20f iphoto=1n bias=0.66
 * The next row integrates 3 nA, so the column climbs from its reset level to the top of
-* the span and beyond within its frame.
-XPHOTODIODE_NEXT pd_next 0 photodiode cpd=20f iphoto=3n bias=0.66
+* the span and beyond within its frame. Its photodiode is a plain 20 fF and the current,
+* because a second junction model sent the operating point to NaN at slow and cold corners,
+* and only the column that this row drives matters here.
+CPHOTODIODE_NEXT pd_next 0 20f
+IPHOTODIODE_NEXT pd_next 0 3n
 CCOLUMN col 0 1p
 
 * channel, with RST high and SEL low between frames as the sequencer holds them
 XCHANNEL pd col vr vs iref rst sel shr shs vddl vdd 0 channel
 .ic v(vr)=1.5 v(vs)=1.5 v(xchannel.xpixel.middle)=1
-* With two pixels on the bias lines the operating point went to NaN at the cold corners, and
-* these guesses near the reference's and the integrating nodes' levels let it converge.
+* With two pixels on the bias lines the operating point failed at ss_cold, and these guesses
+* near the reference's and the integrating nodes' levels let it converge.
 .nodeset v(iref)=1.5 v(pd)=0.8 v(pd_next)=0.8
 
 VRST rst_drive 0 PWL(0 {vddl} {release} {vddl} {release+edge} 0 {frame_end} 0 {frame_end+edge} {vddl})
