@@ -64,7 +64,9 @@ Sweeps at the crossings
 -----------------------
 
 The locked corners pair slow transistors with large capacitors. The crossings that they do not
-pair were swept on the extracted core. The crossing of slow transistors with bcs capacitors is
+pair were swept on the drawn pixel and column source, before the CDS, bias, level shifters and
+dummy drives were drawn and before the gate timing of attempts 4 and 5, and ``make
+crossing-sweeps`` has not been rerun since. The table keeps those figures. The crossing of slow transistors with bcs capacitors is
 a row of signoff/crossings.toml (run B), and the others come from ``make crossing-sweeps``.
 
 .. list-table::
@@ -163,7 +165,8 @@ Mismatch records
 ----------------
 
 ``make mismatch-records`` runs the settle bench at ten fixed seeds and the typical sweep at
-five, extracted. The settling error of the ten samples lies between 0.0010 and 0.0040 %, and
+five. The figures below are from the drawn pixel and column source before the rest of the
+channel was drawn, and the target has not been rerun since. The settling error of the ten samples lies between 0.0010 and 0.0040 %, and
 the nonlinearity of the five reads 0.080, 0.090, 0.091, 0.092 and 0.089 %, under the typical
 row's 0.10 % but with less margin than at the nominal point.
 
@@ -331,9 +334,10 @@ model carries each node's drift.
 Deviation of each point at tt
 -----------------------------
 
-The typical sweep's fitted points, extracted, from ``signoff sim signoff/buntia.toml sweep
---corner tt --samples 0`` (the same deck as run A). The frames at 8.70 and 9.28 us lie above
-95 % of the span and are not fitted.
+The typical sweep's fitted points of attempt 3c, from the drawn pixel and column source with the
+old sweep of 29-clock steps (``signoff sim signoff/buntia.toml sweep --corner tt --samples 0``
+on that tree). The frames at 8.70 and 9.28 us lie above 95 % of the span and are not fitted. The
+kept design's sweep has not been tabulated point by point here.
 
 .. list-table::
    :header-rows: 1

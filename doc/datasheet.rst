@@ -232,7 +232,7 @@ the accepting edge. Every later edge is a whole number of 20 ns clocks from it.
      - Edge
    * - 0
      - 0
-     - RST, SEL and busy rise and t_int is latched
+     - SEL and busy rise and t_int is latched, with RST already high
    * - 20
      - 0.4
      - SHR and SHS rise, closing both sampling gates
@@ -247,13 +247,20 @@ the accepting edge. Every later edge is a whole number of 20 ns clocks from it.
      - SHS falls, holding the signal level on VS
    * - 145 + t_int
      - 2.9 + 0.02 t_int
-     - SEL and busy fall
+     - SEL and busy fall and RST rises, resetting the pixel until the next frame
    * - 146 + t_int
      - 2.92 + 0.02 t_int
      - earliest accepting edge of the next frame
 
 The charge read is the photocurrent integrated between the two samples, for t_int clocks. With
-t_int of 0, SHS falls with SHR and the signal sample repeats the reset level. The diagram below
+t_int of 0, SHS falls with SHR and the signal sample repeats the reset level. In reset and
+between frames RST is high and SEL low, so PD sits at the amplifier's virtual ground and the
+photocharge drains through the reset switch, and a frame after a long idle reads like one back
+to back. SHR and SHS stay low between frames, so VR and VS hold for a conversion.
+
+Each sampling gate opens its nMOS half first. Its level shifter opens the pMOS half about 3 ns
+later and turns both dummies on after that, so the nMOS half's charge shares out through the
+pMOS half by capacitance alone at every column level. The diagram below
 comes from an Icarus simulation of the sequencer at t_int of 50 clocks, whose edges the plotting
 script compares with this table.
 
@@ -270,9 +277,9 @@ the worse of its conditions where a row has several, and the mean where a row is
 mismatch sample. The status compares each figure with its row's limit, and the verdict itself is
 the sign-off run's.
 
-The source column says what was simulated. Extracted is the drawn pixel and column source as
-Magic extracts them, with the schematic CDS, bias, level shifters and dummy drive and their
-estimated wire loads. The loop bench opens the amplifier's loop in its own copy of the schematic
+The source column says what was simulated. Extracted is every analog block as Magic extracts
+it (pixel, column source, CDS, bias, level shifters and dummy drives), with the kit's standard
+cells as the kit gives them and estimated loads on the wires between blocks. The loop bench opens the amplifier's loop in its own copy of the schematic
 pixel, which takes the wiring capacitance that extraction finds on the drawn pixel's nets. Model
 rows compare the channel's real-number model with the transistors. The logic rows run the
 sequencer's RTL with that model in Icarus, and the flow rows time the sequencer's layout from the
@@ -284,12 +291,18 @@ millivolts of offset between the two samples. The slope of the sweep's fit,
 ``sweep.cg_fit_uV_per_e``, takes the gain from every frame of the sweep between 5 and 95 % of the
 span and leaves the offset out.
 
+The table and the curves below were generated from the sign-off run of the drawn pixel and
+column source, before the rest of the channel was drawn, and have not been regenerated since.
+The README gives the figures of the fully drawn channel with the runs that made them.
+
 .. include:: datasheet_table.rst
 
 Curves
 ------
 
-The sweep runs 17 frames at 1 nA with t_int from 0 to 464 clocks in steps of 29. The upper plot
+The sweep runs 11 frames at 1 nA, a dark frame, two frames of 30 and 300 clocks that give the
+channel's slope and offset at the corner, and 8 frames placed evenly from 43 to 745 mV above
+dark, so the fit reaches both ends of its range at every corner. The upper plot
 shows the CDS output of each frame with the EMVA 1288 line fitted to the frames between 5 and
 95 % of 0.8 V above the dark frame, and the lower plot each fitted frame's deviation from that
 line, whose half spread is the nonlinearity.
@@ -316,9 +329,8 @@ capacitors and the dark current's shot noise to it.
 Layout
 ------
 
-The pixel and the column source are drawn, and each has a sign-off configuration of its own that
-runs the kit's DRC, Magic and netgen LVS and the extraction. The wiring capacitance below is
-Magic's.
+Every analog block is drawn, and each has a sign-off configuration of its own that runs the
+kit's DRC, Magic and netgen LVS and the extraction. The wiring capacitance below is Magic's.
 
 .. list-table::
    :header-rows: 1
@@ -333,12 +345,36 @@ Magic's.
    * - colsrc
      - 15.78 x 7.24 um, 114 um2
      - 14.7 fF
+   * - cds
+     - 43.35 x 30.45 um, 1320 um2
+     - 44.2 fF, with 2.9 fF from COL to each hold node
+   * - bias
+     - 188.3 x 41.2 um, 7757 um2
+     - 173.5 fF
+   * - lshift
+     - 17.46 x 17.30 um, 302 um2
+     - 25.3 fF
+   * - dummy_drive
+     - 10.67 x 8.02 um, 86 um2
+     - 4.1 fF
 
 .. image:: pixel_layout.png
    :alt: pixel layout
 
 .. image:: colsrc_layout.png
    :alt: column source layout
+
+.. image:: cds_layout.png
+   :alt: CDS layout
+
+.. image:: bias_layout.png
+   :alt: bias layout
+
+.. image:: lshift_layout.png
+   :alt: level shifter layout
+
+.. image:: dummy_drive_layout.png
+   :alt: dummy drive layout
 
 Making the table and the curves
 -------------------------------

@@ -201,3 +201,85 @@ shifters, in the runs that the README names.
      - rows reset_pedestal and reset_dummy_timing of the reset bench at every corner: 14 to
        23 mV, moving by at most 0.007 mV when the dummy's edge comes 5 ns later, extracted;
        the CDS bench's run.log shows no fallback at any corner or crossing
+
+Review of the drawn core, the model and the logic
+-------------------------------------------------
+
+The landed tree was read block by block, and the frame bench was rerun at ff_hot with a stop
+80 us after the frame and at ss_cold with the gate nodes saved. Each case below was fixed at its
+cause where a fix was found, and keeps a bench or a row. Each figure names the command or the
+record that made it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - After SEL falls the column source pulls COL to VDD, and each gate's pMOS half leaks
+       into its hold node at 85 C, so VS - VR fell 4.4 mV in 40 us at ff_hot.
+     - serious
+     - The leak is two currents through each 40/0.4 pMOS half: gate-induced drain leakage
+       from its n-well, which falls with the hold level, and subthreshold current once the
+       column sits at VDD. A split pMOS half removes the second and leaves the first, whose
+       product with the ramp lag spread is fixed for a transmission gate (Error budget,
+       Recorded attempts on the hold). The gates stay as drawn, the model carries each
+       node's drift, and the every-corner row stays open.
+     - hold bench, rows hold_typ (50 uV at tt) and hold_all (230 uV) and hold_crossed;
+       -20.6 uV at tt and -2.89 mV at ff_hot, extracted (``signoff sim signoff/buntia.toml hold``); hold_all is pending
+   * - D2
+     - The model's integrator was tabulated against 1 nA times the time since the release,
+       so it read 6.9 mV high at 100 pA and 14 mV high at 10 pA.
+     - serious
+     - The release transient is tabulated against time and the integrator against charge from
+       1 us after the release, the column's tracking lag is applied at the actual slope, and
+       the model bench compares five frames at 0.1 nA.
+     - row model_agree_low, 0.332 mV at tt, 0.085 mV at ss_cold and 1.942 mV at ff_hot
+       (``signoff sim signoff/buntia.toml model``, run M of the README); pending at ff_hot
+   * - D3
+     - RST and SEL were low between frames, so OUT saturated and PD sat on its forward clamp,
+       and the idle column parked at VDD.
+     - medium
+     - The sequencer holds RST high in reset and between frames and raises it again where SEL
+       falls.
+     - make logic (the directed test and the self-checking bench read a frame after 45 to
+       50 us of idle), row logic_idle, and the idle bench, whose frame after 20 us of idle
+       reads 0.001 mV from one back to back at tt after 40 us of idle, before the
+       delay stage and dummies were resized (row idle_frame)
+   * - D4
+     - The sampling gates' order rested on 0.1 to 0.3 ns between the nMOS half, the pMOS half
+       and the dummies, and no row watched it.
+     - medium
+     - The level shifter puts OUTB about 3 ns after OUT, and the pMOS dummies are driven from
+       OUT_LATE, so each edge can move by 0.5 ns without reaching the next.
+     - gate order bench on the drawn CDS and level shifters, rows gate_order_dummy and
+       gate_order_pmos at 1 mV; at most 0.514 mV at the three corners, extracted
+       (``signoff sim signoff/buntia.toml gate_order``)
+   * - D5
+     - The sweep's first fitted point lay at 56 to 62 mV, so the fit range from 40 mV was never
+       sampled, and its top stopped short of 760 mV at some corners.
+     - serious
+     - The sweep calibrates its slope and offset on two frames and places 8 more from 43 to
+       745 mV at whatever gain the corner gives.
+     - rows sweep_low_end (46 mV) and sweep_high_end (730 mV) at every corner and at the
+       crossing of slow transistors with bcs capacitors; 40.9 to 43.6 mV and 744.4 to
+       745.2 mV in the sweeps of attempt 5 (Error budget)
+   * - D6
+     - The nonlinearity read 0.089 % at tt with 4 % of margin, and the deviation bowed one way
+       at tt and ff_hot and the other at ss_cold.
+     - serious
+     - The skew of D4 lets the nMOS half's charge share out by capacitance alone, and the nMOS
+       dummies are sized to the hold node's capacitive share (0.375), so the cancellation holds
+       at every level and corner (Error budget, Recorded attempts on nonlinearity).
+     - rows nl_typ and nl_all, 0.060 % at tt, 0.064 % at ss_cold and 0.060 % at ff_hot,
+       extracted but for a schematic CDS (Error budget, attempt 5)
+   * - D7
+     - The model bench took a function from the noise bench, and R6 above described the first
+       cut's pixel dummy.
+     - minor
+     - The function is in tb/bench.py, and R6 describes the late-driven 0.32 um dummy.
+     - pytest

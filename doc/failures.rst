@@ -266,7 +266,7 @@ Sweep short of the fit range's ends
    With fixed steps of 29 clocks the first fitted point lay at 56 to 62 mV and the top point
    short of 760 mV at some corners, so the fit range from 40 mV was never sampled. The sweep now
    measures the channel's slope and offset on a frame of 30 and one of 300 clocks, then places
-   14 more frames evenly from 43 to 745 mV, 17 frames in all as before. The t_int bits are
+   8 more frames evenly from 43 to 745 mV, 11 frames in all. The t_int bits are
    bench levels that the control section rewrites once, after the calibration frames.
 
 Cosimulation lost at a second analysis
@@ -289,4 +289,14 @@ Metal areas and notches in the bias, level shifter and dummy drive
    latch wires that began at a strip's edge came 0.15 um from a gate bar (M1.b), and two pMOS
    implants stood 0.01 um apart (pSD.b). Each script now draws patches, landings and spacing
    for these.
+
+Sweeps over their time limit in CI
+   With every block extracted, one 17-frame sweep took 1726 s of user time at tt against 1201 s
+   with only the pixel and column source drawn, both run side by side on a loaded machine, and
+   in the first clean CI run all four sweeps passed their 45-minute limit while the eight
+   configurations shared the cores. That run took 57 minutes of wall time and 369 core-minutes.
+   The sweep now has 11 frames and 110 minutes, the model bench 90 minutes, the frame bench
+   runs at reltol 1e-4 and the hold bench takes 20 ns steps between its edges. A whole clean
+   run of that tree has not been timed to its end, and CI stays over its aim of 30 minutes and
+   200 core-minutes.
 

@@ -297,6 +297,12 @@ frames the model and the transistors then read 0.079 and 0.085 % at tt and 0.099
 ss_cold. These figures are from single runs at tt and ss_cold of the model bench's transistor
 deck with those frames, on the CDS and level shifters before they were drawn.
 
-The circuit fault of the CDS block, the signal sampling capacitor at a tenth of its width
-(``tests/faults/cds_signal_capacitor_decimal.patch``), has its row in the sign-off on the CDS
-bench's signal capacitance, which runs in seconds.
+The circuit fault that moves the model, both feedback capacitor units typed as 2.7 um where
+3.7 um was meant in the schematic and in the layout script alike
+(``tests/faults/pixel_feedback_digit.patch``), is caught by the frame's conversion gain at tt.
+The model bench at tt on a copy of the tree with the patch applied and the layouts rebuilt
+(run H of the README) reads a feedback capacitance of 6.12 fF, a conversion gain of
+26.47 uV/e- on the model and 26.47 uV/e- on its own transistor sweep, and a 4096-point
+nonlinearity of 0.521 %, where the unpatched channel reads the figures of run A. The CDS
+block's capacitor fault (``tests/faults/cds_signal_capacitor_decimal.patch``) now patches only
+the schematic, and the CDS block's own configuration catches it by LVS.

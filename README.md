@@ -10,7 +10,7 @@ BUNTIA is a capacitive trans-impedance amplifier (CTIA) pixel-and-column readout
        +-[RST sw, m sw]-+                 VSS                 +--[TG]--CS 0.56 pF  (VS)
                                                               +-- 1 pF column line (bench)
   IREF 1 uA -[bias]- VBP VCP VCN VBCOL VCCOL (MIM-decoupled)
-  sequencer (1.2 V) - RST SEL SHR SHS -[sg13g2_buf_1, lshift x4]- 3.3 V gates and complements
+  sequencer (1.2 V) - RST SEL SHR SHS -[sg13g2_buf_1, lshift x4]- 3.3 V gates, complements and late edges
 ```
 
 ## Blocks
@@ -20,64 +20,80 @@ BUNTIA is a capacitive trans-impedance amplifier (CTIA) pixel-and-column readout
 | ctia | cells/ctia.sp | telescopic cascode, nMOS input 5/0.9 in moderate inversion, 1.5 uA, 0.49 pF MIM output load |
 | pixel | cells/pixel.sp, layout/pixel.py | ctia, two 21.1 fF cap_cmim in series as Cf, reset nMOS with a late-driven 0.32 um dummy, a reset switch on the middle node of Cf, pMOS follower in its own well, row select in the follower's drain; drawn |
 | colsrc | cells/colsrc.sp, layout/colsrc.py | cascoded pMOS column source, 2.0 uA, source and cascode interdigitated in one diffusion; drawn |
-| cds | cells/cds.sp | two hv transmission gates with late-driven dummies of 0.775 of the nMOS and 0.25 of the pMOS switch, onto two 0.56 pF cap_cmim |
-| bias | cells/bias.sp | cascoded mirrors from the 1 uA reference, VCN from a replica that sets the input device's Vds, 2.4 pF MIM on VBP and VBCOL |
-| lshift | cells/lshift.sp | cross-coupled hv level shifter, both outputs from one latch node, OUTB one inverter after OUT |
-| dummy_drive | cells/dummy_drive.sp | two hv inverters that turn a dummy on after its switch has opened |
-| channel | cells/channel.sp | connections only: pixel, colsrc, cds, bias, four level shifters with their kit buffer and inverter cells, the reset dummy's drive |
-| sequencer | rtl/sequencer.sv, flow/ | reset, integration and the two samples, 50 MHz, t_int latched when start is accepted; through the kit's OpenROAD flow on sg13g2_stdcell by flow/run.py |
+| cds | cells/cds.sp, layout/cds.py | two hv transmission gates with late-driven dummies of 0.375 of the nMOS and 0.25 of the pMOS switch, onto two 0.56 pF cap_cmim side by side; drawn |
+| bias | cells/bias.sp, layout/bias.py | cascoded mirrors from the 1 uA reference in one row with end dummies, VCN from a replica that sets the input device's Vds, 2.4 pF MIM on VBP and VBCOL; drawn |
+| lshift | cells/lshift.sp, layout/lshift.py | cross-coupled hv level shifter, both outputs from one latch node, OUTB about 3 ns after OUT through a delay stage, OUT_LATE for the pMOS dummies; drawn |
+| dummy_drive | cells/dummy_drive.sp, layout/dummy_drive.py | two hv inverters that turn a dummy on 1.3 to 1.6 ns after their input; drawn |
+| channel | cells/channel.sp | connections only: pixel, colsrc, cds, bias, four level shifters with their kit buffer and inverter cells, five dummy drives, and estimated loads on the wires between blocks |
+| sequencer | rtl/sequencer.sv, flow/ | reset, integration and the two samples, 50 MHz, t_int latched when start is accepted, RST held high between frames; through the kit's OpenROAD flow on sg13g2_stdcell by flow/run.py |
 | model | model/channel.sv | real-number SystemVerilog model of the channel, with curves that the model bench takes from block runs at each corner |
 
-The frame timing is given in clocks of 20 ns from the accepted start: the sampling gates close at 0.4 us, RST is released at 1.4 us, SHR opens at 2.4 us, SHS opens t_int clocks later and SEL falls 0.5 us after that. Start is ignored while busy, and t_int may change at any other time.
+The frame timing is given in clocks of 20 ns from the accepted start: the sampling gates close at 0.4 us, RST is released at 1.4 us, SHR opens at 2.4 us, SHS opens t_int clocks later and SEL falls 0.5 us after that, as RST rises again. In reset and between frames RST is high and SEL low, so PD stays at the amplifier's virtual ground. Start is ignored while busy, and t_int may change at any other time.
 
-Each level shifter opens the nMOS half of a sampling gate one inverter before the pMOS half. The nMOS half's charge is then shared by the hold capacitor and the column through the pMOS half that is still on, in the ratio of their capacitances at any column level. The middle node of Cf has no DC path, so it is reset with the amplifier.
+Each level shifter opens the nMOS half of a sampling gate about 3 ns before the pMOS half and turns the dummies on after both. The nMOS half's charge then shares out to the hold capacitor and the column through the pMOS half that is still on, in the ratio of their capacitances at any column level and corner, and each nMOS dummy is that share (0.375) of its switch, so it takes back exactly what the hold node got. The middle node of Cf has no DC path, so it is reset with the amplifier.
 
 ## Layout
 
-The pixel and the column source are drawn by one KLayout script each, which places the kit's PCells and wires them in straight Metal1 to Metal3 segments. `make layout` writes build/gds/pixel.gds and build/gds/colsrc.gds. Each block has a configuration of kind analog (signoff/pixel.toml, signoff/colsrc.toml) that runs the kit's DRC, Magic and netgen LVS, extraction and one row on the block alone. Every channel bench simulates their extracted netlists, while cds, bias, lshift and dummy_drive stay schematic with estimated wire loads.
+Every analog block is drawn by one KLayout script, which places the kit's PCells and wires them in straight segments. `make layout` writes the six GDS files into build/gds. Each block has a configuration of kind analog (signoff/pixel.toml, colsrc.toml, cds.toml, bias.toml, lshift.toml and dummy_drive.toml) that runs the kit's DRC, Magic and netgen LVS, extraction and one row on the block alone, and every channel bench simulates all six extracted netlists. The kit's standard cells stay as the kit gives them, and the wires between blocks keep their estimated loads in cells/channel.sp, since the channel itself is not drawn.
 
 | block | area | extracted wiring | row on the block alone |
 | --- | --- | --- | --- |
 | pixel | 30.55 x 19.50 um, 596 um2 | 40.0 fF, of which 3.8 fF on PD and 12.0 fF on OUT | feedback capacitance from a 1 nA integration, 9 to 12.5 fF: 11.13 at tt, 12.15 at ss_cold, 10.11 fF at ff_hot (C) |
 | colsrc | 15.78 x 7.24 um, 114 um2 | 14.7 fF | compliance at most 300 mV: 157 at tt, 140 at ss_cold, 201 mV at ff_hot (C) |
+| cds | 43.35 x 30.45 um, 1320 um2 | 44.2 fF, 2.9 fF of it from COL to each hold node | signal hold capacitance at least 0.5 pF: 0.628 at tt, 0.685 at ss_cold, 0.571 pF at ff_hot (C) |
+| bias | 188.3 x 41.2 um, 7757 um2 | 173.5 fF | current from VDD besides the reference, at most 4 uA: 2.504 at tt, 2.503 at ss_cold, 2.506 uA at ff_hot (C) |
+| lshift | 17.46 x 17.30 um, 302 um2 | 25.3 fF | rising delay loaded by one sampling gate, at most 20 ns: 2.61 at tt, 2.66 at ss_cold, 2.76 ns at ff_hot (C) |
+| dummy_drive | 10.67 x 8.02 um, 86 um2 | 4.1 fF | delay of the dummy's turn-on edge, at least 1 ns: 1.41 at tt, 1.34 at ss_cold, 1.49 ns at ff_hot (C) |
+
+Magic gives a dummy whose source and drain are one net the whole Metal1 area of that net as a junction on one terminal. In the CDS block this adds 11 to 15 fF of junction that is not drawn to VR's nMOS dummy and to VS's pMOS dummy, so the extracted CR and CS differ by 1.3 to 1.5 fF. The figures keep this pessimistic netlist.
 
 ![pixel layout](doc/pixel_layout.png)
 
 ![column source layout](doc/colsrc_layout.png)
 
+![CDS layout](doc/cds_layout.png)
+
+![bias layout](doc/bias_layout.png)
+
+![level shifter layout](doc/lshift_layout.png)
+
+![dummy drive layout](doc/dummy_drive_layout.png)
+
 ## Results
 
-Figures marked extracted come from the drawn pixel and column source with the schematic CDS, bias, level shifters and dummy drive. The loop row is judged on the schematic, as the specification asks, with the wiring capacitance that extraction finds on the drawn pixel's nets added to the bench's copy of it. Each figure names the run that made it.
+Figures marked extracted come from every analog block as Magic extracts it. The loop row is judged on the schematic, as the specification asks, with the wiring capacitance that extraction finds on the drawn pixel's nets added to the bench's copy of it. Each figure names the run that made it.
 
 | figure | limit | tt | ss_cold | ff_hot | source | run |
 | --- | --- | --- | --- | --- | --- | --- |
-| conversion gain, one frame (uV/e-) | 12 to 18 at tt, 11 to 20 at every corner | 14.76 | 13.52 | 16.35 | extracted | A |
-| conversion gain, slope of the sweep's fit (uV/e-) | | 14.70 | 13.46 | 16.28 | extracted | A |
-| nonlinearity, EMVA 1288 (%) | 0.10 at tt, 0.20 at every corner | 0.089 | 0.097 | 0.081 | extracted | A |
-| read noise at 85 C, .noise estimate (mV rms) | 1.5 | 0.414 | 0.390 | 0.446 | extracted | A |
+| conversion gain, one frame (uV/e-) | 12 to 18 at tt, 11 to 20 at every corner | 14.50 | 13.31 | 16.00 | extracted | A |
+| read noise at 85 C, .noise estimate (mV rms) | 1.5 | 0.416 | 0.391 | 0.448 | extracted | A |
 | CTIA phase margin, 10 and 30 fF (deg) | at least 60 | 71.7 | 72.2 | 71.2 | schematic with extracted wiring | A |
-| settling error in 2 us (% of 0.8 V) | 0.05 | 0.0014 | 0.0017 | 0.0022 | extracted | A |
-| power per channel (uW) | 40 at tt | 24.8 | | | extracted | A |
-| model against transistors, worst of 17 frames (mV) | 0.4 | 0.046 | 0.058 | 0.095 | model against extracted | A |
-| model nonlinearity, 4096 real-valued exposures (%) | | 0.139 | 0.146 | 0.097 | model | G |
-| sequencer bench failures, reset test unknown outputs | 0, 0 | 0, 0 | | | RTL with the model | A |
-| sequencer routing violations | 0 | 0 | | | layout from the kit's flow | A |
-| sequencer setup and hold slack, slow and fast corners, 5 % derate (ns) | at least 0 | setup 12.27 and 13.28, hold 0.248 and 0.103 | | | layout from the kit's flow | A |
-| nonlinearity at every corner, stretch (%) | 0.10 | 0.089 | 0.097 | 0.081 | extracted | A |
-| conversion-gain mismatch, stretch (sigma/mean) | 0.003 | 0.0019 over 30 samples | | | extracted | A |
-| drift after the reset release, dark (uV/us) | 10 | 0.10 | -0.10 | 1.94 | extracted | A |
-| reset pedestal (mV) | 30 | 18.6 | 14.2 | 23.2 | extracted | A |
-| smallest colsrc Vds over the tt sweep (mV) | | 945 | | | extracted | A |
+| settling error in 2 us (% of 0.8 V) | 0.05 | 0.0009 | 0.0013 | 0.0017 | extracted | A |
+| drift after the reset release, dark (uV/us) | 10 | 0.04 | -0.16 | 1.88 | extracted | A |
+| power per channel (uW) | 40 at tt | 24.9 | | | extracted | A |
+| CDS pedestal left by the dummies, one frame (mV) | 20 | 2.04 | 2.64 | 1.74 | extracted | A |
+| conversion-gain mismatch, stretch (sigma/mean) | 0.003 | 0.0024 over the first 13 samples | | | extracted | A |
+| nonlinearity, EMVA 1288 (%) | 0.10 at tt, 0.20 at every corner | 0.060 | 0.064 | 0.060 | extracted but for a schematic CDS, 17 frames | V |
+| first and last fitted point of the sweep (mV) | at most 46, at least 730 | 43.6, 744.9 | 40.9, 744.4 | 43.5, 745.2 | extracted but for a schematic CDS | V |
+| change of VS - VR in the 45 us after the signal sample (uV) | 50 at tt, 230 at every corner | -20.6 | | -2890 | extracted | I |
+| signal gate's pedestal, dummies 5 ns late and pMOS half 0.5 ns either way (mV) | 1 | -0.015, -0.514 | -0.015, -0.180 | -0.014, -0.429 | extracted | I |
+| model against transistors, worst of 17 frames at 1 nA (mV) | 0.4 | 0.065 | 0.046 | 0.087 | model against extracted | M |
+| model against transistors, worst of five frames at 0.1 nA (mV) | 0.4 | 0.332 | 0.085 | 1.942 | model against extracted | M |
+| sequencer bench failures, reset test unknown outputs and idle errors | 0, 0, 0 | 0, 0, 0 | | | RTL with the model | L |
+| sequencer routing violations | 0 | 0 | | | layout from the kit's flow | L |
+| sequencer setup and hold slack, slow and fast corners, 5 % derate (ns) | at least 0 | setup 12.27 and 13.28, hold 0.222 and 0.095 | | | layout from the kit's flow | L |
 
-Runs: A is `signoff run signoff/buntia.toml` and B is `signoff run signoff/crossings.toml`, both inside `make test` from the clean clone that checked this tree, and C is `signoff run` of signoff/pixel.toml and signoff/colsrc.toml in the same run. D is `make crossing-sweeps`, E is `make mismatch-records`, F is `make sweep-tight` after `make main`, G is `make model-sweep`, and H is the model bench at tt on a copy of the tree with the CDS fault patch applied.
+Runs: A is `signoff run signoff/buntia.toml` and B is `signoff run signoff/crossings.toml`, both inside `make test` from a clean clone of the tree before the sweep was cut to 11 frames, and C is `signoff run` of the six block configurations in the same run. That run had not ended when these figures were read, so its sweeps, model bench, hold, idle and gate order benches are not quoted. I is `signoff sim signoff/buntia.toml BENCH --corner C` on the same tree (the hold at ff_hot before the bench gained its operating-point guesses), V is the sweep on a copy of the tree with the CDS schematic (Error budget, attempt 5), M is the model bench at each corner (`signoff sim signoff/buntia.toml model --corner C --samples 0`) with every block but the level shifter drawn, before the delay stage and the dummies were resized, and L is `make logic` and `make flow` on the same tree. D is `make crossing-sweeps` and E is `make mismatch-records`, both from the drawn core before the CDS, bias, level shifters and dummy drives were drawn and not rerun since, F is `make sweep-tight` after `make main` on the first cut, G is `make model-sweep` on the drawn core, and H is the model bench at tt on a copy of the tree with the pixel fault patch applied and the layouts rebuilt.
 
-The crossings of the ranges that the locked corners do not pair (slow transistors with bcs capacitors, fast with wcs, slow and hot, fast and hot at 3.15 V, and the level shifters at 3.45 V against 1.08 V) are rows of signoff/crossings.toml, where every row is met (B). The sweep at slow transistors with bcs capacitors, 3.15 V and -20 C reads 0.091 % (B), and the other four crossings read 0.048 to 0.133 %, the highest fast and hot at 3.15 V (D, listed in Error budget). The worst phase margin there is 69.0 degrees at slow transistors with bcs capacitors and 10 fF, the worst read noise 0.451 mV and the worst settling error 0.011 % slow and hot.
+The crossings of the ranges that the locked corners do not pair (slow transistors with bcs capacitors, fast with wcs, slow and hot, fast and hot at 3.15 V, and the level shifters at 3.45 V against 1.08 V) are rows of signoff/crossings.toml. The hold bench reads -67.7 uV slow with bcs capacitors and cold, -191 uV slow and hot, -1981 uV fast with wcs capacitors and -2653 uV fast and hot at 3.15 V (B), and every frame there gives 13.3 to 16.0 uV/e- (B).
 
 The feedback capacitor is 5.8 % larger drawn than in the schematic, from the coupling around its two units, so the extracted conversion gain is about 5 % below the schematic's.
 
+Rows stay open in signoff/pending. The every-corner hold row is missed at ff_hot and at the 85 C crossings, where each gate's pMOS half leaks from its n-well (Error budget, Recorded attempts on the hold). The model's agreement at 0.1 nA is missed at ff_hot (Channel model, Agreement). CI is over its time, the crossing sweeps and mismatch records are not rerun, and the calibration sink and the column converter that the specification names as later work are not built.
+
 ## Use
 
-Two commands do all set-up on a fresh machine of this kind. The first builds the layouts and runs the main job, a frame and the 17-frame sweep at the typical corner, and prints the conversion gain and the nonlinearity. The second builds everything from source, runs the measurement tests, the directed sequencer test and the sequencer's self-checking bench with its reset test, and then `signoff run` whole on each configuration in signoff/, the four side by side.
+Two commands do all set-up on a fresh machine of this kind. The first builds the layouts and runs the main job, a frame and the 11-frame sweep at the typical corner, and prints the conversion gain and the nonlinearity. The second builds everything from source, runs the measurement tests, the directed sequencer test and the sequencer's self-checking bench with its reset test, and then `signoff run` whole on each configuration in signoff/, the eight side by side.
 
 ```
 make main
@@ -86,13 +102,13 @@ make test
 
 The project needs the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, ngspice 45 with its XSPICE code models, Icarus Verilog 13, KLayout 0.30, Magic, netgen, the OpenROAD flow scripts in `$FLOW_HOME` with their Yosys, OpenROAD and OpenSTA, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failed item stands in signoff/pending, which CI prints. The Python measurement code uses the standard library only, and the tests run under pytest 9.0.2 in a virtual environment that `make test` creates in build/.
 
-Other targets are `make layout` (both GDS files), `make model-sweep` (the model bench at the three corners, with the model's 4096-point sweep), `make flow` (the sequencer through the kit's OpenROAD flow, timed at the slow and fast corners), `make datasheet RUN=A` (the datasheet's table and curves from the last `signoff run`, with a pinned matplotlib in its own virtual environment), `make crossing-sweeps` (the sweep at the four crossings that CI does not run), `make mismatch-records` (the typical sweep at five fixed seeds and the settle bench at ten), `make pedestal-curves` (the signal sample's pedestal against the column level at five corners, which sized the sampling dummies), `make sweep-tight` (the typical sweep again at ten times tighter simulator tolerances, after `make main`), `make timing` (the wall time of one typical sweep) and `make logic` (the directed sequencer test and the self-checking bench with the reset test, in Icarus).
+Other targets are `make layout` (the six GDS files), `make model-sweep` (the model bench at the three corners, with the model's 4096-point sweep), `make flow` (the sequencer through the kit's OpenROAD flow, timed at the slow and fast corners), `make datasheet RUN=A` (the datasheet's table and curves from the last `signoff run`, with a pinned matplotlib in its own virtual environment), `make crossing-sweeps` (the sweep at the four crossings that CI does not run), `make mismatch-records` (the typical sweep at five fixed seeds and the settle bench at ten), `make pedestal-curves` (the signal sample's pedestal against the column level at five corners), `make sweep-tight` (the typical sweep again at ten times tighter simulator tolerances, after `make main`), `make timing` (the wall time of one typical sweep) and `make logic` (the directed sequencer test and the self-checking bench with the reset test, in Icarus).
 
 ## Time
 
-The whole CI run (`.ci/run`, with `signoff run` on the four configurations side by side) took 21 minutes 56 seconds of wall time on 8 cores from a clean clone with an empty HOME. Its processes add up to 155.5 core-minutes of user and system time, under the 200 that a 2-core machine allows in 120 minutes.
+A clean CI run with every block extracted (`.ci/run` from a clean clone with an empty HOME, `signoff run` on the eight configurations side by side) took 57 minutes 12 seconds of wall time on 8 cores and 369 core-minutes of user and system time, and its four sweeps, then of 17 frames, passed their 45-minute limit. That is far over the 30 minutes and 200 core-minutes aimed at, and signoff/pending carries it. The sweep has since been cut to 11 frames with a 110-minute limit, the model bench given 90 minutes, the frame bench run at reltol 1e-4 and the hold bench given 20 ns steps between its edges. No whole clean run of that tree has been timed to its end.
 
-Inside that run each extracted sweep (17 frames, 129 us of circuit time at reltol 1e-5) took 1098 to 1197 s of wall time, as twelve or more simulations shared the cores. The model bench took 547 to 699 s at each corner, of which 515 to 665 s was its own transistor sweep, and the sequencer's flow about three minutes on two threads. With only the model bench at the three corners running (`make model-sweep`, run G), it took 393 to 442 s at each corner.
+The extracted blocks cost time in every transient. One 17-frame sweep at tt took 1201 s of user time (22.5 minutes of wall time) with only the pixel and column source drawn and 1726 s (31.2 minutes) with every block drawn, the two run side by side on a loaded machine with `signoff sim signoff/buntia.toml sweep --corner tt --samples 0`. One frame takes 78 s of user time at reltol 1e-4 and 120 s at 1e-5, and the frame bench runs 33 times in CI for its mismatch rows.
 
 ## Documents
 
