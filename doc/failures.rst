@@ -300,3 +300,29 @@ Sweeps over their time limit in CI
    run of that tree has not been timed to its end, and CI stays over its aim of 30 minutes and
    200 core-minutes.
 
+Operating point lost with a long delay device
+   With the level shifter's delay stage a 0.3/20 nMOS, the channel's operating point failed at
+   ss_cold in the frame and sweep benches, with the delay node climbing above VDD through the
+   iterations. The stage is now a 0.3/5 nMOS into an 18 fF MIM, which gives the same 3 ns and
+   converges at the three corners and five crossings.
+
+Operating point out of iterations in the gate order bench
+   With three level shifters and two CDS blocks, the gate order bench's operating point failed
+   at ff_hot for some column levels. A shunt of 1e15 ohm on every node helped at some levels
+   only, and raising ngspice's DC iteration limits to itl1=500 and itl2=200 converged every
+   level. Both channel configurations set them.
+
+Operating point at NaN in the hold bench
+   The hold bench's second pixel, with its own junction photodiode model, sent its operating
+   point to NaN at ss_cold and at slow transistors with bcs capacitors and -20 C. Node guesses
+   near the reference's and the integrating nodes' levels cured ss_cold, and a plain 20 fF
+   capacitance with the 3 nA in place of the second row's photodiode cured the crossing. Only
+   the column that this row drives matters to the bench.
+
+A schematic fault that drawing hid
+   The CDS fault gave the signal capacitor a tenth of its width in the schematic only. Once the
+   CDS was drawn, every channel bench simulated the unpatched extracted block, and the fault's
+   row read 0.63 pF and passed. The fault now stands in the CDS block's own configuration, whose
+   LVS catches it, and the fault that must move the model patches the pixel's feedback units in
+   both the schematic and the layout script.
+
