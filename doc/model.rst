@@ -151,7 +151,8 @@ the circuit.
 Agreement with the transistors
 ------------------------------
 
-The model bench runs its own transistor sweep of the sweep bench's 17 frames at 1 nA and five
+The model bench runs its own transistor sweep of 17 frames at 1 nA, 0 to 464 clocks in steps of
+29, the 17-point sweep that the specification names for the agreement, and five
 frames at 0.1 nA, of 0, 29, 116, 232 and 4095 clocks, and the same frames on the model through
 the sequencer in Icarus. The 0.1 nA frames reach from the frame of no exposure past the end of
 the release transient stretched ten times, to the low end of the span at 232 clocks and to its

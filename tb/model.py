@@ -154,7 +154,7 @@ def frames(exposure_clocks):
 
 
 def sweep_frames():
-    """The sweep bench's 17 frames."""
+    """The 17 frames of the agreement sweep, 29 clocks apart."""
     return frames([SWEEP_STEP_CLOCKS * frame for frame in range(SWEEP_FRAMES)])
 
 
