@@ -238,8 +238,8 @@ record that made it.
      - The release transient is tabulated against time and the integrator against charge from
        1 us after the release, the column's tracking lag is applied at the actual slope, and
        the model bench compares five frames at 0.1 nA.
-     - row model_agree_low, 0.332 mV at tt, 0.085 mV at ss_cold and 1.942 mV at ff_hot
-       (``signoff sim signoff/buntia.toml model``, run M of the README); pending at ff_hot
+     - row model_agree_low, 0.318 mV at tt, 0.173 mV at ss_cold and 2.103 mV at ff_hot,
+       extracted (run A of the README); pending at ff_hot
    * - D3
      - RST and SEL were low between frames, so OUT saturated and PD sat on its forward clamp,
        and the idle column parked at VDD.

@@ -77,13 +77,16 @@ Figures marked extracted come from every analog block as Magic extracts it. The 
 | first and last fitted point of the sweep (mV) | at most 46, at least 730 | 43.6, 744.9 | 40.9, 744.4 | 43.5, 745.2 | extracted but for a schematic CDS | V |
 | change of VS - VR in the 45 us after the signal sample (uV) | 50 at tt, 230 at every corner | -20.6 | | -2890 | extracted | I |
 | signal gate's pedestal, dummies 5 ns late and pMOS half 0.5 ns either way (mV) | 1 | -0.015, -0.514 | -0.015, -0.180 | -0.014, -0.429 | extracted | I |
-| model against transistors, worst of 17 frames at 1 nA (mV) | 0.4 | 0.065 | 0.046 | 0.087 | model against extracted | M |
-| model against transistors, worst of five frames at 0.1 nA (mV) | 0.4 | 0.332 | 0.085 | 1.942 | model against extracted | M |
+| model against transistors, worst of 17 frames at 1 nA (mV) | 0.4 | 0.130 | 0.084 | 0.195 | model against extracted | A |
+| model against transistors, worst of five frames at 0.1 nA (mV) | 0.4 | 0.318 | 0.173 | 2.103 | model against extracted | A |
+| nonlinearity of the model bench's own 17-frame transistor sweep, fitted from 56 mV, reltol 1e-4 (%) | | 0.026 | 0.032 | 0.028 | extracted | A |
+| model nonlinearity, 4096 real-valued exposures (%) | | 0.059 | 0.034 | 0.181 | model | A |
+| reset pedestal, and its change with the dummy's edge 5 ns later (mV) | 30, 1 | 19.5, 0.009 | 15.0, 0.004 | 24.5, 0.008 | extracted | A |
 | sequencer bench failures, reset test unknown outputs and idle errors | 0, 0, 0 | 0, 0, 0 | | | RTL with the model | L |
 | sequencer routing violations | 0 | 0 | | | layout from the kit's flow | L |
 | sequencer setup and hold slack, slow and fast corners, 5 % derate (ns) | at least 0 | setup 12.27 and 13.28, hold 0.222 and 0.095 | | | layout from the kit's flow | L |
 
-Runs: A is `signoff run signoff/buntia.toml` and B is `signoff run signoff/crossings.toml`, both inside `make test` from a clean clone of the tree before the sweep was cut to 11 frames, and C is `signoff run` of the six block configurations in the same run. That run had not ended when these figures were read, so its sweeps, model bench, hold, idle and gate order benches are not quoted. I is `signoff sim signoff/buntia.toml BENCH --corner C` on the same tree (the hold at ff_hot before the bench gained its operating-point guesses), V is the sweep on a copy of the tree with the CDS schematic (Error budget, attempt 5), M is the model bench at each corner (`signoff sim signoff/buntia.toml model --corner C --samples 0`) with every block but the level shifter drawn, before the delay stage and the dummies were resized, and L is `make logic` and `make flow` on the same tree. D is `make crossing-sweeps` and E is `make mismatch-records`, both from the drawn core before the CDS, bias, level shifters and dummy drives were drawn and not rerun since, F is `make sweep-tight` after `make main` on the first cut, G is `make model-sweep` on the drawn core, and H is the model bench at tt on a copy of the tree with the pixel fault patch applied and the layouts rebuilt.
+Runs: A is `signoff run signoff/buntia.toml` and B is `signoff run signoff/crossings.toml`, both inside `make test` from a clean clone of the tree before the sweep was cut to 11 frames, and C is `signoff run` of the six block configurations in the same run. That run had not ended when these figures were read, so its sweeps, hold, idle and gate order benches are not quoted. I is `signoff sim signoff/buntia.toml BENCH --corner C` on the same tree (the hold at ff_hot before the bench gained its operating-point guesses), V is the sweep on a copy of the tree with the CDS schematic (Error budget, attempt 5), L is `make logic` and `make flow` on the tree with every block but the level shifter drawn. D is `make crossing-sweeps` and E is `make mismatch-records`, both from the drawn core before the CDS, bias, level shifters and dummy drives were drawn and not rerun since, F is `make sweep-tight` after `make main` on the first cut, G is `make model-sweep` on the drawn core, and H is the model bench at tt on a copy of the tree with the pixel fault patch applied and the layouts rebuilt.
 
 The crossings of the ranges that the locked corners do not pair (slow transistors with bcs capacitors, fast with wcs, slow and hot, fast and hot at 3.15 V, and the level shifters at 3.45 V against 1.08 V) are rows of signoff/crossings.toml. The hold bench reads -67.7 uV slow with bcs capacitors and cold, -191 uV slow and hot, -1981 uV fast with wcs capacitors and -2653 uV fast and hot at 3.15 V (B), and every frame there gives 13.3 to 16.0 uV/e- (B).
 
