@@ -54,7 +54,8 @@ there.
    * - Total
      - 0.065 %
      - 39 uV
-     - 0.089 % at tt, 0.097 % at ss_cold, 0.081 % at ff_hot, extracted (run A)
+     - 0.030 % at tt, 0.035 % at ss_cold, 0.054 % at ff_hot, every block extracted (run A of
+       the README)
 
 The signal gate takes more than its share. Its pedestal moves with the column level by about
 2 % of the column's move, a gain error that the fit takes up, and bends by up to 0.1 % of the
@@ -254,6 +255,13 @@ corner) is recorded here with the sweep's figure at each corner run, from
      - 0.060 %
      - not run
      - yes
+   * - 5, drawn
+     - as 5 with every block extracted, 14 frames from 43 to 745 mV (run A and B of the README)
+     - 0.030 %
+     - 0.035 %
+     - 0.054 %
+     - 0.051 %
+     - the kept design
 
 Attempts 4 and 5 remove the level dependence at its cause. With one inverter between the
 halves, the nMOS half's charge had not finished spreading through the pMOS half when the pMOS

@@ -230,7 +230,7 @@ record that made it.
        Recorded attempts on the hold). The gates stay as drawn, the model carries each
        node's drift, and the every-corner row stays open.
      - hold bench, rows hold_typ (50 uV at tt) and hold_all (230 uV) and hold_crossed;
-       -20.6 uV at tt and -2.89 mV at ff_hot, extracted (``signoff sim signoff/buntia.toml hold``); hold_all is pending
+       -20.6 uV at tt and -2.89 mV at ff_hot, extracted (run A of the README); hold_all is pending
    * - D2
      - The model's integrator was tabulated against 1 nA times the time since the release,
        so it read 6.9 mV high at 100 pA and 14 mV high at 10 pA.
@@ -248,8 +248,8 @@ record that made it.
        falls.
      - make logic (the directed test and the self-checking bench read a frame after 45 to
        50 us of idle), row logic_idle, and the idle bench, whose frame after 20 us of idle
-       reads 0.001 mV from one back to back at tt after 40 us of idle, before the
-       delay stage and dummies were resized (row idle_frame)
+       reads 0.0013, 0.0012 and 0.0092 mV from one back to back at tt, ss_cold and
+       ff_hot (row idle_frame, run A of the README)
    * - D4
      - The sampling gates' order rested on 0.1 to 0.3 ns between the nMOS half, the pMOS half
        and the dummies, and no row watched it.
@@ -266,8 +266,8 @@ record that made it.
      - The sweep calibrates its slope and offset on two frames and places 8 more from 43 to
        745 mV at whatever gain the corner gives.
      - rows sweep_low_end (46 mV) and sweep_high_end (730 mV) at every corner and at the
-       crossing of slow transistors with bcs capacitors; 40.9 to 43.6 mV and 744.4 to
-       745.2 mV in the sweeps of attempt 5 (Error budget)
+       crossing of slow transistors with bcs capacitors; 42.7 to 43.7 mV and 744.5 to
+       745.7 mV, extracted (runs A and B of the README)
    * - D6
      - The nonlinearity read 0.089 % at tt with 4 % of margin, and the deviation bowed one way
        at tt and ff_hot and the other at ss_cold.
@@ -275,8 +275,8 @@ record that made it.
      - The skew of D4 lets the nMOS half's charge share out by capacitance alone, and the nMOS
        dummies are sized to the hold node's capacitive share (0.375), so the cancellation holds
        at every level and corner (Error budget, Recorded attempts on nonlinearity).
-     - rows nl_typ and nl_all, 0.060 % at tt, 0.064 % at ss_cold and 0.060 % at ff_hot,
-       extracted but for a schematic CDS (Error budget, attempt 5)
+     - rows nl_typ and nl_all, 0.030 % at tt, 0.035 % at ss_cold and 0.054 % at ff_hot and
+       0.051 % slow with bcs capacitors and cold, extracted (runs A and B of the README)
    * - D7
      - The model bench took a function from the noise bench, and R6 above described the first
        cut's pixel dummy.
