@@ -258,7 +258,7 @@ record that made it.
        OUT_LATE, so each edge can move by 0.5 ns without reaching the next.
      - gate order bench on the drawn CDS and level shifters, rows gate_order_dummy and
        gate_order_pmos at 1 mV; at most 0.514 mV at the three corners, extracted
-       (``signoff sim signoff/buntia.toml gate_order``)
+       (run A of the README)
    * - D5
      - The sweep's first fitted point lay at 56 to 62 mV, so the fit range from 40 mV was never
        sampled, and its top stopped short of 760 mV at some corners.

@@ -295,10 +295,10 @@ Sweeps over their time limit in CI
    with only the pixel and column source drawn, both run side by side on a loaded machine, and
    in the first clean CI run all four sweeps passed their 45-minute limit while the eight
    configurations shared the cores. That run took 57 minutes of wall time and 369 core-minutes.
-   The sweep now has 11 frames and 110 minutes, the model bench 90 minutes, the frame bench
-   runs at reltol 1e-4 and the hold bench takes 20 ns steps between its edges. A whole clean
-   run of that tree has not been timed to its end, and CI stays over its aim of 30 minutes and
-   200 core-minutes.
+   With 14-frame sweeps of 90 minutes, the frame bench at reltol 1e-4 and the hold bench at
+   20 ns steps between its edges, the next clean run passed in 53 minutes and 396 core-minutes.
+   The sweep now has 11 frames and 110 minutes and the model bench 90 minutes, which has not
+   been timed, and CI stays over its aim of 30 minutes and 200 core-minutes.
 
 Operating point lost with a long delay device
    With the level shifter's delay stage a 0.3/20 nMOS, the channel's operating point failed at

@@ -72,14 +72,14 @@ Figures marked extracted come from every analog block as Magic extracts it. The 
 | drift after the reset release, dark (uV/us) | 10 | 0.04 | -0.16 | 1.88 | extracted | A |
 | power per channel (uW) | 40 at tt | 24.9 | | | extracted | A |
 | CDS pedestal left by the dummies, one frame (mV) | 20 | 2.04 | 2.64 | 1.74 | extracted | A |
-| conversion-gain mismatch, stretch (sigma/mean) | 0.003 | 0.0024 over the first 13 samples | | | extracted | A |
+| conversion-gain mismatch, stretch (sigma/mean) | 0.003 | 0.0019 over 30 samples | | | extracted | A |
 | conversion gain, slope of the sweep's fit (uV/e-) | | 14.56 | 13.33 | 16.08 | extracted | A |
 | nonlinearity, EMVA 1288, 14 frames (%) | 0.10 at tt, 0.20 at every corner, stretch 0.10 at every corner | 0.030 | 0.035 | 0.054 | extracted | A |
 | first and last fitted point of the sweep (mV) | at most 46, at least 730 | 43.7, 745.0 | 42.7, 744.5 | 43.6, 745.7 | extracted | A |
 | smallest colsrc Vds over the sweep (mV) | | 1039 | 722 | 1387 | extracted | A |
-| change of VS - VR in the 45 us after the signal sample (uV) | 50 at tt, 230 at every corner | -20.6 | | -2889 | extracted | A |
+| change of VS - VR in the 45 us after the signal sample (uV) | 50 at tt, 230 at every corner | -20.6 | -41.5 | -2889 | extracted | A |
 | frame after 20 us of idle less one back to back (mV) | 0.23 | 0.0013 | 0.0012 | 0.0092 | extracted | A |
-| signal gate's pedestal, dummies 5 ns late and pMOS half 0.5 ns either way (mV) | 1 | -0.015, -0.514 | -0.015, -0.180 | -0.014, -0.429 | extracted | I |
+| signal gate's pedestal, dummies 5 ns late and pMOS half 0.5 ns either way (mV) | 1 | -0.014, -0.514 | -0.015, -0.179 | -0.014, -0.429 | extracted | A |
 | model against transistors, worst of 17 frames at 1 nA (mV) | 0.4 | 0.130 | 0.084 | 0.195 | model against extracted | A |
 | model against transistors, worst of five frames at 0.1 nA (mV) | 0.4 | 0.318 | 0.173 | 2.103 | model against extracted | A |
 | nonlinearity of the model bench's own 17-frame transistor sweep, fitted from 56 mV, reltol 1e-4 (%) | | 0.026 | 0.032 | 0.028 | extracted | A |
@@ -89,9 +89,9 @@ Figures marked extracted come from every analog block as Magic extracts it. The 
 | sequencer routing violations | 0 | 0 | | | layout from the kit's flow | L |
 | sequencer setup and hold slack, slow and fast corners, 5 % derate (ns) | at least 0 | setup 12.27 and 13.28, hold 0.222 and 0.095 | | | layout from the kit's flow | L |
 
-Runs: A is `signoff run signoff/buntia.toml` and B is `signoff run signoff/crossings.toml`, both inside `make test` from a clean clone of the tree before the sweep was cut to 11 frames, and C is `signoff run` of the six block configurations in the same run. That run had not ended when these figures were read, so the hold at ss_cold and its gate order benches are not quoted from it. I is `signoff sim signoff/buntia.toml BENCH --corner C` on the same tree (the hold at ff_hot before the bench gained its operating-point guesses), L is `make logic` and `make flow` on the tree with every block but the level shifter drawn. D is `make crossing-sweeps` and E is `make mismatch-records`, both from the drawn core before the CDS, bias, level shifters and dummy drives were drawn and not rerun since, F is `make sweep-tight` after `make main` on the first cut, G is `make model-sweep` on the drawn core, and H is the model bench at tt on a copy of the tree with the pixel fault patch applied and the layouts rebuilt.
+Runs: A is `signoff run signoff/buntia.toml` and B is `signoff run signoff/crossings.toml`, both inside `make test` from a clean clone of the tree before the sweep was cut to 11 frames, and C is `signoff run` of the six block configurations in the same run. That run ended with SIGNOFF PASS for the six blocks and SIGNOFF OPEN for the channel and the crossings, every failed item standing in signoff/pending. L is `make logic` and `make flow` on the tree with every block but the level shifter drawn. D is `make crossing-sweeps` and E is `make mismatch-records`, both from the drawn core before the CDS, bias, level shifters and dummy drives were drawn and not rerun since, F is `make sweep-tight` after `make main` on the first cut, G is `make model-sweep` on the drawn core, and H is the model bench at tt on a copy of the tree with the pixel fault patch applied and the layouts rebuilt.
 
-The crossings of the ranges that the locked corners do not pair (slow transistors with bcs capacitors, fast with wcs, slow and hot, fast and hot at 3.15 V, and the level shifters at 3.45 V against 1.08 V) are rows of signoff/crossings.toml. The sweep at slow transistors with bcs capacitors, 3.15 V and -20 C reads 0.051 % from 43.6 to 745.4 mV (B). The hold bench reads -67.7 uV slow with bcs capacitors and cold, -191 uV slow and hot, -1981 uV fast with wcs capacitors and -2653 uV fast and hot at 3.15 V (B), and every frame there gives 13.3 to 16.0 uV/e- (B).
+The crossings of the ranges that the locked corners do not pair (slow transistors with bcs capacitors, fast with wcs, slow and hot, fast and hot at 3.15 V, and the level shifters at 3.45 V against 1.08 V) are rows of signoff/crossings.toml. The sweep at slow transistors with bcs capacitors, 3.15 V and -20 C reads 0.051 % from 43.6 to 745.4 mV (B). The hold bench reads -67.7 uV slow with bcs capacitors and cold, -191 uV slow and hot, -1981 uV fast with wcs capacitors and -2653 uV fast and hot at 3.15 V (B), and its operating point does not converge slow at 3.45 V and -20 C, which is not measured, and every frame there gives 13.3 to 16.0 uV/e- (B).
 
 The feedback capacitor is 5.8 % larger drawn than in the schematic, from the coupling around its two units, so the extracted conversion gain is about 5 % below the schematic's.
 
@@ -112,7 +112,7 @@ Other targets are `make layout` (the six GDS files), `make model-sweep` (the mod
 
 ## Time
 
-A clean CI run with every block extracted (`.ci/run` from a clean clone with an empty HOME, `signoff run` on the eight configurations side by side) took 57 minutes 12 seconds of wall time on 8 cores and 369 core-minutes of user and system time, and its four sweeps, then of 17 frames, passed their 45-minute limit. That is far over the 30 minutes and 200 core-minutes aimed at, and signoff/pending carries it. The sweep has since been cut to 11 frames with a 110-minute limit, the model bench given 90 minutes, the frame bench run at reltol 1e-4 and the hold bench given 20 ns steps between its edges. No whole clean run of that tree has been timed to its end.
+A clean CI run with every block extracted (`.ci/run` from a clean clone with an empty HOME, `signoff run` on the eight configurations side by side) took 57 minutes 12 seconds of wall time on 8 cores and 369 core-minutes of user and system time, and its four sweeps, then of 17 frames, passed their 45-minute limit. With 14-frame sweeps of 90 minutes, the frame bench at reltol 1e-4 and the hold bench at 20 ns steps, the next clean run passed in 53 minutes 16 seconds and 396 core-minutes (runs A, B and C), each sweep taking 43 to 49 minutes. That is far over the 30 minutes and 200 core-minutes aimed at, and signoff/pending carries it. The sweep has since been cut to 11 frames with a 110-minute limit and the model bench given 90 minutes, and that tree has not been timed.
 
 The extracted blocks cost time in every transient. One 17-frame sweep at tt took 1201 s of user time (22.5 minutes of wall time) with only the pixel and column source drawn and 1726 s (31.2 minutes) with every block drawn, the two run side by side on a loaded machine with `signoff sim signoff/buntia.toml sweep --corner tt --samples 0`. One frame takes 78 s of user time at reltol 1e-4 and 120 s at 1e-5, and the frame bench runs 33 times in CI for its mismatch rows.
 
