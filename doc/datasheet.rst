@@ -300,8 +300,8 @@ The README gives the figures of the fully drawn channel with the runs that made 
 Curves
 ------
 
-The sweep runs 11 frames at 1 nA, a dark frame, two frames of 30 and 300 clocks that give the
-channel's slope and offset at the corner, and 8 frames placed evenly from 43 to 745 mV above
+The sweep runs 14 frames at 1 nA, a dark frame, two frames of 30 and 300 clocks that give the
+channel's slope and offset at the corner, and 11 frames placed evenly from 43 to 745 mV above
 dark, so the fit reaches both ends of its range at every corner. The upper plot
 shows the CDS output of each frame with the EMVA 1288 line fitted to the frames between 5 and
 95 % of 0.8 V above the dark frame, and the lower plot each fitted frame's deviation from that

@@ -263,7 +263,7 @@ record that made it.
      - The sweep's first fitted point lay at 56 to 62 mV, so the fit range from 40 mV was never
        sampled, and its top stopped short of 760 mV at some corners.
      - serious
-     - The sweep calibrates its slope and offset on two frames and places 8 more from 43 to
+     - The sweep calibrates its slope and offset on two frames and places 11 more from 43 to
        745 mV at whatever gain the corner gives.
      - rows sweep_low_end (46 mV) and sweep_high_end (730 mV) at every corner and at the
        crossing of slow transistors with bcs capacitors; 42.7 to 43.7 mV and 744.5 to

@@ -266,7 +266,7 @@ Sweep short of the fit range's ends
    With fixed steps of 29 clocks the first fitted point lay at 56 to 62 mV and the top point
    short of 760 mV at some corners, so the fit range from 40 mV was never sampled. The sweep now
    measures the channel's slope and offset on a frame of 30 and one of 300 clocks, then places
-   8 more frames evenly from 43 to 745 mV, 11 frames in all. The t_int bits are
+   11 more frames evenly from 43 to 745 mV, 14 frames in all. The t_int bits are
    bench levels that the control section rewrites once, after the calibration frames.
 
 Cosimulation lost at a second analysis
@@ -297,8 +297,8 @@ Sweeps over their time limit in CI
    configurations shared the cores. That run took 57 minutes of wall time and 369 core-minutes.
    With 14-frame sweeps of 90 minutes, the frame bench at reltol 1e-4 and the hold bench at
    20 ns steps between its edges, the next clean run passed in 53 minutes and 396 core-minutes.
-   The sweep now has 11 frames and 110 minutes and the model bench 90 minutes, which has not
-   been timed, and CI stays over its aim of 30 minutes and 200 core-minutes.
+   The sweep and the model bench now have 110 and 90 minutes for headroom, and CI stays over
+   its aim of 30 minutes and 200 core-minutes.
 
 Operating point lost with a long delay device
    With the level shifter's delay stage a 0.3/20 nMOS, the channel's operating point failed at

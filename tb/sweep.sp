@@ -87,7 +87,7 @@ let clock_period = 20e-9
 let first_accept = 520e-9
 let overhead_clocks = 146
 let calibration_frames = 3
-let fitted_targets = 8
+let fitted_targets = 11
 let frames = calibration_frames + fitted_targets
 let t_int_clocks = vector(frames)
 let t_int_clocks[1] = 30

@@ -89,7 +89,7 @@ Figures marked extracted come from every analog block as Magic extracts it. The 
 | sequencer routing violations | 0 | 0 | | | layout from the kit's flow | L |
 | sequencer setup and hold slack, slow and fast corners, 5 % derate (ns) | at least 0 | setup 12.27 and 13.28, hold 0.222 and 0.095 | | | layout from the kit's flow | L |
 
-Runs: A is `signoff run signoff/buntia.toml` and B is `signoff run signoff/crossings.toml`, both inside `make test` from a clean clone of the tree before the sweep was cut to 11 frames, and C is `signoff run` of the six block configurations in the same run. That run ended with SIGNOFF PASS for the six blocks and SIGNOFF OPEN for the channel and the crossings, every failed item standing in signoff/pending. L is `make logic` and `make flow` on the tree with every block but the level shifter drawn. D is `make crossing-sweeps` and E is `make mismatch-records`, both from the drawn core before the CDS, bias, level shifters and dummy drives were drawn and not rerun since, F is `make sweep-tight` after `make main` on the first cut, G is `make model-sweep` on the drawn core, and H is the model bench at tt on a copy of the tree with the pixel fault patch applied and the layouts rebuilt.
+Runs: A is `signoff run signoff/buntia.toml` and B is `signoff run signoff/crossings.toml`, both inside `make test` from a clean clone of the tree before the sweep's and the model bench's time limits were raised to 110 and 90 minutes, and C is `signoff run` of the six block configurations in the same run. That run ended with SIGNOFF PASS for the six blocks and SIGNOFF OPEN for the channel and the crossings, every failed item standing in signoff/pending. L is `make logic` and `make flow` on the tree with every block but the level shifter drawn. D is `make crossing-sweeps` and E is `make mismatch-records`, both from the drawn core before the CDS, bias, level shifters and dummy drives were drawn and not rerun since, F is `make sweep-tight` after `make main` on the first cut, G is `make model-sweep` on the drawn core, and H is the model bench at tt on a copy of the tree with the pixel fault patch applied and the layouts rebuilt.
 
 The crossings of the ranges that the locked corners do not pair (slow transistors with bcs capacitors, fast with wcs, slow and hot, fast and hot at 3.15 V, and the level shifters at 3.45 V against 1.08 V) are rows of signoff/crossings.toml. The sweep at slow transistors with bcs capacitors, 3.15 V and -20 C reads 0.051 % from 43.6 to 745.4 mV (B). The hold bench reads -67.7 uV slow with bcs capacitors and cold, -191 uV slow and hot, -1981 uV fast with wcs capacitors and -2653 uV fast and hot at 3.15 V (B), and its operating point does not converge slow at 3.45 V and -20 C, which is not measured, and every frame there gives 13.3 to 16.0 uV/e- (B).
 
@@ -99,7 +99,7 @@ Rows stay open in signoff/pending. The every-corner hold row is missed at ff_hot
 
 ## Use
 
-Two commands do all set-up on a fresh machine of this kind. The first builds the layouts and runs the main job, a frame and the 11-frame sweep at the typical corner, and prints the conversion gain and the nonlinearity. The second builds everything from source, runs the measurement tests, the directed sequencer test and the sequencer's self-checking bench with its reset test, and then `signoff run` whole on each configuration in signoff/, the eight side by side.
+Two commands do all set-up on a fresh machine of this kind. The first builds the layouts and runs the main job, a frame and the 14-frame sweep at the typical corner, and prints the conversion gain and the nonlinearity. The second builds everything from source, runs the measurement tests, the directed sequencer test and the sequencer's self-checking bench with its reset test, and then `signoff run` whole on each configuration in signoff/, the eight side by side.
 
 ```
 make main
@@ -112,7 +112,7 @@ Other targets are `make layout` (the six GDS files), `make model-sweep` (the mod
 
 ## Time
 
-A clean CI run with every block extracted (`.ci/run` from a clean clone with an empty HOME, `signoff run` on the eight configurations side by side) took 57 minutes 12 seconds of wall time on 8 cores and 369 core-minutes of user and system time, and its four sweeps, then of 17 frames, passed their 45-minute limit. With 14-frame sweeps of 90 minutes, the frame bench at reltol 1e-4 and the hold bench at 20 ns steps, the next clean run passed in 53 minutes 16 seconds and 396 core-minutes (runs A, B and C), each sweep taking 43 to 49 minutes. That is far over the 30 minutes and 200 core-minutes aimed at, and signoff/pending carries it. The sweep has since been cut to 11 frames with a 110-minute limit and the model bench given 90 minutes, and that tree has not been timed.
+A clean CI run with every block extracted (`.ci/run` from a clean clone with an empty HOME, `signoff run` on the eight configurations side by side) took 57 minutes 12 seconds of wall time on 8 cores and 369 core-minutes of user and system time, and its four sweeps, then of 17 frames, passed their 45-minute limit. With 14-frame sweeps of 90 minutes, the frame bench at reltol 1e-4 and the hold bench at 20 ns steps, the next clean run passed in 53 minutes 16 seconds and 396 core-minutes (runs A, B and C), each sweep taking 43 to 49 minutes. That is far over the 30 minutes and 200 core-minutes aimed at, and signoff/pending carries it. The sweep's limit has since been raised to 110 minutes and the model bench's to 90 for headroom.
 
 The extracted blocks cost time in every transient. One 17-frame sweep at tt took 1201 s of user time (22.5 minutes of wall time) with only the pixel and column source drawn and 1726 s (31.2 minutes) with every block drawn, the two run side by side on a loaded machine with `signoff sim signoff/buntia.toml sweep --corner tt --samples 0`. One frame takes 78 s of user time at reltol 1e-4 and 120 s at 1e-5, and the frame bench runs 33 times in CI for its mismatch rows.
 
