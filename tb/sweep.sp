@@ -96,19 +96,17 @@ let low_target = 43e-3
 let high_target = 745e-3
 
 * calibration frames: dark, low and middle of the span
-let frame = 0
-let accept = first_accept
 set start_points = ( 0 0 509e-9 0 510e-9 1 )
 alter vstart pwl = [ $start_points ]
+let change_low = first_accept + 110e-9
+let change_middle = change_low + clock_period*(overhead_clocks + t_int_clocks[0])
+let after_low = change_low + 1e-9
+let after_middle = change_middle + 1e-9
 let bit = 0
 while bit < 12
   let weight = 2^bit
   let bit_low = floor(t_int_clocks[1]/weight) - 2*floor(t_int_clocks[1]/(2*weight))
   let bit_middle = floor(t_int_clocks[2]/weight) - 2*floor(t_int_clocks[2]/(2*weight))
-  let change_low = first_accept + 110e-9
-  let change_middle = change_low + clock_period*(overhead_clocks + t_int_clocks[0])
-  let after_low = change_low + 1e-9
-  let after_middle = change_middle + 1e-9
   set bit_points = ( 0 0 $&change_low 0 $&after_low $&bit_low $&change_middle $&bit_low $&after_middle $&bit_middle )
   alter vtint$&bit pwl = [ $bit_points ]
   let bit = bit + 1
