@@ -1,26 +1,29 @@
 signal gate pedestal against the order of its edges
 
-.options method=gear reltol=1e-5 abstol=1e-15 vntol=1e-7 chgtol=1e-18
+* The rows read the pedestal's shifts to a tenth of their 1 mV limit. A charge tolerance of
+* 1e-14 and 5 ns steps away from the edges moved no shift by more than 0.04 mV against 1e-18
+* and 1 ns at tt and ff_hot.
+.options method=gear reltol=1e-5 abstol=1e-15 vntol=1e-7 chgtol=1e-14
 
-.param level = 2
-.param pmos_shift = 0
-.param dummy_delay = 0
 
 * supplies
 VDD vdd 0 {vdd}
 VDDL vddl 0 {vddl}
 
 * column as the follower drives it, about 50 k at 2 uA, on the 1 pF line
-VCOLUMN column_source 0 {level}
+VCOLUMN column_source 0 2
 RCOLUMN column_source col 50k
 CCOLUMN col 0 1p
 
 * The nMOS half, the pMOS half and the dummies each take their edge from a shifter of their
 * own, so that the pMOS half's edge and the dummies' can be moved against the nMOS half's.
 * Each logic input closes the gate from the start and opens it at 0.6 us.
+* The control section moves the pMOS and dummy edges with alter, which keeps the parsed circuit,
+* where alterparam and reset parsed the whole netlist again for each of the twelve runs.
 VNMOS nmos_drive 0 PWL(0 {vddl} 0.6u {vddl} {0.6u+3n} 0)
-VPMOS pmos_drive 0 PWL(0 {vddl} {0.6u+pmos_shift} {vddl} {0.603u+pmos_shift} 0)
-VDUMMY dummy_drive 0 PWL(0 {vddl} {0.6u+dummy_delay} {vddl} {0.603u+dummy_delay} 0)
+VPMOS pmos_drive 0 PWL(0 {vddl} 0.6u {vddl} {0.6u+3n} 0)
+VDUMMY dummy_drive 0 PWL(0 {vddl} 0.6u {vddl} {0.6u+3n} 0)
+.csparam logic_high={vddl}
 RNMOS nmos_drive nmos_logic_in 1k
 RPMOS pmos_drive pmos_logic_in 1k
 RDUMMY dummy_drive dummy_logic_in 1k
@@ -68,16 +71,21 @@ let pmos_worst = 0
 let index = 0
 while index < 3
   let point = levels[index]
-  alterparam level = $&point
+  alter vcolumn dc = $&point
   let pedestals = vector(4)
   let case = 0
   while case < cases
     let shift = pmos_shifts[case]
     let delay = dummy_delays[case]
-    alterparam pmos_shift = $&shift
-    alterparam dummy_delay = $&delay
-    reset
-    tran 1n 1u
+    let pmos_open = 0.6e-6 + shift
+    let pmos_low = pmos_open + 3e-9
+    let dummy_open = 0.6e-6 + delay
+    let dummy_low = dummy_open + 3e-9
+    set pmos_points = ( 0 $&logic_high $&pmos_open $&logic_high $&pmos_low 0 )
+    set dummy_points = ( 0 $&logic_high $&dummy_open $&logic_high $&dummy_low 0 )
+    alter vpmos pwl = [ $pmos_points ]
+    alter vdummy pwl = [ $dummy_points ]
+    tran 1n 1u 0 5n
     let held = -100
     let column = -100
     meas tran held find v(vs) at=0.95u

@@ -4,7 +4,9 @@ hold of both samples while the next row moves the column
 .include cells/channel.sp
 .include tb/photodiode.sp
 
-.options method=gear reltol=1e-5 abstol=1e-15 vntol=1e-7 chgtol=1e-18
+* The change over 45 us moved by 0.2 uV at tt and under 0.1 uV at ff_hot when the charge tolerance
+* went from 1e-18 to 1e-14.
+.options method=gear reltol=1e-5 abstol=1e-15 vntol=1e-7 chgtol=1e-14
 
 * frame edges at the sequencer's times for t_int of 290 clocks, then the next row
 .param frame_start = 0.5u
@@ -71,7 +73,7 @@ XBUFFER_SEL_NEXT next_select_logic next_sel vddl 0 sg13g2_buf_1
 XINVERT_SEL_NEXT next_select_logic_bar next_select_logic vddl 0 sg13g2_inv_1
 XSHIFT_SEL_NEXT next_select_logic next_select_logic_bar next_select_gate next_select_gate_bar next_select_gate_late vddl vdd 0 lshift
 
-.save v(col) v(vr) v(vs) v(shs) v(sel) v(vdd)
+.save v(col) v(vr) v(vs)
 
 .control
 * The first point after the signal gate has opened is taken once its dummies have turned on.

@@ -3,34 +3,79 @@ a frame of the channel after a long idle against frames back to back
 .include cells/pixel.sp
 .include cells/channel.sp
 .include tb/photodiode.sp
-.include tb/frame_circuit.sp
 
-.options method=gear reltol=1e-5 abstol=1e-15 vntol=1e-7 chgtol=1e-18
+* The row is a difference of two frames with the same edges, and a charge tolerance of 1e-14
+* with steps of up to 20 ns between the edges moves it by under 1 uV against 1e-18 and 5 ns.
+.options method=gear reltol=1e-5 abstol=1e-15 vntol=1e-7 chgtol=1e-14
 
-.save v(col) v(vr) v(vs) v(sel) v(shs) v(xchannel.xpixel.out)
+* supplies
+VDD vdd 0 {vdd}
+VDDL vddl 0 {vddl}
+
+* reference current through 1 G of output resistance and 1 pF of pad
+VREFERENCE reference_supply 0 {vdd}
+IREFERENCE reference_supply iref 1u
+RREFERENCE reference_supply iref 1g
+CREFERENCE iref 0 1p
+
+* photodiode and column line
+XPHOTODIODE pd 0 photodiode cpd=20f iphoto=1n bias=0.66
+CCOLUMN col 0 1p
+
+* channel
+XCHANNEL pd col vr vs iref rst sel shr shs vddl vdd 0 channel
+* Both sampling capacitors float until the first frame closes their gates. RST is high from the
+* start, so the middle node of the feedback capacitor is held by its reset switch.
+.ic v(vr)=1.5 v(vs)=1.5
+
+* control lines
+* Three frames of 290 clocks at the sequencer's edge times, 10 ns after its clock edges. The
+* second is accepted one clock after the first ends, and the third 20 us after the second ends.
+.param exposure = 5.8u
+.param first = 0.53u
+.param second = {first + 8.72u}
+.param third = {second + 8.72u + 20.1u}
+.param edge = 3n
+.param closing = 0.4u
+.param release = 1.4u
+.param reset_sample = 2.4u
+.param ending = {2.9u + exposure}
+VRST rst_drive 0 PWL(0 {vddl}
++ {first+release} {vddl} {first+release+edge} 0 {first+ending} 0 {first+ending+edge} {vddl}
++ {second+release} {vddl} {second+release+edge} 0 {second+ending} 0 {second+ending+edge} {vddl}
++ {third+release} {vddl} {third+release+edge} 0 {third+ending} 0 {third+ending+edge} {vddl})
+VSEL sel_drive 0 PWL(0 0
++ {first} 0 {first+edge} {vddl} {first+ending} {vddl} {first+ending+edge} 0
++ {second} 0 {second+edge} {vddl} {second+ending} {vddl} {second+ending+edge} 0
++ {third} 0 {third+edge} {vddl} {third+ending} {vddl} {third+ending+edge} 0)
+VSHR shr_drive 0 PWL(0 0
++ {first+closing} 0 {first+closing+edge} {vddl} {first+reset_sample} {vddl} {first+reset_sample+edge} 0
++ {second+closing} 0 {second+closing+edge} {vddl} {second+reset_sample} {vddl} {second+reset_sample+edge} 0
++ {third+closing} 0 {third+closing+edge} {vddl} {third+reset_sample} {vddl} {third+reset_sample+edge} 0)
+VSHS shs_drive 0 PWL(0 0
++ {first+closing} 0 {first+closing+edge} {vddl} {first+reset_sample+exposure} {vddl}
++ {first+reset_sample+exposure+edge} 0
++ {second+closing} 0 {second+closing+edge} {vddl} {second+reset_sample+exposure} {vddl}
++ {second+reset_sample+exposure+edge} 0
++ {third+closing} 0 {third+closing+edge} {vddl} {third+reset_sample+exposure} {vddl}
++ {third+reset_sample+exposure+edge} 0)
+RRST rst_drive rst 1k
+RSEL sel_drive sel 1k
+RSHR shr_drive shr 1k
+RSHS shs_drive shs 1k
+
+.save v(vr) v(vs) v(sel) v(xchannel.xpixel.out)
 
 .control
-* three frames of 290 clocks, the second back to back with the first and the third accepted
-* 20 us after the second one ends
-echo 0 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s > stimulus.txt
-echo 50n 1s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s >> stimulus.txt
-echo 510n 1s 1s 0s 0s 0s 1s 0s 0s 1s 0s 0s 0s 1s 0s >> stimulus.txt
-echo 9.35u 1s 0s 0s 0s 0s 1s 0s 0s 1s 0s 0s 0s 1s 0s >> stimulus.txt
-echo 38.05u 1s 1s 0s 0s 0s 1s 0s 0s 1s 0s 0s 0s 1s 0s >> stimulus.txt
-echo 38.15u 1s 0s 0s 0s 0s 1s 0s 0s 1s 0s 0s 0s 1s 0s >> stimulus.txt
-
-* ngspice lowers trtol to 1 whenever XSPICE parts are present, which costs 1.7 times
-* the run time here. At tt the usual 7 moves the CDS output by less than 1 uV.
-set xtrtol=7
-tran 5n 47.2u
+tran 5n 46.8u 0 20n
 
 let levels = vector(3)
 let idle_top = -100
 let frame = 0
 while frame < 3
-  let edge = frame + 1
+  let edge_count = frame + 1
   let frame_end = -1
-  meas tran frame_end when v(sel)=0.5 fall=$&edge
+  meas tran frame_end when v(sel)=0.5 fall=$&edge_count
   if frame_end < 0
     echo idle: the end of frame $&frame is missing
     quit 1

@@ -12,9 +12,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from measure.linearity import emva_nonlinearity
 from measure.spicedata import read_wrdata
 from tb.bench import ROOT, SPAN, BenchError, environment, pixel_include, run_bench, simulate, subcircuit_ports
-from tb.sweep_post import PHOTOCURRENT, fitted_slope, per_electron, read_sweep
+from tb.sweep_post import CLOCK, PHOTOCURRENT, fitted_slope, per_electron, read_sweep
 
-CLOCK = 20e-9
 SWEEP_FRAMES = 17
 SWEEP_STEP_CLOCKS = 29
 FIRST_ACCEPT = 520e-9
@@ -30,9 +29,13 @@ LOW_PHOTOCURRENT = 0.1e-9
 LOW_EXPOSURE_CLOCKS = (0, 29, 116, 232, 4095)
 LOW_STEP = 20e-9
 
-# The sweep's 0.4 mV limit is four hundred times the microvolts that its own tolerances
-# resolve, so both decks run ten times looser than the sweep bench.
-TOLERANCES = "reltol=1e-4 abstol=1e-14 vntol=1e-6 chgtol=1e-17"
+# The 0.4 mV agreement is a hundred times the microvolts that the sweep bench resolves, so
+# every deck here runs ten times looser than it in reltol and in charge. A charge tolerance of
+# 1e-14 stopped the transistor sweep at ff_hot with the step too small at a frame's end. The
+# 1 nA transistor sweep is read only where the samples hold, and steps of up to 10 ns moved
+# its frames by under 8 uV at ff_hot against 5 ns.
+TOLERANCES = "reltol=1e-4 abstol=1e-14 vntol=1e-6 chgtol=1e-15"
+STEP_CAPS = {"transistor_sweep": 10e-9, "transistor_low": LOW_STEP}
 
 # characterisation timing, in seconds from the start of the deck
 # The curves come from the second frame. The first frame after the operating point integrates
@@ -141,6 +144,7 @@ def characterisation_deck(name, header, netlist, vddl):
         header=header, netlist=netlist, pixel_include=pixel_include(Path(netlist).read_text()), root=ROOT,
         stdcells=standard_cells(), tolerances=TOLERANCES, photocurrent=f"{photocurrent:g}", name=name,
         step=f"{LOW_STEP if name == 'transistor_low' else 5e-9:g}", stop=f"{stop:.9g}",
+        largest=f"{STEP_CAPS.get(name, 5e-9):g}",
         **{line: pwl(transitions, vddl, start=1 if line == "rst" else 0) for line, transitions in lines.items()})
 
 

@@ -43,7 +43,7 @@ RSHS shs_drive shs 1k
 .save v(xchannel.xpixel.out) v(column) v(vr) v(vs) i(vdark)
 
 .control
-tran $step $stop
+tran $step $stop 0 $largest
 let dark = i(vdark)[0]
 echo "dark_current $$&dark"
 linearize v(xchannel.xpixel.out) v(column) v(vr) v(vs)

@@ -42,7 +42,7 @@ XINVERT_LATE late_logic_bar late_logic vddl 0 sg13g2_inv_1
 XSHIFT_LATE late_logic late_logic_bar late_gate late_gate_bar late_gate_late vddl vdd 0 lshift
 XDRIVE_RESET_DUMMY late_gate_bar reset_dummy_gate vdd 0 dummy_drive
 
-.save v(xpixel.out) v(pd)
+.save v(xpixel.out)
 
 .control
 let cases = vector(2)

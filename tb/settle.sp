@@ -4,7 +4,9 @@ column settling into the sampling capacitors
 .include cells/channel.sp
 .include tb/photodiode.sp
 
-.options method=gear reltol=1e-5 abstol=1e-15 vntol=1e-7 chgtol=1e-18
+* The settling error is read to a thousandth of its 0.05 % limit. A charge tolerance of 1e-14
+* and 20 ns steps between the edges moved it by under 0.0001 % at tt against 1e-18 and 2 ns.
+.options method=gear reltol=1e-5 abstol=1e-15 vntol=1e-7 chgtol=1e-14
 
 * timing, set again from the control section
 .param release_time = 1u
@@ -90,7 +92,7 @@ alterparam photodiode_bias = $photodiode_level
 reset
 
 * pulse charge for a step of 0.8 V
-tran 2n $&t_calibrate
+tran 2n $&t_calibrate 0 20n
 if time[length(time)-1] < t_calibrate*0.999
   echo settle: the transient stopped early
   quit 1
@@ -116,7 +118,7 @@ alterparam pulse_current = $pulse_value
 reset
 
 * release, step up and step down
-tran 2n $&t_stop
+tran 2n $&t_stop 0 20n
 if time[length(time)-1] < t_stop*0.999
   echo settle: the transient stopped early
   quit 1

@@ -5,8 +5,10 @@ integration time sweep of the channel at 1 nA
 .include tb/photodiode.sp
 
 * At the first fitted point 1 pA of residual current is a relative deviation as large as
-* the whole limit, so the currents and charges are resolved far below the photocurrent.
-.options method=gear reltol=1e-5 abstol=1e-15 vntol=1e-7 chgtol=1e-18
+* the whole limit, so the currents are resolved far below the photocurrent. A charge tolerance
+* of 1e-16 moved no fitted point by more than 0.3 uV against 1e-18 and takes a third fewer
+* time points at the control edges, and reltol 1e-4 moved the points by up to 11 uV.
+.options method=gear reltol=1e-5 abstol=1e-15 vntol=1e-7 chgtol=1e-16
 
 * supplies
 VDD vdd 0 {vdd}
@@ -29,173 +31,157 @@ CCOLUMN col 0 1p
 XCHANNEL pd col vr vs iref rst sel shr shs vddl vdd 0 channel
 * Both sampling capacitors float until the first frame closes their gates, and the
 * operating point does not converge at reltol 1e-5 unless they start at a column level.
-* The middle node of the feedback capacitor floats too until the first reset.
-.ic v(vr)=1.5 v(vs)=1.5 v(xchannel.xpixel.middle)=1
-
-* sequencer
-* The clock stays digital so that its edges never become analog time points.
-ACLOCK 0 clock clock_oscillator
-.model clock_oscillator d_osc cntl_array=[-1 1] freq_array=[50meg 50meg] duty_cycle=0.5
-+ init_phase=180 rise_delay=100p fall_delay=100p
-ARESET [reset_n] reset_stimulus
-.model reset_stimulus d_source input_file="sweep_reset.txt"
-* Start and t_int are levels that the control section sets from the calibration frames, so the
-* exposures land on both ends of the span at whatever conversion gain the corner gives.
-VSTART start_level 0 PWL(0 0 1 0)
-VTINT11 t_int_level11 0 PWL(0 0 1 0)
-VTINT10 t_int_level10 0 PWL(0 0 1 0)
-VTINT9 t_int_level9 0 PWL(0 0 1 0)
-VTINT8 t_int_level8 0 PWL(0 0 1 0)
-VTINT7 t_int_level7 0 PWL(0 0 1 0)
-VTINT6 t_int_level6 0 PWL(0 0 1 0)
-VTINT5 t_int_level5 0 PWL(0 0 1 0)
-VTINT4 t_int_level4 0 PWL(0 0 1 0)
-VTINT3 t_int_level3 0 PWL(0 0 1 0)
-VTINT2 t_int_level2 0 PWL(0 0 1 0)
-VTINT1 t_int_level1 0 PWL(0 0 1 0)
-VTINT0 t_int_level0 0 PWL(0 0 1 0)
-ALEVELS [start_level t_int_level11 t_int_level10 t_int_level9 t_int_level8 t_int_level7 t_int_level6
-+ t_int_level5 t_int_level4 t_int_level3 t_int_level2 t_int_level1 t_int_level0]
-+ [start t_int11 t_int10 t_int9 t_int8 t_int7 t_int6 t_int5 t_int4 t_int3 t_int2 t_int1 t_int0] levels
-.model levels adc_bridge in_low=0.4 in_high=0.6
-ASEQUENCER [clock reset_n start t_int11 t_int10 t_int9 t_int8 t_int7 t_int6 t_int5 t_int4 t_int3 t_int2 t_int1 t_int0]
-+ [rst_digital sel_digital shr_digital shs_digital busy] sequencer
-* Icarus cannot step back in time. Its outputs wait 10 ns, beyond the 5 ns largest step,
-* so ngspice never has to cut back a step that the Verilog has already passed.
-.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"] delay=10n
+* RST is high from the start, so the middle node of the feedback capacitor is held by its
+* reset switch. An initial condition on it as well left a step at the start that stopped
+* the transient at reltol 1e-6.
+.ic v(vr)=1.5 v(vs)=1.5
 
 * control lines
-ABRIDGE [rst_digital sel_digital shr_digital shs_digital] [rst_drive sel_drive shr_drive shs_drive] bridge
-.model bridge dac_bridge out_low=0 out_high={vddl} t_rise=3n t_fall=3n
+* The lines take the sequencer's edge times, 10 ns after its clock edges, from the control
+* section. The frame bench runs the sequencer itself.
+VRST rst_drive 0 PWL(0 {vddl} 1 {vddl})
+VSEL sel_drive 0 PWL(0 0 1 0)
+VSHR shr_drive 0 PWL(0 0 1 0)
+VSHS shs_drive 0 PWL(0 0 1 0)
 RRST rst_drive rst 1k
 RSEL sel_drive sel 1k
 RSHR shr_drive shr 1k
 RSHS shs_drive shs 1k
+.csparam logic_high={vddl}
 
 * The drawn pixel is extracted flat, so the input device's drain is the net xamplifier_drain.
 .save v(col) v(vr) v(vs) v(rst) v(sel) v(shs) v(vdd) v(xchannel.xpixel.xamplifier_drain)
 
 .control
-shell rm -f sweep.txt sweep_reset.txt
-echo 0 0s > sweep_reset.txt
-echo 50n 1s >> sweep_reset.txt
-
-* Start is held high, so each frame is accepted one clock after the last one ends, and a
-* frame of t_int clocks lasts 146 + t_int clocks. Each t_int is set 110 ns after the accept
-* of the frame before, once the sequencer has latched that frame's own.
+* Frames run back to back as the sequencer runs them with start held high. A frame of t_int
+* clocks is accepted 146 + t_int clocks after the one before, and its lines move 10 ns after
+* the accepting edge: SEL up, both gates closed 20 clocks later, RST released at 70, SHR open
+* at 120, SHS open t_int clocks after SHR, SEL down and RST up 25 clocks after SHS.
 let clock_period = 20e-9
 let first_accept = 520e-9
+let output_delay = 10e-9
+let edge = 3e-9
 let overhead_clocks = 146
 let calibration_frames = 3
-let fitted_targets = 11
+let fitted_targets = 20
 let frames = calibration_frames + fitted_targets
 let t_int_clocks = vector(frames)
 let t_int_clocks[1] = 30
 let t_int_clocks[2] = 300
-let low_target = 43e-3
-let high_target = 745e-3
-
-* calibration frames: dark, low and middle of the span
-set start_points = ( 0 0 509e-9 0 510e-9 1 )
-alter vstart pwl = [ $start_points ]
-let change_low = first_accept + 110e-9
-let change_middle = change_low + clock_period*(overhead_clocks + t_int_clocks[0])
-let after_low = change_low + 1e-9
-let after_middle = change_middle + 1e-9
-let bit = 0
-while bit < 12
-  let weight = 2^bit
-  let bit_low = floor(t_int_clocks[1]/weight) - 2*floor(t_int_clocks[1]/(2*weight))
-  let bit_middle = floor(t_int_clocks[2]/weight) - 2*floor(t_int_clocks[2]/(2*weight))
-  set bit_points = ( 0 0 $&change_low 0 $&after_low $&bit_low $&change_middle $&bit_low $&after_middle $&bit_middle )
-  alter vtint$&bit pwl = [ $bit_points ]
-  let bit = bit + 1
-end
-
-* ngspice lowers trtol to 1 whenever XSPICE parts are present, which costs 1.7 times
-* the run time here. At tt the usual 7 moves each fitted sample by less than 1 uV.
-set xtrtol=7
-let accept_middle = first_accept + clock_period*(2*overhead_clocks + t_int_clocks[1])
-let calibration_stop = accept_middle + clock_period*(overhead_clocks - 21 + t_int_clocks[2])
+* The first target is the lowest whole clock predicted at or above 40.05 mV, which keeps the
+* first fitted point above the fit range's 40 mV floor by more than the calibration's error at
+* the low end, and within a clock's step of it.
+let low_target = 40.05e-3
+let high_target = 755e-3
 let longest = 300e-6
-stop when time > $&calibration_stop
-tran 5n $&longest
-if length(time) < 2
-  echo sweep: the transient did not start
-  quit 1
-end
-if time[length(time)-1] < calibration_stop
-  echo sweep: the transient stopped before the calibration frames ended
-  quit 1
-end
 
-* line through the two lit calibration frames
-let calibration_levels = vector(3)
-let frame = 0
-while frame < 3
-  let edge = frame + 1
-  let signal_open = -1
-  meas tran signal_open when v(shs)=0.5 fall=$&edge
-  if signal_open < 0
-    echo sweep: the signal sample of calibration frame $&frame is missing
-    quit 1
-  end
-  let sample_index = floor(mean(time le signal_open + 50e-9)*length(time) + 0.5) - 1
-  let calibration_levels[frame] = v(vs)[sample_index] - v(vr)[sample_index]
-  let frame = frame + 1
-end
-let volts_per_clock = (calibration_levels[2] - calibration_levels[1])/(t_int_clocks[2] - t_int_clocks[1])
-let offset = calibration_levels[1] - calibration_levels[0] - volts_per_clock*t_int_clocks[1]
-if volts_per_clock < 0.5e-3 or volts_per_clock > 5e-3
-  echo sweep: the calibration frames give $&volts_per_clock V per clock
-  quit 1
-end
-
-* exposures from the low end of the span to the high end
-let target = 0
-while target < fitted_targets
-  let level = low_target + (high_target - low_target)*target/(fitted_targets - 1)
-  let t_int_clocks[calibration_frames + target] = floor((level - offset)/volts_per_clock + 0.5)
-  let target = target + 1
-end
-
-* t_int levels from the first computed frame on
-let accept = accept_middle + clock_period*(overhead_clocks + t_int_clocks[2])
-let changes = vector(frames)
-let frame = calibration_frames
-while frame < frames
-  let changes[frame] = accept + 110e-9
-  let accept = accept + clock_period*(overhead_clocks + t_int_clocks[frame])
-  let frame = frame + 1
-end
-let last_end = accept - clock_period
-let bit = 0
-while bit < 12
-  let weight = 2^bit
-  let value = floor(t_int_clocks[calibration_frames]/weight) - 2*floor(t_int_clocks[calibration_frames]/(2*weight))
-  set bit_points = ( 0 $&value )
-  let frame = calibration_frames
-  while frame < frames - 1
-    let next_value = floor(t_int_clocks[frame + 1]/weight) - 2*floor(t_int_clocks[frame + 1]/(2*weight))
-    let change_now = changes[frame]
-    let change_after = change_now + 1e-9
-    set bit_points = ( $bit_points $&change_now $&value $&change_after $&next_value )
-    let value = next_value
+* The lines are built twice, first for the calibration frames and then for every frame once the
+* calibration has set the exposures. ngspice chains a PWL source's breakpoints from corner to
+* corner, so the first list also carries the next frame's edges up to its reset sample, which do
+* not depend on its exposure, and the chain carries on into the second list after the stop.
+let complete_frames = calibration_frames
+let pass = 0
+while pass < 2
+  let accept = first_accept
+  set rst_points = ( 0 $&logic_high )
+  set sel_points = ( 0 0 )
+  set shr_points = ( 0 0 )
+  set shs_points = ( 0 0 )
+  let frame = 0
+  while frame < complete_frames + 1 and frame < frames
+    let start = accept + output_delay
+    let closing = start + 20*clock_period
+    let release = start + 70*clock_period
+    let reset_open = start + 120*clock_period
+    let start_top = start + edge
+    let closing_top = closing + edge
+    let release_bottom = release + edge
+    let reset_open_bottom = reset_open + edge
+    set sel_points = ( $sel_points $&start 0 $&start_top $&logic_high )
+    set shr_points = ( $shr_points $&closing 0 $&closing_top $&logic_high $&reset_open $&logic_high $&reset_open_bottom 0 )
+    set shs_points = ( $shs_points $&closing 0 $&closing_top $&logic_high )
+    set rst_points = ( $rst_points $&release $&logic_high $&release_bottom 0 )
+    if frame < complete_frames
+      let signal_open = reset_open + t_int_clocks[frame]*clock_period
+      let frame_end = start + (overhead_clocks - 1 + t_int_clocks[frame])*clock_period
+      let signal_open_bottom = signal_open + edge
+      * A corner's time reaches the source as a number of six digits, exact to the nanosecond
+      * below 1 ms, so each exposure is read back from the numbers that the source gets.
+      let exposure_written = $&signal_open - $&reset_open
+      if abs(exposure_written - t_int_clocks[frame]*clock_period) > 1e-15
+        echo sweep: the lines of frame $&frame give an exposure of $&exposure_written s
+        quit 1
+      end
+      let frame_end_edge = frame_end + edge
+      set sel_points = ( $sel_points $&frame_end $&logic_high $&frame_end_edge 0 )
+      set shs_points = ( $shs_points $&signal_open $&logic_high $&signal_open_bottom 0 )
+      set rst_points = ( $rst_points $&frame_end 0 $&frame_end_edge $&logic_high )
+      let accept = accept + (overhead_clocks + t_int_clocks[frame])*clock_period
+    end
     let frame = frame + 1
   end
-  alter vtint$&bit pwl = [ $bit_points ]
-  let bit = bit + 1
+  alter vrst pwl = [ $rst_points ]
+  alter vsel pwl = [ $sel_points ]
+  alter vshr pwl = [ $shr_points ]
+  alter vshs pwl = [ $shs_points ]
+
+  if pass = 0
+    * calibration frames, stopped between the last one's end and the next one's start
+    let calibration_stop = frame_end + 10e-9
+    stop when time > $&calibration_stop
+    * The release transient settles for a microsecond before the reset sample, and steps of
+    * 50 ns there left 3.6 uV more on the reset sample than steps of 5 ns. ngspice has no
+    * step cap that changes within a run, so 5 ns holds throughout.
+    tran 5n $&longest 0 5n
+    if length(time) < 2
+      echo sweep: the transient did not start
+      quit 1
+    end
+    if time[length(time)-1] < calibration_stop
+      echo sweep: the transient stopped before the calibration frames ended
+      quit 1
+    end
+
+    * line through the two lit calibration frames
+    let calibration_levels = vector(3)
+    let calibration = 0
+    while calibration < 3
+      let edge_count = calibration + 1
+      let held_at = -1
+      meas tran held_at when v(sel)=0.5 fall=$&edge_count
+      if held_at < 0
+        echo sweep: the end of calibration frame $&calibration is missing
+        quit 1
+      end
+      let sample_index = floor(mean(time le held_at)*length(time) + 0.5) - 1
+      let calibration_levels[calibration] = v(vs)[sample_index] - v(vr)[sample_index]
+      let calibration = calibration + 1
+    end
+    let volts_per_clock = (calibration_levels[2] - calibration_levels[1])/(t_int_clocks[2] - t_int_clocks[1])
+    let offset = calibration_levels[1] - calibration_levels[0] - volts_per_clock*t_int_clocks[1]
+    if volts_per_clock < 0.5e-3 or volts_per_clock > 5e-3
+      echo sweep: the calibration frames give $&volts_per_clock V per clock
+      quit 1
+    end
+
+    * exposures from the low end of the span to the high end
+    let t_int_clocks[calibration_frames] = ceil((low_target - offset)/volts_per_clock)
+    let target = 1
+    while target < fitted_targets
+      let level = low_target + (high_target - low_target)*target/(fitted_targets - 1)
+      let t_int_clocks[calibration_frames + target] = floor((level - offset)/volts_per_clock + 0.5)
+      let target = target + 1
+    end
+    let complete_frames = frames
+  end
+  let pass = pass + 1
 end
-let change_now = changes[frames - 1]
-let change_after = change_now + 1e-9
-set start_points = ( 0 1 $&change_now 1 $&change_after 0 )
-alter vstart pwl = [ $start_points ]
-let stop = last_end + 200e-9
+let stop = frame_end + 200e-9
 if stop > longest
   echo sweep: the exposures need $&stop s, beyond the $&longest s run
   quit 1
 end
-echo sweep of $&frames frames ending at $&last_end s
+echo sweep of $&frames frames ending at $&frame_end s
 delete all
 stop when time > $&stop
 resume
@@ -207,13 +193,13 @@ let colsrc_headroom = vector(frames)
 let input_headroom = vector(frames)
 let frame = 0
 while frame < frames
-  let edge = frame + 1
+  let edge_count = frame + 1
   let frame_end = -1
   let release = -1
   let signal_open = -1
-  meas tran frame_end when v(sel)=0.5 fall=$&edge
-  meas tran release when v(rst)=0.5 fall=$&edge
-  meas tran signal_open when v(shs)=0.5 fall=$&edge
+  meas tran frame_end when v(sel)=0.5 fall=$&edge_count
+  meas tran release when v(rst)=0.5 fall=$&edge_count
+  meas tran signal_open when v(shs)=0.5 fall=$&edge_count
   if frame_end < 0 or release < 0 or signal_open < 0
     echo sweep: a control edge of frame $&frame is missing
     quit 1

@@ -8,6 +8,7 @@ from measure.linearity import emva_nonlinearity, weighted_fit
 
 SPAN = 0.8
 PHOTOCURRENT = 1e-9
+CLOCK = 20e-9
 ELECTRON = 1.602176634e-19
 
 
