@@ -1,3 +1,4 @@
+import argparse
 import os
 import re
 import shutil
@@ -8,63 +9,126 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure.linearity import emva_nonlinearity
-from tb.sweep_post import read_sweep
+from tb.sweep_post import CLOCK, conversion_gain, read_sweep
 
 ROOT = Path(__file__).resolve().parents[1]
-SOURCE = ROOT / "build/signoff/buntia.sim.sweep"
-TIGHT = ROOT / "build/tight_sweep"
-TOLERANCES = ("reltol", "abstol", "vntol", "chgtol")
-LIMIT_UV = 5.0
+TOLERANCES = ("reltol", "abstol", "vntol", "chgtol", "trtol")
+# The sweep's settings before its benches were cut, with the trtol of 1 that ngspice takes for
+# decks with XSPICE parts, and ten times tighter than the sweep's own. An abstol of 1e-16 or a
+# trtol of 1 with reltol 1e-6 stopped the transient at the first frames' edges with the step
+# too small at the standard cells' supply, so the tight run keeps abstol and trtol 7. Both cap
+# the step at 5 ns in every phase.
+SETTINGS = {
+    "reference": {"reltol": "1e-5", "abstol": "1e-15", "vntol": "1e-7", "chgtol": "1e-18", "trtol": "1"},
+    "tight": {"reltol": "1e-6", "abstol": "1e-15", "vntol": "1e-8", "chgtol": "1e-17", "trtol": "7"},
+}
+STEP_CAP = "5n"
+POINT_LIMIT_UV = 3.0
+NONLINEARITY_LIMIT_PCT = 0.002
+GAIN_LIMIT_UV_PER_E = 0.01
+ANCHOR = re.compile(r"^\s*let complete_frames = frames\s*$")
 
 
-def tightened(deck):
-    """The deck with every simulator tolerance on its .options lines ten times tighter."""
-    found = set()
+def retuned(deck, tolerances, cap, clocks, calibration_frames=3):
+    """The sweep deck at other tolerances and step cap, with xtrtol at 1 and the given exposures after calibration.
 
-    def tighten(match):
-        found.add(match[1].lower())
-        return f"{match[1]}={float(match[2]) / 10:g}"
-
-    lines = []
-    for line in deck.splitlines():
-        if line.lower().startswith(".option"):
-            line = re.sub(r"\b(" + "|".join(TOLERANCES) + r")\s*=\s*([0-9.eE+-]+)", tighten, line, flags=re.I)
-        lines.append(line)
-    missing = set(TOLERANCES) - found
-    if missing:
-        raise ValueError(f"the sweep deck sets no {', '.join(sorted(missing))}")
+    Each tolerance replaces the one on the .options line or joins it. The exposures take the
+    place of those that the calibration computes, so the frames compare one to one.
+    """
+    options = [index for index, line in enumerate(deck.splitlines())
+               if line.lower().startswith(".option") and re.search(r"\breltol\s*=", line, re.I)]
+    transients = [index for index, line in enumerate(deck.splitlines()) if re.match(r"^\s*tran\s", line)]
+    anchors = [index for index, line in enumerate(deck.splitlines()) if ANCHOR.match(line)]
+    if len(options) != 1 or len(transients) != 1 or len(anchors) != 1:
+        raise ValueError(f"the sweep deck has {len(options)} .options lines with reltol, {len(transients)} transients and "
+                         f"{len(anchors)} lines that end its calibration, one of each expected")
+    lines = deck.splitlines()
+    line = lines[options[0]]
+    for name, value in tolerances.items():
+        line, count = re.subn(rf"\b{name}\s*=\s*\S+", f"{name}={value}", line, flags=re.I)
+        if not count:
+            line += f" {name}={value}"
+    lines[options[0]] = line
+    words = lines[transients[0]].split()
+    if len(words) != 5:
+        raise ValueError(f"'{lines[transients[0]].strip()}' does not give a step cap")
+    lines[transients[0]] = " ".join(words[:4] + [cap])
+    indent = re.match(r"^\s*", lines[anchors[0]])[0]
+    lines[anchors[0]:anchors[0]] = [f"{indent}let t_int_clocks[{frame}] = {value}"
+                                    for frame, value in enumerate(clocks) if frame >= calibration_frames]
+    control = [index for index, line in enumerate(lines) if line.strip().lower() == ".control"]
+    if len(control) != 1:
+        raise ValueError("the sweep deck has no single control section")
+    lines.insert(control[0] + 1, "set xtrtol=1")
     return "\n".join(lines) + "\n"
 
 
-def main():
-    reference = SOURCE / "spec/sweep/tt"
-    if not (reference / "sweep.txt").is_file():
-        raise SystemExit(f"no typical sweep in {reference}; run make main first")
-    if TIGHT.exists():
-        shutil.rmtree(TIGHT)
-    shutil.copytree(reference, TIGHT, symlinks=True)
-    (TIGHT / "sweep.txt").unlink()
-    (TIGHT / "run.sp").write_text(tightened((reference / "run.sp").read_text()))
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(SOURCE / "spice"), PDK="ihp-sg13g2")
-    with open(TIGHT / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=TIGHT, stdout=log, stderr=subprocess.STDOUT, env=environment)
-    if done.returncode != 0:
-        raise SystemExit(f"ngspice failed, see {TIGHT / 'run.log'}")
+def compare(exposure, loose, other):
+    """Differences of a sweep from the loose one: each fitted point above dark in uV, nonlinearity and conversion gain."""
+    if len(exposure) != len(loose) or len(loose) != len(other):
+        raise ValueError("the two sweeps differ in length")
+    loose_nl, loose_points = emva_nonlinearity(exposure, loose)
+    other_nl, other_points = emva_nonlinearity(exposure, other)
+    if [x for x, _, _ in loose_points] != [x for x, _, _ in other_points]:
+        raise ValueError("the two sweeps fit different frames")
+    points = [(x, 1e6 * (a - b)) for (x, a, _), (_, b, _) in zip(loose_points, other_points)]
+    return {"points": points, "nl_pct": loose_nl - other_nl,
+            "cg_uV_per_e": conversion_gain(loose_points) - conversion_gain(other_points)}
 
-    exposure, loose = read_sweep(reference / "sweep.txt")
-    tight_exposure, tight = read_sweep(TIGHT / "sweep.txt")
-    if tight_exposure != exposure:
-        raise SystemExit("the two sweeps have different frames")
-    differences = [1e6 * ((a - loose[0]) - (b - tight[0])) for a, b in zip(loose[1:], tight[1:])]
-    _, fitted = emva_nonlinearity(exposure, loose)
-    first = exposure.index(fitted[0][0]) - 1
-    for t_int, difference in zip(exposure[1:], differences):
-        print(f"frame at {t_int * 1e6:.2f} us: loose minus tight {difference:+.2f} uV")
-    print(f"nl at the sweep's tolerances {emva_nonlinearity(exposure, loose)[0]:.5f} %, ten times tighter "
-          f"{emva_nonlinearity(exposure, tight)[0]:.5f} %")
-    print(f"first fitted point differs by {differences[first]:+.2f} uV (limit {LIMIT_UV} uV)")
-    if abs(differences[first]) > LIMIT_UV:
-        raise SystemExit(1)
+
+def misses(difference):
+    """The bounds that a comparison exceeds, as text."""
+    found = [f"point at {x * 1e6:.2f} us differs by {value:+.2f} uV" for x, value in difference["points"]
+             if abs(value) > POINT_LIMIT_UV]
+    if abs(difference["nl_pct"]) > NONLINEARITY_LIMIT_PCT:
+        found.append(f"nonlinearity differs by {difference['nl_pct']:+.5f} %")
+    if abs(difference["cg_uV_per_e"]) > GAIN_LIMIT_UV_PER_E:
+        found.append(f"conversion gain differs by {difference['cg_uV_per_e']:+.4f} uV/e-")
+    return found
+
+
+def rerun(loose, work, setting, clocks):
+    if work.exists():
+        shutil.rmtree(work)
+    shutil.copytree(loose, work, symlinks=True)
+    for stale in ("sweep.txt", "run.log"):
+        (work / stale).unlink(missing_ok=True)
+    (work / "run.sp").write_text(retuned((loose / "run.sp").read_text(), SETTINGS[setting], STEP_CAP, clocks))
+    spice_init = loose.parents[2] / "spice"
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(spice_init), PDK="ihp-sg13g2")
+    with open(work / "run.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT, env=environment)
+    if done.returncode != 0 or not (work / "sweep.txt").is_file():
+        raise SystemExit(f"ngspice failed, see {work / 'run.log'}")
+    return read_sweep(work / "sweep.txt")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="rerun a sweep at the reference and at tighter settings")
+    parser.add_argument("loose", help="the sweep's run folder as signoff sim leaves it, spec/sweep/CORNER")
+    parser.add_argument("setting", choices=sorted(SETTINGS))
+    options = parser.parse_args()
+    loose = Path(options.loose).resolve()
+    if not (loose / "sweep.txt").is_file() or not (loose.parents[2] / "spice" / ".spiceinit").is_file():
+        raise SystemExit(f"no sweep of a signoff run in {loose}")
+    exposure, signal = read_sweep(loose / "sweep.txt")
+    clocks = [round(value / CLOCK) for value in exposure]
+    if any(abs(value - count * CLOCK) > 1e-15 for value, count in zip(exposure, clocks)):
+        raise SystemExit("the loose sweep's exposures are not whole clocks")
+    other_exposure, other = rerun(loose, loose.parent / f"{loose.name}-{options.setting}", options.setting, clocks)
+    if other_exposure != exposure:
+        raise SystemExit("the rerun took other exposures than the loose sweep")
+    difference = compare(exposure, signal, other)
+    settings = " ".join(f"{name}={value}" for name, value in SETTINGS[options.setting].items())
+    print(f"{loose.name}, loose less {options.setting} ({settings}, step cap {STEP_CAP}, xtrtol=1):")
+    for x, value in sorted(difference["points"]):
+        print(f"  fitted point at {x * 1e6:.2f} us: {value:+.2f} uV")
+    print(f"  nonlinearity {emva_nonlinearity(exposure, signal)[0]:.5f} % against {emva_nonlinearity(exposure, other)[0]:.5f} %, "
+          f"conversion gain {difference['cg_uV_per_e']:+.4f} uV/e-")
+    found = misses(difference)
+    for miss in found:
+        print(f"  beyond the bound: {miss}")
+    sys.exit(1 if found else 0)
 
 
 if __name__ == "__main__":
