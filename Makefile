@@ -4,7 +4,7 @@ VENV := build/venv
 PYTEST_VERSION := 9.0.2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl layout main test pytest logic flow signoff sweep-tight timing crossing-sweeps pedestal-curves model-sweep datasheet clean
+.PHONY: all setup rtl layout main test pytest logic flow signoff sweep-tight profile timing crossing-sweeps pedestal-curves model-sweep datasheet clean
 
 all: rtl layout
 
@@ -52,23 +52,66 @@ build/rtl/sequencer_directed.vvp: rtl/sequencer.sv tests/sequencer_directed.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 
-# The configurations run side by side, so that the short runs of one fill the cores that the
-# long sweeps of another leave idle. Each log is printed once all have ended.
+# The channel runs on most of the cores, beside a second lane that runs the crossings and then
+# each block's configuration, so that the short runs of one fill the cores that the other's long
+# sweeps leave idle. The model bench runs two decks at once, so the channel keeps a core spare
+# for it, and the two lanes together never run more simulations than there are cores. Each log
+# is printed once all have ended.
+CORES ?= $(shell nproc)
+SIDE_CORES := $(shell echo $$(( $(CORES) / 4 > 1 ? $(CORES) / 4 : 1 )))
+MAIN_CORES := $(shell echo $$(( $(CORES) - $(SIDE_CORES) - 1 > 1 ? $(CORES) - $(SIDE_CORES) - 1 : 1 )))
+SIDE_CONFIGS := signoff/crossings.toml $(filter-out signoff/buntia.toml signoff/crossings.toml,$(CONFIGS))
+
 signoff: rtl layout
 	mkdir -p build/signoff
-	status=0; pids=""; \
-	for config in $(CONFIGS); do \
-		signoff run $$config > build/signoff/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
-	done; \
-	for pid in $$pids; do wait $$pid || status=1; done; \
+	status=0; \
+	signoff run signoff/buntia.toml -j $(MAIN_CORES) > build/signoff/buntia.log 2>&1 & main=$$!; \
+	(lane=0; for config in $(SIDE_CONFIGS); do \
+		signoff run $$config -j $(SIDE_CORES) > build/signoff/$$(basename $$config .toml).log 2>&1 || lane=1; \
+	done; exit $$lane) & side=$$!; \
+	wait $$main || status=1; wait $$side || status=1; \
 	for config in $(CONFIGS); do cat build/signoff/$$(basename $$config .toml).log; done; \
 	exit $$status
 
 test: rtl layout pytest logic signoff
 
-# the typical sweep again at ten times tighter tolerances, after make main
-sweep-tight:
-	python3 tb/tight_sweep.py
+# The sweep at tt and ff_hot, each rerun on its own exposures at the settings from before the
+# benches were cut and at ten times tighter tolerances, with every bound of the comparison
+TIGHT_CORNERS := tt ff_hot
+sweep-tight: rtl layout
+	mkdir -p build/signoff
+	printf '%s\n' $(TIGHT_CORNERS) | xargs -P 2 -I{} sh -c \
+		'signoff sim signoff/buntia.toml sweep --corner {} --samples 0 --out build/signoff/sweep-{} \
+		> build/signoff/sweep-{}.log 2>&1'
+	status=0; for corner in $(TIGHT_CORNERS); do \
+		test -f build/signoff/sweep-$$corner/spec/sweep/$$corner/sweep.txt || status=1; done; \
+	test $$status = 0 || { echo "a loose sweep failed, see build/signoff/sweep-*.log"; exit 1; }; \
+	for corner in $(TIGHT_CORNERS); do for setting in reference tight; do echo $$corner $$setting; done; done | \
+		xargs -P 4 -L 1 sh -c 'python3 tb/tight_sweep.py build/signoff/sweep-$$0/spec/sweep/$$0 $$1 \
+		> build/signoff/sweep-$$0-$$1.log 2>&1'; \
+	for corner in $(TIGHT_CORNERS); do for setting in reference tight; do \
+		cat build/signoff/sweep-$$corner-$$setting.log; \
+		grep -q '^  nonlinearity' build/signoff/sweep-$$corner-$$setting.log || status=1; \
+		grep -q 'beyond the bound' build/signoff/sweep-$$corner-$$setting.log && status=1; \
+	done; done; exit $$status
+
+# ngspice's accounting and what limits each step, for the long benches: each deck as signoff
+# writes it, rerun with its accounting and its time points
+PROFILE_RUNS := buntia:frame:tt buntia:frame:ff_hot buntia:sweep:tt buntia:idle:tt buntia:hold:tt \
+	buntia:settle:tt buntia:gate_order:tt crossings:frame:ss_bcs_cold crossings:hold:ss_bcs_cold
+PROFILE_MODEL_DECKS := transistor_sweep transistor_low ramp reset_gate
+profile: rtl layout
+	mkdir -p build/profile
+	printf '%s\n' $(PROFILE_RUNS) buntia:model:tt | xargs -P 4 -I{} sh -c 'run={}; IFS=:; set -- $$run; \
+		signoff sim signoff/$$1.toml $$2 --corner $$3 --samples 0 --out build/profile/$$1-$$2-$$3 \
+		> build/profile/$$1-$$2-$$3.log 2>&1'
+	entries=""; for run in $(PROFILE_RUNS); do IFS=: read config bench corner <<< "$$run"; \
+		entries="$$entries $$config-$$bench-$$corner=build/profile/$$config-$$bench-$$corner/spec/$$bench/$$corner"; done; \
+	for deck in $(PROFILE_MODEL_DECKS); do \
+		entries="$$entries buntia-model-$$deck-tt=build/profile/buntia-model-tt/spec/model/tt:$$deck.sp"; done; \
+	printf '%s\n' $$entries | xargs -P 4 -I{} sh -c 'python3 tb/profile.py {} > build/profile/$$(echo {} | cut -d= -f1).txt 2>&1'; \
+	status=0; for entry in $$entries; do label=$${entry%%=*}; cat build/profile/$$label.txt; \
+		grep -q 'accepted' build/profile/$$label.txt || status=1; done; exit $$status
 
 # the typical sweep at five fixed seeds and the settle bench at ten, with each sample's figure
 MISMATCH_CORES ?= 3
