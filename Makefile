@@ -52,24 +52,30 @@ build/rtl/sequencer_directed.vvp: rtl/sequencer.sv tests/sequencer_directed.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 
-# The channel runs on most of the cores, beside a second lane that runs the crossings and then
-# each block's configuration, so that the short runs of one fill the cores that the other's long
-# sweeps leave idle. The model bench runs two decks at once, so the channel keeps a core spare
-# for it, and the two lanes together never run more simulations than there are cores. Each log
+# With four cores or more the channel runs on most of them beside a second lane, which runs the
+# crossings and then each block's configuration, so that the short runs of one fill the cores
+# that the other's long sweeps leave idle. With fewer the configurations run one after another
+# on every core. Either way the runs together never simulate more than the cores, and each log
 # is printed once all have ended.
 CORES ?= $(shell nproc)
 SIDE_CORES := $(shell echo $$(( $(CORES) / 4 > 1 ? $(CORES) / 4 : 1 )))
-MAIN_CORES := $(shell echo $$(( $(CORES) - $(SIDE_CORES) - 1 > 1 ? $(CORES) - $(SIDE_CORES) - 1 : 1 )))
+MAIN_CORES := $(shell echo $$(( $(CORES) - $(SIDE_CORES) )))
 SIDE_CONFIGS := signoff/crossings.toml $(filter-out signoff/buntia.toml signoff/crossings.toml,$(CONFIGS))
 
 signoff: rtl layout
 	mkdir -p build/signoff
 	status=0; \
-	signoff run signoff/buntia.toml -j $(MAIN_CORES) > build/signoff/buntia.log 2>&1 & main=$$!; \
-	(lane=0; for config in $(SIDE_CONFIGS); do \
-		signoff run $$config -j $(SIDE_CORES) > build/signoff/$$(basename $$config .toml).log 2>&1 || lane=1; \
-	done; exit $$lane) & side=$$!; \
-	wait $$main || status=1; wait $$side || status=1; \
+	if [ $(CORES) -ge 4 ]; then \
+		signoff run signoff/buntia.toml -j $(MAIN_CORES) > build/signoff/buntia.log 2>&1 & main=$$!; \
+		(lane=0; for config in $(SIDE_CONFIGS); do \
+			signoff run $$config -j $(SIDE_CORES) > build/signoff/$$(basename $$config .toml).log 2>&1 || lane=1; \
+		done; exit $$lane) & side=$$!; \
+		wait $$main || status=1; wait $$side || status=1; \
+	else \
+		for config in signoff/buntia.toml $(SIDE_CONFIGS); do \
+			signoff run $$config -j $(CORES) > build/signoff/$$(basename $$config .toml).log 2>&1 || status=1; \
+		done; \
+	fi; \
 	for config in $(CONFIGS); do cat build/signoff/$$(basename $$config .toml).log; done; \
 	exit $$status
 

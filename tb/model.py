@@ -3,7 +3,6 @@ import re
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from string import Template
 
@@ -471,23 +470,18 @@ def main():
     header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
     vddl, vdd = float(environment("SIGNOFF_VDDL")), float(environment("SIGNOFF_VDD"))
 
-    # transistor sweeps and block curves, side by side
+    # transistor sweeps and block curves
+    # The decks run one after another, so that the bench is one simulation among the cores that
+    # signoff's -j counts.
     started = time.monotonic()
-    durations = {}
-
-    def timed(name, deck):
-        begin = time.monotonic()
-        result = simulate(work, name, deck)
-        durations[name] = time.monotonic() - begin
-        return result
-
-    # The two sweeps are the longest runs and go first, one on each thread; the block runs follow.
+    durations, results = {}, {}
     decks = {name: characterisation_deck(name, header, netlist, vddl)
              for name in ["transistor_sweep", "transistor_low", *characterisation_schedules()]}
     decks["hold"] = hold_deck(header, netlist, vdd)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = {name: pool.submit(timed, name, deck) for name, deck in decks.items()}
-        results = {name: run.result() for name, run in runs.items()}
+    for name, deck in decks.items():
+        begin = time.monotonic()
+        results[name] = simulate(work, name, deck)
+        durations[name] = time.monotonic() - begin
     dark = re.search(r"^dark_current (\S+)$", results["ramp"].stdout, re.M)
     if not dark:
         raise BenchError("the characterisation printed no dark current")
