@@ -11,7 +11,7 @@ ACCOUNTING = {
     "Transient load time": "load_s",
     "Transient analysis time": "analysis_s",
 }
-MARKER = re.compile(r"^profile analysis (\d+) (tran|resume)\s*$")
+MARKER = re.compile(r"^profile analysis (\d+) (tran|resume|repeat)\s*$")
 
 PHASES = ("reset", "integration", "held")
 LIMITS = ("edge", "step cap", "truncation")
@@ -20,9 +20,10 @@ LIMITS = ("edge", "step cap", "truncation")
 def read_accounting(text):
     """The transient accounting of a profiled log, summed over its analyses.
 
-    Each analysis is a marker line 'profile analysis N tran' or '... resume' followed by what
-    rusage prints. A resumed analysis counts from the start of the one it resumes, so its
-    figures replace those of the analysis before it.
+    Each analysis is a marker line 'profile analysis N tran', '... resume' or '... repeat'
+    followed by what rusage prints. A resumed analysis counts from the start of the one it
+    resumes, and a repeated one, a transient on the circuit of the one before, counts from that
+    circuit's loading, so the figures of either replace those of the analysis before it.
     """
     blocks = []
     for line in text.splitlines():
@@ -30,8 +31,8 @@ def read_accounting(text):
         if marker:
             if int(marker[1]) != len(blocks) + 1:
                 raise ValueError(f"analysis {marker[1]} follows analysis {len(blocks)}")
-            if marker[2] == "resume" and not blocks:
-                raise ValueError("a resumed analysis has no analysis before it")
+            if marker[2] in ("resume", "repeat") and not blocks:
+                raise ValueError(f"analysis 1 is a {marker[2]}, with no analysis before it")
             blocks.append((marker[2], {}))
             continue
         match = re.match(r"^\s*([A-Za-z][A-Za-z ]*?)\s*=\s*(\S+)\s*$", line)
@@ -50,7 +51,7 @@ def read_accounting(text):
         missing = [name for name in ACCOUNTING.values() if name not in found]
         if missing:
             raise ValueError(f"analysis {number} has no accounting for {', '.join(missing)}")
-        if kind == "resume":
+        if kind in ("resume", "repeat"):
             totals[-1] = found
         else:
             totals.append(found)

@@ -22,19 +22,29 @@ def instrumented(deck, lines=True):
     """The deck with the accounting and the time steps written after each transient.
 
     Each analysis gets a numbered marker and its own file of timepoints, with the control lines
-    where the deck has them, and those lines are saved.
+    where the deck has them, and those lines are saved. ngspice counts a circuit's accounting
+    from its loading, so a transient that follows another on the same circuit is marked repeat.
     """
     written, analyses = [], 0
     for line in deck.splitlines():
         written.append(line)
         if line.strip().lower() == ".control":
-            written.append("set profile_count = 0")
+            written += ["set profile_count = 0", "set profile_new = 1"]
+        if re.match(r"^\s*(reset|source|mc_source)\b", line, re.I):
+            written.append("set profile_new = 1")
         match = re.match(r"^\s*(tran\s|resume\s*$)", line, re.I)
         if match:
-            kind = "resume" if match[1].strip().lower() == "resume" else "tran"
             written += ["let profile_number = $profile_count + 1",
-                        'set profile_count = "$&profile_number"',
-                        f"echo profile analysis $profile_count {kind}",
+                        'set profile_count = "$&profile_number"']
+            if match[1].strip().lower() == "resume":
+                written.append("echo profile analysis $profile_count resume")
+            else:
+                written += ["if $profile_new = 1",
+                            "echo profile analysis $profile_count tran",
+                            "else",
+                            "echo profile analysis $profile_count repeat",
+                            "end"]
+            written += ["set profile_new = 0",
                         "rusage all",
                         f"wrdata profile_steps_$profile_count {LINES if lines else 'time'}"]
             analyses += 1

@@ -33,6 +33,13 @@ def test_a_resumed_analysis_replaces_the_one_it_resumes():
     assert found["timepoints"] == 300
 
 
+def test_a_repeated_analysis_on_one_circuit_replaces_the_one_before():
+    found = read_accounting(block(1, "tran", 100, 80) + block(2, "repeat", 250, 200) +
+                            block(3, "tran", 40, 30) + block(4, "repeat", 90, 70))
+    assert found["accepted"] == 270
+    assert found["timepoints"] == 340
+
+
 def test_missing_or_garbled_accounting_fails():
     with pytest.raises(ValueError):
         read_accounting("Transient timepoints = 10\n")
@@ -44,6 +51,8 @@ def test_missing_or_garbled_accounting_fails():
         read_accounting(block(2, "tran", 100, 80))
     with pytest.raises(ValueError):
         read_accounting(block(1, "resume", 100, 80))
+    with pytest.raises(ValueError):
+        read_accounting(block(1, "repeat", 100, 80))
 
 
 def test_crossings_of_a_rising_and_a_falling_edge():
@@ -98,7 +107,18 @@ def test_a_deck_is_instrumented_after_each_analysis():
     assert lines[lines.index(".control") + 1] == "set profile_count = 0"
     assert "echo profile analysis $profile_count tran" in lines
     assert "echo profile analysis $profile_count resume" in lines
+    assert "echo profile analysis $profile_count repeat" in lines
     assert lines[-2].startswith(".save v(rst)")
     with pytest.raises(ValueError):
         instrumented("title\n.control\nop\n.endc\n.end\n")
     assert not has_lines("title\nVDD vdd 0 3.3\n.control\ntran 1n 1u\n.endc\n.end\n")
+
+
+def test_only_a_new_circuit_starts_a_fresh_count():
+    deck = "title\nVDD vdd 0 3.3\n.control\ntran 1n 1u\nalter vdd dc = 3\ntran 1n 1u\nreset\ntran 1n 1u\n.endc\n.end\n"
+    lines = instrumented(deck, lines=False).splitlines()
+    news = [index for index, line in enumerate(lines) if line == "set profile_new = 1"]
+    clears = [index for index, line in enumerate(lines) if line == "set profile_new = 0"]
+    assert len(news) == 2 and len(clears) == 3
+    assert lines[news[1] - 1] == "reset"
+    assert news[0] < clears[0] < clears[1] < news[1] < clears[2]
