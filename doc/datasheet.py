@@ -470,9 +470,11 @@ def sweep_curve(plt, folders, corners, path):
         offset, slope = weighted_fit([x for x, _, _ in deviations], [y for _, y, _ in deviations])
         colour = COLOURS.get(corner)
         output_axes.plot([x * 1e6 for x in exposure], [y * 1e3 for y in signal], "o", color=colour, markersize=3.5, label=f"{corner}")
-        line = [exposure[0], exposure[-1]]
+        line = [exposure[0], max(exposure)]
         output_axes.plot([x * 1e6 for x in line], [(signal[0] + offset + slope * x) * 1e3 for x in line], "-", color=colour, linewidth=0.8)
-        deviation_axes.plot([x * 1e6 for x, _, _ in deviations], [value for _, _, value in deviations], "o-", color=colour, markersize=3.5,
+        # the calibration frames come first in the sweep, so the points are joined in order of exposure
+        ordered = sorted(deviations)
+        deviation_axes.plot([x * 1e6 for x, _, _ in ordered], [value for _, _, value in ordered], "o-", color=colour, markersize=3.5,
                             linewidth=1, label=f"{corner}, {nonlinearity:.3f} %")
         print(f"sweep {corner}: {len(deviations)} fitted frames, nonlinearity {nonlinearity:.4f} %, slope {slope * 1e-3:.3f} mV/us")
     output_axes.set_ylabel("CDS output (mV)")
