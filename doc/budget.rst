@@ -10,8 +10,9 @@ Nonlinearity
 ------------
 
 The nonlinearity follows EMVA 1288 (Release 3.1, linearity). Because the relative deviation
-magnifies errors at the first fitted point (about 56 mV), each line is also given in microvolts
-there.
+magnifies errors at the first fitted point, each line is also given in microvolts there, at the
+56 mV where the planned sweep began. The sweep now begins at 40 to 42 mV, where each line
+stands for 0.7 times as many microvolts.
 
 .. list-table::
    :header-rows: 1
@@ -45,17 +46,18 @@ there.
    * - Sampling instant and settling residue
      - 0.005 %
      - 3 uV
-     - settling error 0.0014 % at tt, extracted (run A of the README)
+     - settling error 0.0008 % at tt, extracted (run A of the README)
    * - Simulator tolerance
      - 0.005 %
      - 3 uV
-     - the first fitted point moved by 0.6 uV at ten times tighter tolerances (first cut,
-       schematic, ``make sweep-tight``); not rerun on the extracted core
+     - every fitted point lies within 1.7 uV at tt and 2.4 uV at ff_hot of the same exposures
+       rerun at the settings from before the benches were cut with trtol 1 and at ten times
+       tighter tolerances, every block extracted (run F of the README, Simulation cost)
    * - Total
      - 0.065 %
      - 39 uV
-     - 0.030 % at tt, 0.035 % at ss_cold, 0.054 % at ff_hot, every block extracted (run A of
-       the README)
+     - 0.036 % at tt, 0.036 % at ss_cold, 0.089 % at ff_hot on 22 fitted points, the first at
+       40.1 to 41.5 mV, every block extracted (run A of the README)
 
 The signal gate takes more than its share. Its pedestal moves with the column level by about
 2 % of the column's move, a gain error that the fit takes up, and bends by up to 0.1 % of the
@@ -65,32 +67,37 @@ Sweeps at the crossings
 -----------------------
 
 The locked corners pair slow transistors with large capacitors. The crossings that they do not
-pair were swept on the drawn pixel and column source, before the CDS, bias, level shifters and
-dummy drives were drawn and before the gate timing of attempts 4 and 5, and ``make
-crossing-sweeps`` has not been rerun since. The table keeps those figures. The crossing of slow transistors with bcs capacitors is
-a row of signoff/crossings.toml (run B), and the others come from ``make crossing-sweeps``.
+pair were swept with every block extracted, on the 23-frame sweep. The crossing of slow
+transistors with bcs capacitors is a row of signoff/crossings.toml (run B of the README), and
+the others come from ``make crossing-sweeps`` (run D).
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
      - Nonlinearity
+     - First and last fitted point
      - Smallest colsrc Vds
    * - ss, bcs, 3.15 V, -20 C
-     - 0.091 %
-     - 525 mV
+     - 0.055 %
+     - 41.6 and 755.3 mV
+     - 694 mV
    * - ff, wcs, 3.45 V, 85 C
-     - 0.048 %
-     - 1380 mV
+     - 0.044 %
+     - 40.8 and 754.9 mV
+     - 1396 mV
    * - ss, wcs, 3.15 V, 85 C
-     - 0.056 %
-     - 877 mV
+     - 0.023 %
+     - 41.2 and 754.8 mV
+     - 895 mV
    * - ff, bcs, 3.15 V, 85 C
-     - 0.133 %
-     - 911 mV
+     - 0.080 %
+     - 40.3 and 754.3 mV
+     - 1082 mV
    * - ss, wcs, 3.45 V, -20 C
-     - 0.052 %
-     - 997 mV
+     - 0.017 %
+     - 41.7 and 755.4 mV
+     - 1010 mV
 
 Noise
 -----
@@ -129,7 +136,7 @@ which lists the five largest device contributors.
      - 0.190 mV
    * - Total, root sum of squares, against 1.5 mV
      - 0.96 mV
-     - 0.414 mV at tt, 0.390 mV at ss_cold, 0.446 mV at ff_hot, extracted (run A)
+     - 0.416 mV at tt, 0.391 mV at ss_cold, 0.448 mV at ff_hot, extracted (run A)
 
 At 4095 clocks (81.9 us) the totals are 0.696, 0.645 and 0.758 mV.
 
@@ -166,10 +173,10 @@ Mismatch records
 ----------------
 
 ``make mismatch-records`` runs the settle bench at ten fixed seeds and the typical sweep at
-five. The figures below are from the drawn pixel and column source before the rest of the
-channel was drawn, and the target has not been rerun since. The settling error of the ten samples lies between 0.0010 and 0.0040 %, and
-the nonlinearity of the five reads 0.080, 0.090, 0.091, 0.092 and 0.089 %, under the typical
-row's 0.10 % but with less margin than at the nominal point.
+five, with every block extracted (run E of the README). The settling error of the ten samples
+lies between 0.0004 and 0.0036 %. The nonlinearity of the five reads 0.0316, 0.0313, 0.0351,
+0.0329 and 0.0309 %, against 0.0362 % at the nominal point, with the first fitted point at 40.2
+to 41.8 mV and the last at 754.0 to 754.9 mV.
 
 Recorded attempts on nonlinearity
 ---------------------------------
@@ -256,12 +263,21 @@ corner) is recorded here with the sweep's figure at each corner run, from
      - not run
      - yes
    * - 5, drawn
-     - as 5 with every block extracted, 14 frames from 43 to 745 mV (run A and B of the README)
+     - as 5 with every block extracted, 14 frames from 43 to 745 mV, the clean CI run before
+       the benches were cut
      - 0.030 %
      - 0.035 %
      - 0.054 %
      - 0.051 %
      - the kept design
+   * - 5, 23 frames
+     - the kept design on the sweep of 20 exposures from the lowest whole clock at or above
+       40.05 mV to 755 mV (runs A and B of the README)
+     - 0.036 %
+     - 0.036 %
+     - 0.089 %
+     - 0.055 %
+     - the kept design's figures
 
 Attempts 4 and 5 remove the level dependence at its cause. With one inverter between the
 halves, the nMOS half's charge had not finished spreading through the pMOS half when the pMOS
@@ -342,10 +358,8 @@ model carries each node's drift.
 Deviation of each point at tt
 -----------------------------
 
-The typical sweep's fitted points of attempt 3c, from the drawn pixel and column source with the
-old sweep of 29-clock steps (``signoff sim signoff/buntia.toml sweep --corner tt --samples 0``
-on that tree). The frames at 8.70 and 9.28 us lie above 95 % of the span and are not fitted. The
-kept design's sweep has not been tabulated point by point here.
+The typical sweep's fitted points, every block extracted, from the 23-frame sweep of run A of
+the README. The frames of 0.60 and 6.00 us are the calibration frames.
 
 .. list-table::
    :header-rows: 1
@@ -354,59 +368,91 @@ kept design's sweep has not been tabulated point by point here.
      - Above dark (mV)
      - Deviation (%)
      - Deviation (uV)
-   * - 0.58
-     - 56.148
-     - -0.0850
-     - -47.8
-   * - 1.16
-     - 109.450
-     - +0.0497
-     - +54.4
-   * - 1.74
-     - 162.732
-     - +0.0842
-     - +137.1
-   * - 2.32
-     - 215.989
-     - +0.0900
-     - +194.5
-   * - 2.90
-     - 269.214
-     - +0.0818
-     - +220.4
-   * - 3.48
-     - 322.404
-     - +0.0654
-     - +210.8
-   * - 4.06
-     - 375.557
-     - +0.0437
-     - +164.0
-   * - 4.64
-     - 428.673
-     - +0.0187
-     - +80.1
-   * - 5.22
-     - 481.754
-     - -0.0080
-     - -38.5
-   * - 5.80
-     - 534.806
-     - -0.0348
-     - -186.2
-   * - 6.38
-     - 587.840
-     - -0.0597
-     - -351.0
-   * - 6.96
-     - 640.880
-     - -0.0796
-     - -510.2
-   * - 7.54
-     - 693.976
-     - -0.0885
-     - -614.2
-   * - 8.12
-     - 747.217
-     - -0.0766
-     - -572.7
+   * - 0.46
+     - 40.087
+     - -0.0447
+     - -17.9
+   * - 0.60
+     - 52.832
+     - +0.0093
+     - +4.9
+   * - 0.88
+     - 78.287
+     - +0.0222
+     - +17.4
+   * - 1.28
+     - 114.646
+     - +0.0264
+     - +30.2
+   * - 1.70
+     - 152.823
+     - +0.0277
+     - +42.3
+   * - 2.12
+     - 190.997
+     - +0.0274
+     - +52.3
+   * - 2.54
+     - 229.168
+     - +0.0259
+     - +59.4
+   * - 2.94
+     - 265.518
+     - +0.0236
+     - +62.5
+   * - 3.36
+     - 303.681
+     - +0.0203
+     - +61.8
+   * - 3.78
+     - 341.840
+     - +0.0164
+     - +56.2
+   * - 4.18
+     - 378.176
+     - +0.0122
+     - +46.0
+   * - 4.60
+     - 416.325
+     - +0.0073
+     - +30.2
+   * - 5.02
+     - 454.468
+     - +0.0021
+     - +9.4
+   * - 5.42
+     - 490.790
+     - -0.0031
+     - -15.4
+   * - 5.84
+     - 528.923
+     - -0.0088
+     - -46.3
+   * - 6.00
+     - 543.449
+     - -0.0109
+     - -59.3
+   * - 6.26
+     - 567.052
+     - -0.0144
+     - -81.9
+   * - 6.68
+     - 605.177
+     - -0.0200
+     - -121.1
+   * - 7.08
+     - 641.485
+     - -0.0249
+     - -159.9
+   * - 7.50
+     - 679.610
+     - -0.0293
+     - -198.8
+   * - 7.92
+     - 717.743
+     - -0.0320
+     - -229.9
+   * - 8.32
+     - 754.075
+     - -0.0324
+     - -244.0

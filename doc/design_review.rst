@@ -140,7 +140,7 @@ shifters, in the runs that the README names.
        photocurrent pulse whose charge a first run calibrates and down through the reset, with
        both hold capacitors on it, and the reset release is the third case.
      - settle bench at every corner and crossing, which stops unless the step up is 0.8 V
-       within 2 mV; 0.0014 % at tt, extracted (run A of the README)
+       within 2 mV; 0.0008 % at tt, extracted (run A of the README)
    * - C2
      - The bench column line was a MIM sized for 1 pF at tt, so 0.9 pF at every bcs corner.
      - minor
@@ -172,7 +172,7 @@ shifters, in the runs that the README names.
        Design failures), not from a device. The settle bench now measures the drift of the
        released pixel output with no photocurrent at every corner and crossing.
      - rows release_drift and release_drift_crossed, at most 10 uV/us (0.1 pA on Cf);
-       -0.16 uV/us at that crossing, extracted (run B of the README)
+       -0.27 uV/us at that crossing, extracted (run B of the README)
    * - C6
      - The sweep at slow transistors with bcs passives, 3.15 V and -20 C read 0.1977 % against
        0.20 %, a gain compression from the signal gate.
@@ -183,7 +183,7 @@ shifters, in the runs that the README names.
        nMOS charge splits by the capacitances on the two sides at every level, and the dummies
        are 0.775 and 0.25 of their switches, sized on a bench of the pedestal against the
        column level.
-     - row nl_crossed of signoff/crossings.toml, 0.091 % at that crossing, extracted (run B
+     - row nl_crossed of signoff/crossings.toml, 0.055 % at that crossing, extracted (run B
        of the README); the other crossings by make crossing-sweeps, recorded in Error budget
    * - C7
      - The noise bench took its runner and helpers from the loop bench.
@@ -230,7 +230,7 @@ record that made it.
        Recorded attempts on the hold). The gates stay as drawn, the model carries each
        node's drift, and the every-corner row stays open.
      - hold bench, rows hold_typ (50 uV at tt) and hold_all (230 uV) and hold_crossed;
-       -20.6 uV at tt and -2.89 mV at ff_hot, extracted (run A of the README); hold_all is pending
+       -20.5 uV at tt and -2.89 mV at ff_hot, extracted (run A of the README); hold_all is pending
    * - D2
      - The model's integrator was tabulated against 1 nA times the time since the release,
        so it read 6.9 mV high at 100 pA and 14 mV high at 10 pA.
@@ -238,7 +238,7 @@ record that made it.
      - The release transient is tabulated against time and the integrator against charge from
        1 us after the release, the column's tracking lag is applied at the actual slope, and
        the model bench compares five frames at 0.1 nA.
-     - row model_agree_low, 0.318 mV at tt, 0.173 mV at ss_cold and 2.103 mV at ff_hot,
+     - row model_agree_low, 0.322 mV at tt, 0.171 mV at ss_cold and 2.115 mV at ff_hot,
        extracted (run A of the README); pending at ff_hot
    * - D3
      - RST and SEL were low between frames, so OUT saturated and PD sat on its forward clamp,
@@ -248,7 +248,7 @@ record that made it.
        falls.
      - make logic (the directed test and the self-checking bench read a frame after 45 to
        50 us of idle), row logic_idle, and the idle bench, whose frame after 20 us of idle
-       reads 0.0013, 0.0012 and 0.0092 mV from one back to back at tt, ss_cold and
+       reads 0.0006, 0.0011 and 0.0089 mV from one back to back at tt, ss_cold and
        ff_hot (row idle_frame, run A of the README)
    * - D4
      - The sampling gates' order rested on 0.1 to 0.3 ns between the nMOS half, the pMOS half
@@ -257,17 +257,18 @@ record that made it.
      - The level shifter puts OUTB about 3 ns after OUT, and the pMOS dummies are driven from
        OUT_LATE, so each edge can move by 0.5 ns without reaching the next.
      - gate order bench on the drawn CDS and level shifters, rows gate_order_dummy and
-       gate_order_pmos at 1 mV; at most 0.514 mV at the three corners, extracted
+       gate_order_pmos at 1 mV; at most 0.515 mV at the three corners, extracted
        (run A of the README)
    * - D5
      - The sweep's first fitted point lay at 56 to 62 mV, so the fit range from 40 mV was never
        sampled, and its top stopped short of 760 mV at some corners.
      - serious
-     - The sweep calibrates its slope and offset on two frames and places 11 more from 43 to
-       745 mV at whatever gain the corner gives.
+     - The sweep calibrates its slope and offset on two frames and places more frames evenly
+       from the low end to the top of the fit range at whatever gain the corner gives, now 20
+       from the lowest whole clock at or above 40.05 mV to 755 mV.
      - rows sweep_low_end (46 mV) and sweep_high_end (730 mV) at every corner and at the
-       crossing of slow transistors with bcs capacitors; 42.7 to 43.7 mV and 744.5 to
-       745.7 mV, extracted (runs A and B of the README)
+       crossing of slow transistors with bcs capacitors; 40.1 to 41.6 mV and 754.1 to
+       755.8 mV, extracted (runs A and B of the README)
    * - D6
      - The nonlinearity read 0.089 % at tt with 4 % of margin, and the deviation bowed one way
        at tt and ff_hot and the other at ss_cold.
@@ -275,11 +276,53 @@ record that made it.
      - The skew of D4 lets the nMOS half's charge share out by capacitance alone, and the nMOS
        dummies are sized to the hold node's capacitive share (0.375), so the cancellation holds
        at every level and corner (Error budget, Recorded attempts on nonlinearity).
-     - rows nl_typ and nl_all, 0.030 % at tt, 0.035 % at ss_cold and 0.054 % at ff_hot and
-       0.051 % slow with bcs capacitors and cold, extracted (runs A and B of the README)
+     - rows nl_typ and nl_all, 0.036 % at tt, 0.036 % at ss_cold and 0.089 % at ff_hot and
+       0.055 % slow with bcs capacitors and cold on the 23-frame sweep, extracted (runs A and B
+       of the README)
    * - D7
      - The model bench took a function from the noise bench, and R6 above described the first
        cut's pixel dummy.
      - minor
      - The function is in tb/bench.py, and R6 describes the late-driven 0.32 um dummy.
      - pytest
+
+Review of the whole channel drawn
+---------------------------------
+
+The fully drawn channel was read with its benches, configurations and documents, CI was rerun
+in a clean clone, and one frame was run with ngspice's accounting. The cases below are fixed
+at their cause and keep a make target or a run. The review's other cases stand with the hold,
+the linearity margins and the model, and are not in this table yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E4
+     - The tighter-tolerance sweep tightened only the .options line and kept xtrtol at 7, and it
+       computed its own exposures, so a target that moved ended the comparison instead of
+       comparing. Its last figures came from the first cut.
+     - medium
+     - The comparison reruns the sweep on the loose run's exposures at tt and ff_hot, once at
+       the settings from before the cut with trtol and xtrtol at 1, and once ten times tighter
+       than the sweep's own in reltol, vntol and charge, each with 5 ns steps. abstol 1e-16 and
+       trtol 1 at reltol 1e-6 stop the transient, which Design failures records.
+     - make sweep-tight (run F of the README), every bound met, with every fitted point within
+       1.7 uV at tt and 2.4 uV at ff_hot of both reruns, the nonlinearity within 0.0002 % and
+       the conversion gain within 0.0001 uV/e- (Simulation cost)
+   * - E7
+     - CI took 53 to 57 minutes and 369 to 396 core-minutes on 8 cores, so a 2-core machine
+       would need more than three hours against CI's two.
+     - serious
+     - Each long bench was profiled, and its time points were cut at their causes: bench control
+       lines in place of the cosimulation outside the frame bench, charge tolerances sized to
+       each bench, longer steps where nothing is sampled, no re-parse in the gate order bench,
+       and two lanes of signoff runs that never exceed the cores.
+     - make profile and Simulation cost, with every figure against the reference run; the clean
+       CI run, 20 minutes 17 seconds and 144 core-minutes on 8 cores (runs A, B and C of the
+       README)

@@ -326,3 +326,51 @@ A schematic fault that drawing hid
    LVS catches it, and the fault that must move the model patches the pixel's feedback units in
    both the schematic and the layout script.
 
+
+Control-line corners lost after a resume
+   The sweep bench sets its control lines from the calibration frames and resumes the run. A
+   PWL source sets its next breakpoint only on reaching one of its own corners, so the corners
+   written after the stop were never breakpoints, and steps of 20 and 50 ns ran into the next
+   edges and stopped with the step too small.
+   The lines written before the stop now carry the next frame's edges up to its reset sample,
+   which do not depend on its exposure, and the chain of breakpoints carries on into the new
+   lines.
+
+Control-line times rounded to six digits
+   ngspice writes a vector into a command with six significant digits, so a corner at
+   123.4567 us would reach the source as 123.457 us. Every edge of the sweep lies on a whole
+   nanosecond and the sweep ends before 1 ms, where six digits hold a nanosecond. The bench reads
+   each exposure back from the numbers that its source gets and stops if one is off.
+
+Release transient under long steps
+   With steps of up to 50 ns the sweep's fitted points moved by -3 to -4.5 uV against steps of
+   5 ns at the same tolerances, and its first fitted point by +2.4 to +7.8 uV. Waveforms of the
+   calibration frames showed the difference on the column at the reset sample, 3.6 to 5.6 uV,
+   left by the release transient, while the signal sample had settled. ngspice keeps one step cap
+   for a whole run, and corners added to force short steps in that phase would cut the
+   integration order to one at each, so the sweep keeps 5 ns throughout.
+
+Initial condition on a held node
+   The cosimulated sweep started with RST low, so the middle node of the feedback capacitor took
+   an initial condition. With RST high from the start the node's reset switch is on, and the
+   condition left a step at the first time point that stopped the transient at reltol 1e-6. The
+   bench control lines start with RST high and the initial condition on that node is gone from
+   the sweep and idle benches.
+
+Tight reruns that do not converge
+   The sweep rerun at abstol 1e-16, or at reltol 1e-6 with trtol 1, stopped at the first frames'
+   control edges with the step too small at the standard cells' supply. The tight comparison
+   keeps abstol at 1e-15 and trtol at 7, and a second rerun at the sweep's settings from before
+   the cut takes trtol 1.
+
+Newton failure at a frame's end
+   The model bench's transistor sweep at a charge tolerance of 1e-14 and reltol 1e-4 stopped at
+   ff_hot at the end of its second frame with the step too small at PD. At 1e-15 it runs
+   through at every corner.
+
+Accounting of repeated transients summed
+   Once the gate order bench moved its edges with alter, its twelve transients ran on one
+   circuit, and ngspice counts that circuit's accounting from its loading. The profile added the
+   twelve running totals and gave 50,090 accepted time points for 7,780. The profiled deck now
+   marks a transient that follows another on the same circuit, and its figures replace those of
+   the one before.

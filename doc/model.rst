@@ -159,15 +159,16 @@ the release transient stretched ten times, to the low end of the span at 232 clo
 top at 4095 clocks. The bench prints the worst difference of the 17 frames as
 ``model.max_err_mV``, which the specification holds to 0.4 mV at every corner, the worst of the
 0.1 nA frames as ``model.max_err_low_mV``, and the model's conversion gain and nonlinearity from
-the fit. Its transistor sweeps run at ten times looser tolerances (reltol 1e-4) than the sweep
-bench, and they take the sequencer's edge times on bench control lines in place of the
-cosimulation. The 0.1 nA deck steps at most 20 ns where the others step 5 ns. At tt the looser
-tolerances moved the extracted sweep by 15 uV at most against the sweep bench's, and the control
-lines moved it by 2 uV at most against the cosimulated sequencer at the same tolerances (all from
-single runs of the decks at tt, before RST was held high between frames).
+the fit. Every deck runs at reltol 1e-4 and a charge tolerance of 1e-15, ten times looser than
+the sweep bench in both, and the transistor sweeps take the sequencer's edge times on bench
+control lines, as the sweep bench does. The block runs step at most 5 ns, because they read the
+release transient and the gates' openings at that spacing, the 1 nA transistor sweep at most
+10 ns and the 0.1 nA deck at most 20 ns. Against the charge tolerance of 1e-17 and 5 ns steps
+that the bench had before, the worst errors moved by under 0.1 uV at 1 nA and by 4 uV at tt and
+13 uV at ff_hot at 0.1 nA (Simulation cost, Figures against the reference).
 
-The figures below are from the model bench at each corner, ``signoff sim signoff/buntia.toml
-model --corner CORNER --samples 0``, the model against the extracted core.
+The figures below are from the model bench at each corner in run A of the README, the model
+against every block extracted.
 
 .. list-table::
    :header-rows: 1
@@ -178,29 +179,29 @@ model --corner CORNER --samples 0``, the model against the extracted core.
      - ss_cold
      - ff_hot
    * - worst error of the 17 frames at 1 nA (mV), limit 0.4
-     - 0.065
-     - 0.046
-     - 0.087
+     - 0.130
+     - 0.084
+     - 0.195
    * - worst error of the 0.1 nA frames (mV)
-     - 0.332
-     - 0.085
-     - 1.942
+     - 0.322
+     - 0.171
+     - 2.115
    * - conversion gain, sweep fit, model (uV/e-)
-     - 14.383
-     - 13.232
-     - 15.844
+     - 14.559
+     - 13.329
+     - 16.080
    * - conversion gain, sweep fit, transistors (uV/e-)
-     - 14.382
-     - 13.231
-     - 15.841
+     - 14.557
+     - 13.329
+     - 16.076
    * - nonlinearity, 17 frames, model (%)
-     - 0.0258
-     - 0.1848
-     - 0.0283
+     - 0.0261
+     - 0.0298
+     - 0.0475
    * - nonlinearity, 17 frames, transistors (%)
-     - 0.0260
-     - 0.1877
-     - 0.0135
+     - 0.0258
+     - 0.0312
+     - 0.0276
    * - feedback capacitance (fF)
      - 11.132
      - 12.154
@@ -210,25 +211,25 @@ model --corner CORNER --samples 0``, the model against the extracted core.
      - 0.9985
      - 0.9982
    * - settled release transient (mV)
-     - 8.03
-     - 6.98
-     - 10.23
+     - 10.04
+     - 7.05
+     - 12.75
    * - further lag with both gates tracking (ns)
-     - 33.8
-     - 34.1
-     - 33.4
+     - 33.6
+     - 33.9
+     - 33.3
    * - coupling of VR to the column (%)
-     - 0.654
-     - 0.601
-     - 0.720
+     - 0.672
+     - 0.615
+     - 0.742
    * - coupling of VS to the column (%)
-     - 0.458
-     - 0.421
-     - 0.503
+     - 0.473
+     - 0.433
+     - 0.521
    * - largest drift of a hold node (uV/us)
-     - 4.33
-     - 0.19
-     - 1095
+     - 4.48
+     - 0.17
+     - 1125
    * - dark current (fA)
      - 10
      - 0.10
@@ -236,29 +237,27 @@ model --corner CORNER --samples 0``, the model against the extracted core.
 
 Every frame is read just before SEL falls, on the transistors and on the model, because the held
 samples follow their share of the column as it swings at that edge. At tt the 17 frames agree
-within 65 uV. The frames whose signal sample falls between two levels of the signal gate's curve
-take its pedestal interpolated over 58 clocks and carry the largest errors, 62 and 65 uV at 7.54
-and 8.70 us. The 0.1 nA frames agree within 54 uV up to 4.64 us. The frame of 4095 clocks reads
-332 uV high, after VR has followed its coupling over 0.73 V of the column for 82 us, with the
-coupling taken over 2 us at 1 nA. At ss_cold the 17 frames agree within 46 uV and the 0.1 nA
-frames within 85 uV. At ff_hot the 17 frames agree within 87 uV, and the 0.1 nA frames read 1.2
-to 1.9 mV low from 0.58 us on, beyond the 0.4 mV held at 1 nA. The model does not yet carry what
-moves them.
+within 130 uV, and the model reads low by an amount that falls from 130 uV at the frame of no
+exposure to 2 uV at the top, 71 uV at 0.58 us. The 0.1 nA frames agree within 54 uV up to
+4.64 us. The frame of 4095 clocks reads 322 uV high, after VR has followed its coupling over
+0.73 V of the column for 82 us, with the coupling taken over 2 us at 1 nA. At ss_cold the 17
+frames agree within 84 uV and the 0.1 nA frames within 171 uV. At ff_hot the 17 frames agree
+within 195 uV, and the 0.1 nA frames read 1.25 to 2.12 mV low from 0.58 us on, beyond the
+0.4 mV held at 1 nA. The model does not yet carry what moves them.
 
-The 0.1 nA frames add 104 us of circuit time at a 20 ns step. They took 200, 211 and 226 s at
-tt, ss_cold and ff_hot on the second thread, beside the 1 nA sweep's 770, 780 and 755 s on the
-first, on a machine loaded with other runs, and the whole bench took 879, 887 and 913 s of wall
-time. The block runs took 53 to 208 s each and the hold run about 40 s. The model's frames take
-about a second in Icarus.
+The model bench runs its decks one after another, 10 to 11 minutes at each corner in run A.
+The 1 nA transistor sweep took 243 to 298 s, the 0.1 nA frames 78 to 95 s, each block run 21 to
+72 s and the model's 4096 exposures in Icarus 30 to 38 s. The model's frames through the
+sequencer take about a second.
 
 Full sweep
 ----------
 
-``make model-sweep`` runs the model bench at the three corners. Beside the frames above it drives
-the model's lines directly with the frame timing over 4096 real-valued exposures from 0 to 9.28
-us at 1 nA, each exposure as long as the femtosecond step of the simulation allows, and gives the
-nonlinearity of that sweep by the same EMVA 1288 fit. The figures below are from the same runs of
-the model bench.
+``make model-sweep`` runs the model bench at the three corners, as CI does. Beside the frames
+above it drives the model's lines directly with the frame timing over 4096 real-valued exposures
+from 0 to 9.28 us at 1 nA, each exposure as long as the femtosecond step of the simulation
+allows, and gives the nonlinearity of that sweep by the same EMVA 1288 fit. The figures below
+are from the same runs of the model bench, run A of the README.
 
 .. list-table::
    :header-rows: 1
@@ -269,24 +268,25 @@ the model bench.
      - ss_cold
      - ff_hot
    * - nonlinearity (%)
-     - 0.048
-     - 0.280
-     - 0.141
+     - 0.059
+     - 0.034
+     - 0.179
    * - conversion gain, fit (uV/e-)
-     - 14.383
-     - 13.236
-     - 15.845
+     - 14.558
+     - 13.329
+     - 16.080
    * - run time in Icarus (s)
-     - 65.8
-     - 47.0
-     - 91.9
+     - 36.5
+     - 29.6
+     - 37.6
 
 The 4096 exposures fit from the first exposure above 5 % of the span, at 40 mV, up to 760 mV,
 where the 17 frames at 1 nA fit from 56 mV and stop at their last frame below 760 mV. At tt the
-4096 exposures deviate from their fit by -0.022 % at 40 mV and +0.074 % at 760 mV, and the end
-points that the 17 frames leave out set the figure. At ff_hot they read -0.245 % at 40 mV, where
-the model already reads 87 and 80 uV below the transistors at 29 and 58 clocks, so that figure
-overstates the channel's.
+4096 exposures deviate from their fit by -0.096 % at 40 mV, +0.022 % at their highest near
+210 mV and -0.028 % at 760 mV, so the low end that the 17 frames leave out sets the figure. At
+ff_hot they read -0.305 % at 40 mV, where the model already reads 150 uV below the transistors
+at 29 clocks, so that figure overstates the channel's. The transistors' 23-frame sweep, which
+samples the low end, reads 0.036 % at tt and 0.089 % at ff_hot (run A).
 
 Before the model carried the reset gate's opening transient, its 4096 exposures read 0.144 % at
 tt where a transistor sweep of 20 frames fitted from 41 mV up read 0.085 %. The column settles

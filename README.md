@@ -61,45 +61,47 @@ Magic gives a dummy whose source and drain are one net the whole Metal1 area of 
 
 ## Results
 
-Figures marked extracted come from every analog block as Magic extracts it. The loop row is judged on the schematic, as the specification asks, with the wiring capacitance that extraction finds on the drawn pixel's nets added to the bench's copy of it. Each figure names the run that made it.
+Figures marked extracted come from every analog block as Magic extracts it. signoff's table says "on the schematic" for them, because the kit's buffer and inverter cells that feed the level shifters have no layout here and are simulated from the kit's SPICE netlist. The loop row is judged on the schematic, as the specification asks, with the wiring capacitance that extraction finds on the drawn pixel's nets added to the bench's copy of it. Each figure names the run that made it.
 
 | figure | limit | tt | ss_cold | ff_hot | source | run |
 | --- | --- | --- | --- | --- | --- | --- |
 | conversion gain, one frame (uV/e-) | 12 to 18 at tt, 11 to 20 at every corner | 14.50 | 13.31 | 16.00 | extracted | A |
 | read noise at 85 C, .noise estimate (mV rms) | 1.5 | 0.416 | 0.391 | 0.448 | extracted | A |
 | CTIA phase margin, 10 and 30 fF (deg) | at least 60 | 71.7 | 72.2 | 71.2 | schematic with extracted wiring | A |
-| settling error in 2 us (% of 0.8 V) | 0.05 | 0.0009 | 0.0013 | 0.0017 | extracted | A |
-| drift after the reset release, dark (uV/us) | 10 | 0.04 | -0.16 | 1.88 | extracted | A |
+| settling error in 2 us (% of 0.8 V) | 0.05 | 0.0008 | 0.0011 | 0.0019 | extracted | A |
+| drift after the reset release, dark (uV/us) | 10 | -0.14 | -0.27 | 1.73 | extracted | A |
 | power per channel (uW) | 40 at tt | 24.9 | | | extracted | A |
-| CDS pedestal left by the dummies, one frame (mV) | 20 | 2.04 | 2.64 | 1.74 | extracted | A |
+| CDS pedestal left by the dummies, one frame (mV) | 20 | 2.03 | 2.64 | 1.72 | extracted | A |
 | conversion-gain mismatch, stretch (sigma/mean) | 0.003 | 0.0019 over 30 samples | | | extracted | A |
 | conversion gain, slope of the sweep's fit (uV/e-) | | 14.56 | 13.33 | 16.08 | extracted | A |
-| nonlinearity, EMVA 1288, 14 frames (%) | 0.10 at tt, 0.20 at every corner, stretch 0.10 at every corner | 0.030 | 0.035 | 0.054 | extracted | A |
-| first and last fitted point of the sweep (mV) | at most 46, at least 730 | 43.7, 745.0 | 42.7, 744.5 | 43.6, 745.7 | extracted | A |
-| smallest colsrc Vds over the sweep (mV) | | 1039 | 722 | 1387 | extracted | A |
-| change of VS - VR in the 45 us after the signal sample (uV) | 50 at tt, 230 at every corner | -20.6 | -41.5 | -2889 | extracted | A |
-| frame after 20 us of idle less one back to back (mV) | 0.23 | 0.0013 | 0.0012 | 0.0092 | extracted | A |
-| signal gate's pedestal, dummies 5 ns late and pMOS half 0.5 ns either way (mV) | 1 | -0.014, -0.514 | -0.015, -0.179 | -0.014, -0.429 | extracted | A |
+| nonlinearity, EMVA 1288, 23 frames of which 22 fitted (%) | 0.10 at tt, 0.20 at every corner, stretch 0.10 at every corner | 0.036 | 0.036 | 0.089 | extracted | A |
+| first and last fitted point of the sweep (mV) | at most 46, at least 730 | 40.1, 754.1 | 41.0, 754.4 | 41.5, 755.8 | extracted | A |
+| smallest colsrc Vds over the sweep (mV) | | 1030 | 712 | 1377 | extracted | A |
+| change of VS - VR in the 45 us after the signal sample (uV) | 50 at tt, 230 at every corner | -20.5 | -41.5 | -2889 | extracted | A |
+| frame after 20 us of idle less one back to back (mV) | 0.23 | 0.0006 | 0.0011 | 0.0089 | extracted | A |
+| signal gate's pedestal, dummies 5 ns late and pMOS half 0.5 ns either way (mV) | 1 | 0.022, -0.515 | 0.014, -0.182 | 0.016, -0.433 | extracted | A |
 | model against transistors, worst of 17 frames at 1 nA (mV) | 0.4 | 0.130 | 0.084 | 0.195 | model against extracted | A |
-| model against transistors, worst of five frames at 0.1 nA (mV) | 0.4 | 0.318 | 0.173 | 2.103 | model against extracted | A |
-| nonlinearity of the model bench's own 17-frame transistor sweep, fitted from 56 mV, reltol 1e-4 (%) | | 0.026 | 0.032 | 0.028 | extracted | A |
-| model nonlinearity, 4096 real-valued exposures (%) | | 0.059 | 0.034 | 0.181 | model | A |
+| model against transistors, worst of five frames at 0.1 nA (mV) | 0.4 | 0.322 | 0.171 | 2.115 | model against extracted | A |
+| nonlinearity of the model bench's own 17-frame transistor sweep, fitted from 56 mV, reltol 1e-4 (%) | | 0.026 | 0.031 | 0.028 | extracted | A |
+| model nonlinearity, 4096 real-valued exposures (%) | | 0.059 | 0.034 | 0.179 | model | A |
 | reset pedestal, and its change with the dummy's edge 5 ns later (mV) | 30, 1 | 19.5, 0.009 | 15.0, 0.004 | 24.5, 0.008 | extracted | A |
-| sequencer bench failures, reset test unknown outputs and idle errors | 0, 0, 0 | 0, 0, 0 | | | RTL with the model | L |
-| sequencer routing violations | 0 | 0 | | | layout from the kit's flow | L |
-| sequencer setup and hold slack, slow and fast corners, 5 % derate (ns) | at least 0 | setup 12.27 and 13.28, hold 0.222 and 0.095 | | | layout from the kit's flow | L |
+| sequencer bench failures, reset test unknown outputs and idle errors | 0, 0, 0 | 0, 0, 0 | | | RTL with the model | A |
+| sequencer routing violations | 0 | 0 | | | layout from the kit's flow | A |
+| sequencer setup and hold slack, slow and fast corners, 5 % derate (ns) | at least 0 | setup 12.27 and 13.28, hold 0.222 and 0.095 | | | layout from the kit's flow | A |
 
-Runs: A is `signoff run signoff/buntia.toml` and B is `signoff run signoff/crossings.toml`, both inside `make test` from a clean clone of the tree before the sweep's and the model bench's time limits were raised to 110 and 90 minutes, and C is `signoff run` of the six block configurations in the same run. That run ended with SIGNOFF PASS for the six blocks and SIGNOFF OPEN for the channel and the crossings, every failed item standing in signoff/pending. L is `make logic` and `make flow` on the tree with every block but the level shifter drawn. D is `make crossing-sweeps` and E is `make mismatch-records`, both from the drawn core before the CDS, bias, level shifters and dummy drives were drawn and not rerun since, F is `make sweep-tight` after `make main` on the first cut, G is `make model-sweep` on the drawn core, and H is the model bench at tt on a copy of the tree with the pixel fault patch applied and the layouts rebuilt.
+Runs: A is `signoff run signoff/buntia.toml` and B is `signoff run signoff/crossings.toml`, both inside `make test` from a clean clone of this tree with an empty HOME, and C is `signoff run` of the six block configurations in the same run. That run ended with SIGNOFF PASS for the six blocks and SIGNOFF OPEN for the channel and the crossings, every failed item standing in signoff/pending. D is `make crossing-sweeps`, E is `make mismatch-records`, F is `make sweep-tight` and P is `make profile`, each on this tree. H is the model bench at tt on a copy of the tree with the pixel fault patch applied and the layouts rebuilt, before the benches were cut.
 
-The crossings of the ranges that the locked corners do not pair (slow transistors with bcs capacitors, fast with wcs, slow and hot, fast and hot at 3.15 V, and the level shifters at 3.45 V against 1.08 V) are rows of signoff/crossings.toml. The sweep at slow transistors with bcs capacitors, 3.15 V and -20 C reads 0.051 % from 43.6 to 745.4 mV (B). The hold bench reads -67.7 uV slow with bcs capacitors and cold, -191 uV slow and hot, -1981 uV fast with wcs capacitors and -2653 uV fast and hot at 3.15 V (B), and its operating point does not converge slow at 3.45 V and -20 C, which is not measured, and every frame there gives 13.3 to 16.0 uV/e- (B).
+The crossings of the ranges that the locked corners do not pair (slow transistors with bcs capacitors, fast with wcs, slow and hot, fast and hot at 3.15 V, and the level shifters at 3.45 V against 1.08 V) are rows of signoff/crossings.toml. The sweep at slow transistors with bcs capacitors, 3.15 V and -20 C reads 0.055 % from 41.6 to 755.3 mV (B), and the other four crossings read 0.017 to 0.080 % (D). The hold bench reads -67.7 uV slow with bcs capacitors and cold, -191 uV slow and hot, -1981 uV fast with wcs capacitors and -2653 uV fast and hot at 3.15 V (B), and its operating point does not converge slow at 3.45 V and -20 C, which is not measured, and every frame there gives 13.3 to 16.0 uV/e- (B).
+
+The sweep places its 20 exposures evenly from the lowest whole clock at or above 40.05 mV to 755 mV, so the fit range's low end, where EMVA 1288 weighs each microvolt most, is sampled at every corner. Fast and hot, the first fitted point deviates most, and the nonlinearity reads 0.089 % at ff_hot where the 14-frame sweep that started at 43.6 mV read 0.054 %. Every row stays met.
 
 The feedback capacitor is 5.8 % larger drawn than in the schematic, from the coupling around its two units, so the extracted conversion gain is about 5 % below the schematic's.
 
-Rows stay open in signoff/pending. The every-corner hold row is missed at ff_hot and at the 85 C crossings, where each gate's pMOS half leaks from its n-well (Error budget, Recorded attempts on the hold). The model's agreement at 0.1 nA is missed at ff_hot (Channel model, Agreement). CI is over its time, the crossing sweeps and mismatch records are not rerun, and the calibration sink and the column converter that the specification names as later work are not built.
+Rows stay open in signoff/pending. The every-corner hold row is missed at ff_hot and at the 85 C crossings, where each gate's pMOS half leaks from its n-well (Error budget, Recorded attempts on the hold). The model's agreement at 0.1 nA is missed at ff_hot (Channel model, Agreement). The calibration sink and the column converter that the specification names as later work are not built.
 
 ## Use
 
-Two commands do all set-up on a fresh machine of this kind. The first builds the layouts and runs the main job, a frame and the 14-frame sweep at the typical corner, and prints the conversion gain and the nonlinearity. The second builds everything from source, runs the measurement tests, the directed sequencer test and the sequencer's self-checking bench with its reset test, and then `signoff run` whole on each configuration in signoff/, the eight side by side.
+Two commands do all set-up on a fresh machine of this kind. The first builds the layouts and runs the main job, a frame and the 23-frame sweep at the typical corner, and prints the conversion gain and the nonlinearity. The second builds everything from source, runs the measurement tests, the directed sequencer test and the sequencer's self-checking bench with its reset test, and then `signoff run` whole on each configuration in signoff/. With four cores or more the channel's configuration runs on three quarters of them beside a lane that runs the crossings and then the six blocks on the rest, and with fewer the configurations run one after another on every core.
 
 ```
 make main
@@ -108,14 +110,14 @@ make test
 
 The project needs the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, ngspice 45 with its XSPICE code models, Icarus Verilog 13, KLayout 0.30, Magic, netgen, the OpenROAD flow scripts in `$FLOW_HOME` with their Yosys, OpenROAD and OpenSTA, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failed item stands in signoff/pending, which CI prints. The Python measurement code uses the standard library only, and the tests run under pytest 9.0.2 in a virtual environment that `make test` creates in build/.
 
-Other targets are `make layout` (the six GDS files), `make model-sweep` (the model bench at the three corners, with the model's 4096-point sweep), `make flow` (the sequencer through the kit's OpenROAD flow, timed at the slow and fast corners), `make datasheet RUN=A` (the datasheet's table and curves from the last `signoff run`, with a pinned matplotlib in its own virtual environment), `make crossing-sweeps` (the sweep at the four crossings that CI does not run), `make mismatch-records` (the typical sweep at five fixed seeds and the settle bench at ten), `make pedestal-curves` (the signal sample's pedestal against the column level at five corners), `make sweep-tight` (the typical sweep again at ten times tighter simulator tolerances, after `make main`), `make timing` (the wall time of one typical sweep) and `make logic` (the directed sequencer test and the self-checking bench with the reset test, in Icarus).
+Other targets are `make layout` (the six GDS files), `make model-sweep` (the model bench at the three corners, with the model's 4096-point sweep), `make flow` (the sequencer through the kit's OpenROAD flow, timed at the slow and fast corners), `make datasheet RUN=A` (the datasheet's table and curves from the last `signoff run`, with a pinned matplotlib in its own virtual environment), `make crossing-sweeps` (the sweep at the four crossings that CI does not run), `make mismatch-records` (the typical sweep at five fixed seeds and the settle bench at ten), `make pedestal-curves` (the signal sample's pedestal against the column level at five corners), `make sweep-tight` (the sweep at tt and ff_hot, each rerun on its own exposures at the settings from before the benches were cut and at ten times tighter tolerances, with the bounds of the comparison), `make profile` (the long benches' decks rerun with ngspice's accounting, each step counted by what limits it), `make timing` (the wall time of one typical sweep) and `make logic` (the directed sequencer test and the self-checking bench with the reset test, in Icarus).
 
 ## Time
 
-A clean CI run with every block extracted (`.ci/run` from a clean clone with an empty HOME, `signoff run` on the eight configurations side by side) took 57 minutes 12 seconds of wall time on 8 cores and 369 core-minutes of user and system time, and its four sweeps, then of 17 frames, passed their 45-minute limit. With 14-frame sweeps of 90 minutes, the frame bench at reltol 1e-4 and the hold bench at 20 ns steps, the next clean run passed in 53 minutes 16 seconds and 396 core-minutes (runs A, B and C), each sweep taking 43 to 49 minutes. That is far over the 30 minutes and 200 core-minutes aimed at, and signoff/pending carries it. The sweep's limit has since been raised to 110 minutes and the model bench's to 90 for headroom.
+A clean CI run (`.ci/run` from a clean clone with an empty HOME) took 20 minutes 17 seconds of wall time on 8 cores and 144 core-minutes of user and system time (runs A, B and C), against 25 minutes and 150 core-minutes. A machine of 2 cores, which runs the configurations one after another, would need about 72 minutes for those core-minutes, which was not run here. Each sweep took 13.8 to 16.5 minutes of it, and the four sweeps together 61 of the 144 core-minutes. Before the benches were cut, clean runs took 53 to 57 minutes and 369 to 396 core-minutes.
 
-The extracted blocks cost time in every transient. One 17-frame sweep at tt took 1201 s of user time (22.5 minutes of wall time) with only the pixel and column source drawn and 1726 s (31.2 minutes) with every block drawn, the two run side by side on a loaded machine with `signoff sim signoff/buntia.toml sweep --corner tt --samples 0`. One frame takes 78 s of user time at reltol 1e-4 and 120 s at 1e-5, and the frame bench runs 33 times in CI for its mismatch rows.
+The time of a transient goes into its time points, and most of them lie in the 10 ns after each control edge, where the standard cells, level shifters and dummy drives switch. The cut sized each bench's charge tolerance to what its rows resolve, drove every bench but the frame by bench control lines at the sequencer's edge times, let the steps grow where nothing is sampled, and runs the configurations so that they never simulate more than the cores. Simulation cost gives the profile before and after (P) and the figures against the reference runs, within a tenth of each limit, and the sweep stays within 2.4 uV of reruns at the old settings and ten times tighter (F). The sweep grew from 14 frames to 23, at 27 s of user time and 6,900 time points a frame against 55 s and 10,700 before.
 
 ## Documents
 
-The folder doc/ holds five documents: the Datasheet, with the pins, operating conditions, timing, electrical characteristics over the corners and the main curves; Channel model, with the model's equations, where each of its curves comes from and its agreement with the transistors; Design review, with the failing cases found in the plan and in the first cut and what covers each; Error budget, with the nonlinearity, noise and mismatch budgets, the measured figure beside each line and the recorded attempts on the stretch rows; and Design failures, with each failure met so far, its cause and its fix.
+The folder doc/ holds six documents: the Datasheet, with the pins, operating conditions, timing, electrical characteristics over the corners and the main curves; Channel model, with the model's equations, where each of its curves comes from and its agreement with the transistors; Design review, with the failing cases found in the plan, the first cut and the drawn channel and what covers each; Error budget, with the nonlinearity, noise and mismatch budgets, the measured figure beside each line and the recorded attempts on the stretch rows; Simulation cost, with where each long bench spends its time, what was cut and the figures against the reference runs; and Design failures, with each failure met so far, its cause and its fix.
