@@ -253,10 +253,10 @@ their own lines and has no RST or SEL.
 CI
 --
 
-A clean CI run from a clone with an empty HOME took 20 minutes 17 seconds of wall time on 8
-cores and 144 core-minutes of user and system time (runs A, B and C of the README). The table
-gives the wall time of each bench's runs in it, summed over corners and samples, which is close
-to their user time, because each run is one thread.
+A clean CI run from a clone with an empty HOME took 12 minutes 42 seconds of wall time on 8
+cores and 89 core-minutes of user and system time (runs A, B and C of the README), on a machine
+that ran nothing else. The table gives the wall time of each bench's runs in it, summed over
+corners and samples, which is close to their user time, because each run is one thread.
 
 .. list-table::
    :header-rows: 1
@@ -267,38 +267,42 @@ to their user time, because each run is one thread.
      - Minutes
    * - channel, sweep
      - 3
-     - 44.6
+     - 27.7
    * - channel, model
      - 3
-     - 30.9
+     - 19.7
    * - crossings, sweep
      - 1
-     - 16.2
+     - 10.2
    * - channel, frame
      - 33
-     - 13.4
+     - 8.0
    * - crossings, hold
      - 5
-     - 4.2
+     - 2.5
    * - channel, gate order
      - 3
-     - 4.1
-   * - channel, hold
-     - 3
-     - 3.4
-   * - channel, idle
-     - 3
-     - 2.9
+     - 2.4
    * - crossings, level shifter
      - 5
-     - 2.6
+     - 1.8
+   * - channel, hold
+     - 3
+     - 1.8
+   * - channel, idle
+     - 3
+     - 1.7
    * - every other bench of the channel, the crossings and the six blocks
      - 71
-     - 17.1
+     - 10.3
 
-These add up to 140 minutes. The rest of the 144 went into the blocks' DRC, LVS and extraction,
+These add up to 86 minutes. The rest of the 89 went into the blocks' DRC, LVS and extraction,
 the flow's second thread, the builds and the tests. The four sweeps set the wall time. Each
-started in the first minute, and the last ended 17.1 minutes into the signoff runs.
+started in the first two minutes, and the last ended 11.4 minutes into the signoff runs.
+
+An earlier clean run of the same benches gave the same figures in 20 minutes 17 seconds and 144
+core-minutes. Its single-threaded sweeps took 13.8 to 16.5 minutes each against 8.4 to 10.4,
+which points to other load on the machine then.
 
 Figures against the reference
 -----------------------------
