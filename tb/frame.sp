@@ -3,7 +3,8 @@ one frame of the channel at 1 nA
 .include cells/pixel.sp
 .include cells/channel.sp
 .include tb/photodiode.sp
-.include tb/frame_circuit.sp
+.include tb/channel_circuit.sp
+.include tb/cosimulated_sequencer.sp
 
 * The frame runs at every mismatch sample and resolves its conversion gain to 0.01 uV/e-, a
 * fifth of a millivolt, so it takes reltol 1e-4 and a charge tolerance of 1e-15, which halves

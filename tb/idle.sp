@@ -3,27 +3,12 @@ a frame of the channel after a long idle against frames back to back
 .include cells/pixel.sp
 .include cells/channel.sp
 .include tb/photodiode.sp
+.include tb/channel_circuit.sp
 
 * The row is a difference of two frames with the same edges, and a charge tolerance of 1e-14
 * with steps of up to 20 ns between the edges moves it by under 1 uV against 1e-18 and 5 ns.
 .options method=gear reltol=1e-5 abstol=1e-15 vntol=1e-7 chgtol=1e-14
 
-* supplies
-VDD vdd 0 {vdd}
-VDDL vddl 0 {vddl}
-
-* reference current through 1 G of output resistance and 1 pF of pad
-VREFERENCE reference_supply 0 {vdd}
-IREFERENCE reference_supply iref 1u
-RREFERENCE reference_supply iref 1g
-CREFERENCE iref 0 1p
-
-* photodiode and column line
-XPHOTODIODE pd 0 photodiode cpd=20f iphoto=1n bias=0.66
-CCOLUMN col 0 1p
-
-* channel
-XCHANNEL pd col vr vs iref rst sel shr shs vddl vdd 0 channel
 * Both sampling capacitors float until the first frame closes their gates. RST is high from the
 * start, so the middle node of the feedback capacitor is held by its reset switch.
 .ic v(vr)=1.5 v(vs)=1.5

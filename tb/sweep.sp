@@ -3,6 +3,7 @@ integration time sweep of the channel at 1 nA
 .include cells/pixel.sp
 .include cells/channel.sp
 .include tb/photodiode.sp
+.include tb/channel_circuit.sp
 
 * At the first fitted point 1 pA of residual current is a relative deviation as large as
 * the whole limit, so the currents are resolved far below the photocurrent. A charge tolerance
@@ -10,25 +11,6 @@ integration time sweep of the channel at 1 nA
 * time points at the control edges, and reltol 1e-4 moved the points by up to 11 uV.
 .options method=gear reltol=1e-5 abstol=1e-15 vntol=1e-7 chgtol=1e-16
 
-* supplies
-VDD vdd 0 {vdd}
-VDDL vddl 0 {vddl}
-
-* reference current
-VREFERENCE reference_supply 0 {vdd}
-IREFERENCE reference_supply iref 1u
-RREFERENCE reference_supply iref 1g
-CREFERENCE iref 0 1p
-
-* photodiode and column line
-* The photodiode is sized at PD's level at tt, since no operating point of this bench holds
-* the pixel in reset. Its size moves only the amplifier's feedback factor.
-XPHOTODIODE pd 0 photodiode cpd=20f iphoto=1n bias=0.66
-* The column line is a wire of 1 pF at every corner. A MIM of 1 pF would fall to 0.9 pF at bcs.
-CCOLUMN col 0 1p
-
-* channel
-XCHANNEL pd col vr vs iref rst sel shr shs vddl vdd 0 channel
 * Both sampling capacitors float until the first frame closes their gates, and the
 * operating point does not converge at reltol 1e-5 unless they start at a column level.
 * RST is high from the start, so the middle node of the feedback capacitor is held by its
