@@ -1,5 +1,6 @@
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -33,6 +34,31 @@ def simulate(work, name, deck):
     if "Transient op" in result.stdout + result.stderr:
         raise BenchError(f"an operating point of {name} converged only by ngspice's transient fallback, see {work / (name + '.log')}")
     return result
+
+
+def signoff_spice_init(run):
+    """The spice/ folder with the .spiceinit of the signoff run that holds a run folder, or None."""
+    return next((parent / "spice" for parent in run.parents if (parent / "spice" / ".spiceinit").is_file()), None)
+
+
+def rerun_copy(run, work, deck, text, log_name, outputs=()):
+    """Run a deck in a fresh copy of a signoff run folder with that run's .spiceinit, its own outputs removed first.
+
+    The process is returned, with its output written to log_name in the copy.
+    """
+    spice_init = signoff_spice_init(run)
+    if spice_init is None:
+        raise BenchError(f"{run} is not in a signoff run with a .spiceinit")
+    if work.exists():
+        shutil.rmtree(work)
+    shutil.copytree(run, work, symlinks=True)
+    for pattern in outputs:
+        for stale in work.glob(pattern):
+            stale.unlink()
+    (work / deck).write_text(text)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(spice_init), PDK="ihp-sg13g2")
+    with open(work / log_name, "w") as log:
+        return subprocess.run(["ngspice", "-b", deck], cwd=work, stdout=log, stderr=subprocess.STDOUT, env=environment)
 
 
 def run_bench(main):

@@ -1,15 +1,13 @@
 import argparse
-import os
 import re
 import resource
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure.timesteps import LIMITS, PHASES, classify, crossings, read_accounting, read_steps
+from tb.bench import rerun_copy, signoff_spice_init
 
 ROOT = Path(__file__).resolve().parents[1]
 # A control edge sets the steps of the level shifters, dummy drives and gates that it starts,
@@ -64,20 +62,12 @@ def has_lines(deck):
     return {"rst", "sel", "shr", "shs"} <= nodes
 
 
-def profile(run, deck, spice_init, work):
+def profile(run, deck, work):
     """Rerun one deck of a signoff run folder with its accounting, and count the last analysis's steps."""
-    if work.exists():
-        shutil.rmtree(work)
-    shutil.copytree(run, work, symlinks=True)
-    for stale in work.glob("profile_steps_*"):
-        stale.unlink()
     text = (run / deck).read_text()
     lines = has_lines(text)
-    (work / deck).write_text(instrumented(text, lines))
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(spice_init), PDK="ihp-sg13g2")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(work / "profile.log", "w") as log:
-        subprocess.run(["ngspice", "-b", deck], cwd=work, stdout=log, stderr=subprocess.STDOUT, env=environment)
+    rerun_copy(run, work, deck, instrumented(text, lines), "profile.log", outputs=["profile_steps_*"])
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     found = {"user_s": after.ru_utime - before.ru_utime,
              "accounting": read_accounting((work / "profile.log").read_text(errors="replace")), "counts": None}
@@ -124,14 +114,12 @@ def main():
         label, _, target = entry.partition("=")
         folder, _, deck = target.partition(":")
         run = Path(folder).resolve()
-        # signoff keeps the run's .spiceinit in spice/ beside spec/
-        spice_init = next((parent / "spice" for parent in run.parents if (parent / "spice" / ".spiceinit").is_file()), None)
-        if not label or spice_init is None or not (run / (deck or "run.sp")).is_file():
+        if not label or signoff_spice_init(run) is None or not (run / (deck or "run.sp")).is_file():
             print(f"{entry}: no deck or no .spiceinit of a signoff run there")
             failed = True
             continue
         try:
-            print(summary(label, profile(run, deck or "run.sp", spice_init, Path(options.out) / label)), flush=True)
+            print(summary(label, profile(run, deck or "run.sp", Path(options.out) / label)), flush=True)
         except ValueError as error:
             print(f"{label}: {error}")
             failed = True

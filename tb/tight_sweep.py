@@ -1,14 +1,12 @@
 import argparse
-import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure.linearity import emva_nonlinearity
+from tb.bench import rerun_copy, signoff_spice_init
 from tb.sweep_post import CLOCK, conversion_gain, read_sweep
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -35,14 +33,14 @@ def retuned(deck, tolerances, cap, clocks, calibration_frames=3):
     Each tolerance replaces the one on the .options line or joins it. The exposures take the
     place of those that the calibration computes, so the frames compare one to one.
     """
-    options = [index for index, line in enumerate(deck.splitlines())
+    lines = deck.splitlines()
+    options = [index for index, line in enumerate(lines)
                if line.lower().startswith(".option") and re.search(r"\breltol\s*=", line, re.I)]
-    transients = [index for index, line in enumerate(deck.splitlines()) if re.match(r"^\s*tran\s", line)]
-    anchors = [index for index, line in enumerate(deck.splitlines()) if ANCHOR.match(line)]
+    transients = [index for index, line in enumerate(lines) if re.match(r"^\s*tran\s", line)]
+    anchors = [index for index, line in enumerate(lines) if ANCHOR.match(line)]
     if len(options) != 1 or len(transients) != 1 or len(anchors) != 1:
         raise ValueError(f"the sweep deck has {len(options)} .options lines with reltol, {len(transients)} transients and "
                          f"{len(anchors)} lines that end its calibration, one of each expected")
-    lines = deck.splitlines()
     line = lines[options[0]]
     for name, value in tolerances.items():
         line, count = re.subn(rf"\b{name}\s*=\s*\S+", f"{name}={value}", line, flags=re.I)
@@ -88,16 +86,8 @@ def misses(difference):
 
 
 def rerun(loose, work, setting, clocks):
-    if work.exists():
-        shutil.rmtree(work)
-    shutil.copytree(loose, work, symlinks=True)
-    for stale in ("sweep.txt", "run.log"):
-        (work / stale).unlink(missing_ok=True)
-    (work / "run.sp").write_text(retuned((loose / "run.sp").read_text(), SETTINGS[setting], STEP_CAP, clocks))
-    spice_init = loose.parents[2] / "spice"
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(spice_init), PDK="ihp-sg13g2")
-    with open(work / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT, env=environment)
+    deck = retuned((loose / "run.sp").read_text(), SETTINGS[setting], STEP_CAP, clocks)
+    done = rerun_copy(loose, work, "run.sp", deck, "run.log", outputs=["sweep.txt"])
     if done.returncode != 0 or not (work / "sweep.txt").is_file():
         raise SystemExit(f"ngspice failed, see {work / 'run.log'}")
     return read_sweep(work / "sweep.txt")
@@ -109,7 +99,7 @@ def main():
     parser.add_argument("setting", choices=sorted(SETTINGS))
     options = parser.parse_args()
     loose = Path(options.loose).resolve()
-    if not (loose / "sweep.txt").is_file() or not (loose.parents[2] / "spice" / ".spiceinit").is_file():
+    if not (loose / "sweep.txt").is_file() or signoff_spice_init(loose) is None:
         raise SystemExit(f"no sweep of a signoff run in {loose}")
     exposure, signal = read_sweep(loose / "sweep.txt")
     clocks = [round(value / CLOCK) for value in exposure]
