@@ -324,5 +324,5 @@ the linearity margins and the model, and are not in this table yet.
        each bench, longer steps where nothing is sampled, no re-parse in the gate order bench,
        and two lanes of signoff runs that never exceed the cores.
      - make profile and Simulation cost, with every figure against the reference run; the clean
-       CI run, 12 minutes 42 seconds and 89 core-minutes on 8 cores (runs A, B and C of the
+       CI run, 13 minutes 9 seconds and 93 core-minutes on 8 cores (runs A, B and C of the
        README)

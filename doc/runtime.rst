@@ -253,8 +253,8 @@ their own lines and has no RST or SEL.
 CI
 --
 
-A clean CI run from a clone with an empty HOME took 12 minutes 42 seconds of wall time on 8
-cores and 89 core-minutes of user and system time (runs A, B and C of the README), on a machine
+A clean CI run from a clone with an empty HOME took 13 minutes 9 seconds of wall time on 8
+cores and 93 core-minutes of user and system time (runs A, B and C of the README), on a machine
 that ran nothing else. The table gives the wall time of each bench's runs in it, summed over
 corners and samples, which is close to their user time, because each run is one thread.
 
@@ -267,42 +267,44 @@ corners and samples, which is close to their user time, because each run is one 
      - Minutes
    * - channel, sweep
      - 3
-     - 27.7
+     - 29.0
    * - channel, model
      - 3
-     - 19.7
+     - 20.4
    * - crossings, sweep
      - 1
-     - 10.2
+     - 10.5
    * - channel, frame
      - 33
-     - 8.0
+     - 8.4
    * - crossings, hold
      - 5
-     - 2.5
+     - 2.8
    * - channel, gate order
      - 3
-     - 2.4
+     - 2.5
+   * - channel, idle
+     - 3
+     - 1.9
    * - crossings, level shifter
      - 5
      - 1.8
    * - channel, hold
      - 3
      - 1.8
-   * - channel, idle
-     - 3
-     - 1.7
    * - every other bench of the channel, the crossings and the six blocks
      - 71
-     - 10.3
+     - 11.1
 
-These add up to 86 minutes. The rest of the 89 went into the blocks' DRC, LVS and extraction,
+These add up to 90 minutes. The rest of the 93 went into the blocks' DRC, LVS and extraction,
 the flow's second thread, the builds and the tests. The four sweeps set the wall time. Each
-started in the first two minutes, and the last ended 11.4 minutes into the signoff runs.
+started in the first two minutes, and the last ended 11.7 minutes into the signoff runs.
 
-An earlier clean run of the same benches gave the same figures in 20 minutes 17 seconds and 144
-core-minutes. Its single-threaded sweeps took 13.8 to 16.5 minutes each against 8.4 to 10.4,
-which points to other load on the machine then.
+Two earlier clean runs of the same benches, before the frame, idle and sweep benches took the
+channel's circuit from one shared file, gave the same figures. One took 12 minutes 42 seconds
+and 89 core-minutes. The other took 20 minutes 17 seconds and 144 core-minutes, and its
+single-threaded sweeps took 13.8 to 16.5 minutes each, which points to other load on the
+machine then.
 
 Figures against the reference
 -----------------------------
