@@ -1,31 +1,48 @@
-.subckt cds COL SHR SHRB SHS SHSB RESET_DUMMY_N RESET_DUMMY_P SIGNAL_DUMMY_N SIGNAL_DUMMY_P VR VS VDD VSS
+.subckt cds COL SHR SHS VR VS VDD VSS
+
+* Each sample is taken by one nMOS whose gate a bootstrap capacitor holds at the column level
+* plus about 0.85 VDD while the gate is closed. Its on-resistance and channel charge then do
+* not follow the column, and each hold node touches only n+ in the substrate. A pMOS half in
+* an n-well at VDD leaked 77 pA at 1.2 V and 15 pA at 2.0 V at ff_hot, and the two hold nodes
+* drifted apart by 2.9 mV in 45 us.
 
 * reset sample gate
 * It copies the signal gate so that the two pedestals cancel in the dark frame.
-XMRN COL SHR VR VSS sg13_hv_nmos w=10u l=0.45u ng=2 m=1 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-XMRP COL SHRB VR VDD sg13_hv_pmos w=40u l=0.4u ng=8 m=1 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-XMRND VR RESET_DUMMY_N VR VSS sg13_hv_nmos w=3.75u l=0.45u ng=1 m=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
-XMRPD VR RESET_DUMMY_P VR VDD sg13_hv_pmos w=10u l=0.4u ng=2 m=1 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XMRESET_CLOCK_BAR_P RESET_CLOCK_BAR SHR VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 m=1
+XMRESET_CLOCK_BAR_N RESET_CLOCK_BAR SHR VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+XMRESET_SWITCH COL RESET_GATE VR VSS sg13_hv_nmos w=10u l=0.45u ng=2 m=1
+* 14 um square, 0.3 pF against about 50 fF on the gate node
+XCRESET_BOOST RESET_BOOST_TOP RESET_BOOST_BOTTOM cap_cmim w=14u l=14u
+* Both pMOS sit in one well tied to the boosted node, which rises to the column level plus VDD.
+XMRESET_CHARGE VDD RESET_GATE RESET_BOOST_TOP RESET_BOOST_TOP sg13_hv_pmos w=2u l=0.4u ng=1 m=1
+XMRESET_CONNECT RESET_GATE RESET_CONNECT RESET_BOOST_TOP RESET_BOOST_TOP sg13_hv_pmos w=4u l=0.4u ng=1 m=1
+XMRESET_INPUT COL RESET_GATE RESET_BOOST_BOTTOM VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+* The clock starts the connect node down, and the boosted gate carries it up to the column level,
+* which an nMOS on VDD alone would not pass near the top of the span.
+XMRESET_CONNECT_CLOCK RESET_CONNECT SHR RESET_BOOST_BOTTOM VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XMRESET_CONNECT_GATE RESET_CONNECT RESET_GATE RESET_BOOST_BOTTOM VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XMRESET_CONNECT_OFF RESET_CONNECT SHR VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 m=1
+* The upper device, its gate on VDD, keeps the boosted gate's 5.6 V off the lower one.
+XMRESET_RELEASE_UPPER RESET_GATE VDD RESET_PULL VSS sg13_hv_nmos w=4u l=0.6u ng=1 m=1
+XMRESET_RELEASE_LOWER RESET_PULL RESET_CLOCK_BAR VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 m=1
+XMRESET_DISCHARGE RESET_BOOST_BOTTOM RESET_CLOCK_BAR VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 m=1
 * 19.3 um square gives 0.56 pF typical and 0.506 pF at the bcs corner
 XCR VR VSS cap_cmim w=19.3u l=19.3u
 
 * signal sample gate
-* The signal sample takes a 0.1 V/us ramp, so its lag R C slope moves with the
-* on-resistance. The pMOS carries the whole range and the nMOS only lowers the
-* resistance below 1.5 V, which keeps R within 140 to 270 ohm from 1.1 to 2.8 V
-* and the lag spread under 7 uV at the three corners (11 uV slow and hot).
-* A wider nMOS flattens R no further but adds channel charge that turns off
-* inside the column range.
-* The level shifter opens the nMOS half 3 ns before the pMOS half, so the nMOS
-* charge spreads through the pMOS half and splits by the capacitances on the two
-* sides whatever the level. The hold node's share, 0.56 pF against itself and the
-* 1 pF column, is 0.375, so the nMOS dummy is 0.375 of the nMOS switch and takes
-* back that share at every level, also where the nMOS half turns off inside the
-* column range at ss_cold. The pMOS dummy is 0.25 of the pMOS switch.
-XMSN COL SHS VS VSS sg13_hv_nmos w=10u l=0.45u ng=2 m=1 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-XMSP COL SHSB VS VDD sg13_hv_pmos w=40u l=0.4u ng=8 m=1 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-XMSND VS SIGNAL_DUMMY_N VS VSS sg13_hv_nmos w=3.75u l=0.45u ng=1 m=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
-XMSPD VS SIGNAL_DUMMY_P VS VDD sg13_hv_pmos w=10u l=0.4u ng=2 m=1 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XMSIGNAL_CLOCK_BAR_P SIGNAL_CLOCK_BAR SHS VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 m=1
+XMSIGNAL_CLOCK_BAR_N SIGNAL_CLOCK_BAR SHS VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+XMSIGNAL_SWITCH COL SIGNAL_GATE VS VSS sg13_hv_nmos w=10u l=0.45u ng=2 m=1
+XCSIGNAL_BOOST SIGNAL_BOOST_TOP SIGNAL_BOOST_BOTTOM cap_cmim w=14u l=14u
+XMSIGNAL_CHARGE VDD SIGNAL_GATE SIGNAL_BOOST_TOP SIGNAL_BOOST_TOP sg13_hv_pmos w=2u l=0.4u ng=1 m=1
+XMSIGNAL_CONNECT SIGNAL_GATE SIGNAL_CONNECT SIGNAL_BOOST_TOP SIGNAL_BOOST_TOP sg13_hv_pmos w=4u l=0.4u ng=1 m=1
+XMSIGNAL_INPUT COL SIGNAL_GATE SIGNAL_BOOST_BOTTOM VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XMSIGNAL_CONNECT_CLOCK SIGNAL_CONNECT SHS SIGNAL_BOOST_BOTTOM VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XMSIGNAL_CONNECT_GATE SIGNAL_CONNECT SIGNAL_GATE SIGNAL_BOOST_BOTTOM VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XMSIGNAL_CONNECT_OFF SIGNAL_CONNECT SHS VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 m=1
+XMSIGNAL_RELEASE_UPPER SIGNAL_GATE VDD SIGNAL_PULL VSS sg13_hv_nmos w=4u l=0.6u ng=1 m=1
+XMSIGNAL_RELEASE_LOWER SIGNAL_PULL SIGNAL_CLOCK_BAR VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 m=1
+XMSIGNAL_DISCHARGE SIGNAL_BOOST_BOTTOM SIGNAL_CLOCK_BAR VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 m=1
 XCS VS VSS cap_cmim w=19.3u l=19.3u
 
 .ends cds
