@@ -42,10 +42,25 @@ CCOLUMN col 0 1p
 
 * channel, with RST high and SEL low between frames as the sequencer holds them
 XCHANNEL pd col vr vs iref rst sel shr shs vddl vdd 0 channel
-.ic v(vr)=1.5 v(vs)=1.5 v(xchannel.xpixel.middle)=1
-* With two pixels on the bias lines the operating point failed at ss_cold, and these guesses
-* near the reference's and the integrating nodes' levels let it converge.
-.nodeset v(iref)=1.5 v(pd)=0.8 v(pd_next)=0.8
+.ic v(vr)=1.5 v(vs)=1.5
+
+* operating point
+* ngspice reached this bench's operating point only through its transient fallback at the cold
+* corners, which left the decoupled bias lines settling into the frame and each level shifter's
+* latch to chance, and at 3.45 V and -20 C not at all. Each latch is set as its input holds it
+* before the first edge, and the reference, bias lines, column and integrating nodes near their
+* levels.
+.nodeset v(xchannel.xshift_reset.nodea)=0 v(xchannel.xshift_reset.nodeb)={vdd}
+.nodeset v(xchannel.xshift_select.nodea)={vdd} v(xchannel.xshift_select.nodeb)=0
+.nodeset v(xchannel.xshift_reset_sample.nodea)={vdd} v(xchannel.xshift_reset_sample.nodeb)=0
+.nodeset v(xchannel.xshift_signal_sample.nodea)={vdd} v(xchannel.xshift_signal_sample.nodeb)=0
+.nodeset v(xshift_rst_next.nodea)=0 v(xshift_rst_next.nodeb)={vdd}
+.nodeset v(xshift_sel_next.nodea)={vdd} v(xshift_sel_next.nodeb)=0
+.nodeset v(iref)=1.7 v(xchannel.vbp)={vdd-1.1} v(xchannel.vcp)={vdd-2} v(xchannel.vcn)=1
+.nodeset v(xchannel.vbcol)={vdd-0.7} v(xchannel.vccol)={vdd-0.85} v(col)={vdd} v(xchannel.xcolsrc.middle)={vdd}
+.nodeset v(pd)=0.7 v(xchannel.xpixel.out)=0.7 v(xchannel.xpixel.middle)=0.7
+.nodeset v(pd_next)=0.7 v(xpixel_next.out)=0.7 v(xpixel_next.middle)=0.7
+.csparam supply={vdd}
 
 VRST rst_drive 0 PWL(0 {vddl} {release} {vddl} {release+edge} 0 {frame_end} 0 {frame_end+edge} {vddl})
 VSEL sel_drive 0 PWL(0 0 {frame_start} 0 {frame_start+edge} {vddl} {frame_end} {vddl} {frame_end+edge} 0)
@@ -74,6 +89,12 @@ XINVERT_SEL_NEXT next_select_logic_bar next_select_logic vddl 0 sg13g2_inv_1
 XSHIFT_SEL_NEXT next_select_logic next_select_logic_bar next_select_gate next_select_gate_bar next_select_gate_late vddl vdd 0 lshift
 
 .save v(col) v(vr) v(vs)
+.save v(xchannel.reset_gate) v(xchannel.reset_gate_bar) v(xchannel.reset_gate_late)
+.save v(xchannel.select_gate) v(xchannel.select_gate_bar) v(xchannel.select_gate_late)
+.save v(xchannel.reset_sample_gate) v(xchannel.reset_sample_gate_bar) v(xchannel.reset_sample_gate_late)
+.save v(xchannel.signal_sample_gate) v(xchannel.signal_sample_gate_bar) v(xchannel.signal_sample_gate_late)
+.save v(next_reset_gate) v(next_reset_gate_bar) v(next_reset_gate_late)
+.save v(next_select_gate) v(next_select_gate_bar) v(next_select_gate_late)
 
 .control
 * The first point after the signal gate has opened is taken once its dummies have turned on.
@@ -82,6 +103,24 @@ let t_end = t_open + 45e-6
 let t_stop = t_end + 20e-9
 * The controls are bench sources, so the steps may grow to 20 ns between their edges.
 tran 5n $&t_stop 0 20n
+
+* level shifters before the first edge, RST high and the rest low
+foreach node xchannel.reset_gate xchannel.reset_gate_late xchannel.select_gate_bar xchannel.reset_sample_gate_bar xchannel.signal_sample_gate_bar next_reset_gate next_reset_gate_late next_select_gate_bar
+  let level = -1
+  meas tran level find v($node) at=0.4u
+  if level < 0.9*supply
+    echo hold: $node is not at VDD before the first edge
+    quit 1
+  end
+end
+foreach node xchannel.reset_gate_bar xchannel.select_gate xchannel.select_gate_late xchannel.reset_sample_gate xchannel.reset_sample_gate_late xchannel.signal_sample_gate xchannel.signal_sample_gate_late next_reset_gate_bar next_select_gate next_select_gate_late
+  let level = -100
+  meas tran level find v($node) at=0.4u
+  if level < -10 or level > 0.1*supply
+    echo hold: $node is not at VSS before the first edge
+    quit 1
+  end
+end
 
 let held = v(vs) - v(vr)
 let start_level = -100
