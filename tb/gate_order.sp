@@ -53,7 +53,21 @@ XCDS col 0 vdd signal_gate signal_gate_bar vdd 0 signal_dummy_n signal_dummy_p v
 VHOLD_RESET reset_hold 0 1.5
 RHOLD_RESET vr reset_hold 1g
 
+* operating point
+* The two open reset hold nodes kept Newton from converging at a current tolerance of 1e-15,
+* even from the exact solution, and ngspice's transient fallback then left the latches' state
+* to chance and VR at 0.15 V. Both nodes are held at 1.5 V for the operating point, and each
+* latch and its logic input are set as the drive lines hold them before the first edge.
+.ic v(vr)=1.5 v(spare_reset)=1.5
+.nodeset v(nmos_logic)={vddl} v(nmos_logic_bar)=0 v(xshift_nmos.nodea)=0 v(xshift_nmos.nodeb)={vdd}
+.nodeset v(pmos_logic)={vddl} v(pmos_logic_bar)=0 v(xshift_pmos.nodea)=0 v(xshift_pmos.nodeb)={vdd}
+.nodeset v(dummy_logic)={vddl} v(dummy_logic_bar)=0 v(xshift_dummy.nodea)=0 v(xshift_dummy.nodeb)={vdd}
+.csparam supply={vdd}
+
 .save v(vs) v(col)
+.save v(signal_gate) v(nmos_spare_bar) v(nmos_spare_late)
+.save v(pmos_spare) v(signal_gate_bar) v(pmos_spare_late)
+.save v(dummy_spare) v(dummy_gate_bar) v(dummy_gate_late)
 
 .control
 let levels = vector(3)
@@ -86,6 +100,23 @@ while index < 3
     alter vpmos pwl = [ $pmos_points ]
     alter vdummy pwl = [ $dummy_points ]
     tran 1n 1u 0 5n
+    * level shifters before the first edge, every input high
+    foreach node signal_gate nmos_spare_late pmos_spare pmos_spare_late dummy_spare dummy_gate_late
+      let level = -1
+      meas tran level find v($node) at=0.5u
+      if level < 0.9*supply
+        echo gate_order: $node is not at VDD before the first edge at $&point V
+        quit 1
+      end
+    end
+    foreach node nmos_spare_bar signal_gate_bar dummy_gate_bar
+      let level = -100
+      meas tran level find v($node) at=0.5u
+      if level < -10 or level > 0.1*supply
+        echo gate_order: $node is not at VSS before the first edge at $&point V
+        quit 1
+      end
+    end
     let held = -100
     let column = -100
     meas tran held find v(vs) at=0.95u

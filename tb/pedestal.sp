@@ -1,6 +1,9 @@
 pedestal of the signal sample against the column level
 
-.options method=gear reltol=1e-5 abstol=1e-15 vntol=1e-7 chgtol=1e-18
+* With its reset gate open the operating point did not converge at 1.1 V and tt at a current
+* tolerance of 1e-15, even from its exact solution. At 1e-14 it converges at every level and
+* no pedestal moved by more than 0.001 mV.
+.options method=gear reltol=1e-5 abstol=1e-14 vntol=1e-7 chgtol=1e-18
 
 .param level = 1.5
 
@@ -32,7 +35,16 @@ XDRIVE_SIGNAL_DUMMY_P signal_gate_late signal_dummy_p vdd 0 dummy_drive
 VHOLD_RESET reset_hold 0 1.5
 RHOLD_RESET vr reset_hold 1g
 
+* operating point
+* As in the gate order bench, the open reset hold node is held at 1.5 V for the operating point,
+* and each latch and its logic input are set as their lines hold them before the first edge.
+.ic v(vr)=1.5
+.nodeset v(signal_logic)={vddl} v(signal_logic_bar)=0 v(xshift_signal.nodea)=0 v(xshift_signal.nodeb)={vdd}
+.nodeset v(reset_logic)=0 v(reset_logic_bar)={vddl} v(xshift_reset.nodea)={vdd} v(xshift_reset.nodeb)=0
+.csparam supply={vdd}
+
 .save v(vs) v(col)
+.save v(signal_gate) v(signal_gate_bar) v(signal_gate_late) v(reset_gate) v(reset_gate_bar) v(reset_gate_late)
 
 .control
 let first = 1.0
@@ -43,6 +55,23 @@ while index < levels
   alterparam level = $&point
   reset
   tran 2n 1.6u
+  * level shifters before the first edge, SHS high and the reset gate's input low
+  foreach node signal_gate signal_gate_late reset_gate_bar
+    let level = -1
+    meas tran level find v($node) at=1.1u
+    if level < 0.9*supply
+      echo pedestal: $node is not at VDD before the first edge at $&point V
+      quit 1
+    end
+  end
+  foreach node signal_gate_bar reset_gate reset_gate_late
+    let level = -100
+    meas tran level find v($node) at=1.1u
+    if level < -10 or level > 0.1*supply
+      echo pedestal: $node is not at VSS before the first edge at $&point V
+      quit 1
+    end
+  end
   let held = -100
   let column = -100
   meas tran held find v(vs) at=1.55u
