@@ -64,7 +64,6 @@ let frequency = 1e6
 let omega = 2*pi*frequency
 let slope = 1e5
 let span = 0.8
-let step = 0.05
 
 * dark level at the operating point in reset and at the reset sample 1 us after the release
 tran 1n 1.6u
@@ -103,19 +102,23 @@ echo "dark_reset_V = $&dark_reset_V"
 echo "dark_column_V = $&dark_column_V"
 echo "release_step_mV = $&release_step_mV"
 
-* lag through the signal gate's pMOS half, from the dark level to the top of the span
+* lag through the signal gate's pMOS half at both ends of the span and at 18 levels from 41 to
+* 755 mV above dark, inside the fit range as the sweep's exposures are
 * ngspice passes a vector to a command at six significant digits, so the span starts at the
-* dark level rounded to 1 mV, which every level then carries exactly.
+* dark level rounded to 1 mV, and every level lies on a whole millivolt.
 setplot const
 let start = floor($dark_value*1e3 + 0.5)/1e3
 echo "span_start_V = $&start"
-let points = floor(span/step + 0.5) + 1
+let points = 20
+let moves = 0.041 + 0.042*(vector(points) - 1)
+let moves[0] = 0
+let moves[points - 1] = span
 let levels = vector(points)
 let lags = vector(points)
 alter rcolumn = 1m
 let index = 0
 while index < points
-  let level = start + index*step
+  let level = start + moves[index]
   alter vcolumn dc = $&level
   ac lin 1 $&frequency $&frequency
   set ac_plot = $curplot
