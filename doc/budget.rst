@@ -35,9 +35,9 @@ stands for 0.7 times as many microvolts.
    * - SHS gate, signal-dependent charge injection and ramp lag
      - 0.020 %
      - 12 uV
-     - lag spread 5.5 to 6.4 uV over the column range at the three corners, schematic
-       (``signoff sim signoff/buntia.toml cds``); the injection dominates the sweep's residual,
-       see the recorded attempts below
+     - ramp lag 2.8 uV from its line at tt, 1.1 uV at ss_cold and 12.5 uV at ff_hot over each
+       corner's span above dark, every block extracted (Ramp lag of the signal gate, below); the
+       injection dominates the sweep's residual, see the recorded attempts below
    * - Cf voltage coefficient and parasitic feedback capacitance
      - 0.005 %
      - 3 uV
@@ -62,6 +62,91 @@ stands for 0.7 times as many microvolts.
 The signal gate takes more than its share. Its pedestal moves with the column level by about
 2 % of the column's move, a gain error that the fit takes up, and bends by up to 0.1 % of the
 span over a corner's column range (``make pedestal-curves``), which is what the sweep reads.
+
+Ramp lag of the signal gate
+---------------------------
+
+The level shifter opens the signal gate's nMOS half about 3 ns before its pMOS half, so the
+held sample keeps the pMOS half's lag behind the column, its on-resistance times the hold
+capacitance times the column's slope. The lag bench (``signoff sim signoff/buntia.toml lag
+--corner C``) takes that lag at a slope of 0.1 V/us from an AC run at 1 MHz, with the nMOS half
+open, the pMOS half closed and both dummies on as they are while the sample is held. It does so
+at both ends of each corner's span, from its dark level to 0.8 V above it, and at 18 levels from
+41 to 755 mV above dark, where the sweep places its fitted exposures. The column's move less the
+lag is fitted against the move as EMVA 1288 fits the sweep. CDS removes a constant lag and the
+fit's gain takes up a linear one, so the row lag_residual holds what is left, given in
+microvolts at 56 mV, to the 12 uV of the signal gate's line above.
+
+The row it replaces took the spread of the lag with both halves closed from 1.1 to 2.8 V, a
+range wider than any corner's span, and counted the constant and linear parts. The table gives
+its figure from run A of the README, which ``signoff sim signoff/buntia.toml cds --corner C``
+gave again before the cds bench lost its lag sweep. Every figure comes from every block
+extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Dark level
+     - Lag at dark and 0.8 V above
+     - Residual at 56 mV
+     - Old spread, 1.1 to 2.8 V
+   * - tt
+     - 1.449 V
+     - 70.5 and 13.6 uV
+     - 2.78 uV
+     - 5.50 uV
+   * - ss_cold
+     - 1.624 V
+     - 43.1 and 13.8 uV
+     - 1.14 uV
+     - 6.35 uV
+   * - ff_hot
+     - 1.244 V
+     - 207.0 and 14.9 uV
+     - 12.51 uV
+     - 5.22 uV
+   * - ss, bcs, 3.15 V, -20 C
+     - 1.626 V
+     - 36.1 and 11.6 uV
+     - 0.95 uV
+     - not run
+   * - ff, wcs, 3.45 V, 85 C
+     - 1.240 V
+     - 259.0 and 17.8 uV
+     - 15.82 uV
+     - not run
+   * - ss, wcs, 3.15 V, 85 C
+     - 1.444 V
+     - 91.0 and 18.4 uV
+     - 3.64 uV
+     - not run
+   * - ff, bcs, 3.15 V, 85 C
+     - 1.241 V
+     - 114.5 and 13.7 uV
+     - 5.82 uV
+     - not run
+   * - ss, wcs, 3.45 V, -20 C
+     - 1.624 V
+     - 56.5 and 14.7 uV
+     - 1.86 uV
+     - not run
+
+The crossings come from ``signoff sim signoff/crossings.toml lag --corner C``. The dark level is
+the column at the reset sample, 1 us after the release, in a dark frame of the bench's own pixel,
+bias, column source and CDS block. The release moves the column by 14 to 23 mV from its level
+in reset at the operating point, 1.431 V at tt and 1.221 V at ff_hot, so the span starts at the
+reset sample. The frame bench's column_reset_V reads 1.520 V at tt and 1.320 V at ff_hot (run A),
+71 and 76 mV above the dark level, because the frame's 1 nA integrates from the release to the
+reset sample. The lag bench's deck run once with 1 nA on its photodiode reads 1.5204 and
+1.3205 V there.
+
+At ff_hot and fast with wcs capacitors the dark level lies at 1.24 V, where the pMOS half has
+the least gate drive. Its lag there is 207 and 259 uV and bends most at the low end of the fit
+range, where EMVA 1288 weighs each microvolt most, so the residual misses the 12 uV line. With
+both dummies off, as they are in the 1.3 to 1.6 ns before they turn on, the two read 12.2 and
+15.5 uV. Over the span above the reset sample of a 1 nA frame, where the sweep's fitted points
+lie, they read 4.9 and 7.1 uV. Both rows stay open in signoff/pending.
 
 Sweeps at the crossings
 -----------------------
@@ -351,9 +436,11 @@ The split gate removes the column's part, so the change no longer depends on wha
 does, and leaves the gate-induced leakage, which no series device reaches. That leakage scales
 with the hold-side pMOS width over the hold capacitance, while the ramp lag spread scales with
 the capacitance over the width, so their product is fixed for a transmission gate at this
-temperature. Today it is about 35 uV/us times 5.5 uV against the 5 uV/us times 12 uV that both
-budgets allow. The every-corner hold row stays open with the drawn gates' figure, and the
-model carries each node's drift.
+temperature. With the lag's spread from 1.1 to 2.8 V that the lag row then held, it was about
+35 uV/us times 5.5 uV against the 5 uV/us times 12 uV that both budgets allow. The lag's
+residual that the row now holds scales with the capacitance over the width in the same way. The
+every-corner hold row stays open with the drawn gates' figure, and the model carries each
+node's drift.
 
 Deviation of each point at tt
 -----------------------------

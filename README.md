@@ -77,7 +77,8 @@ Figures marked extracted come from every analog block as Magic extracts it. sign
 | nonlinearity, EMVA 1288, 23 frames of which 22 fitted (%) | 0.10 at tt, 0.20 at every corner, stretch 0.10 at every corner | 0.036 | 0.036 | 0.089 | extracted | A |
 | first and last fitted point of the sweep (mV) | at most 46, at least 730 | 40.1, 754.1 | 41.0, 754.4 | 41.5, 755.8 | extracted | A |
 | smallest colsrc Vds over the sweep (mV) | | 1030 | 712 | 1377 | extracted | A |
-| change of VS - VR in the 45 us after the signal sample (uV) | 50 at tt, 230 at every corner | -20.5 | -41.5 | -2889 | extracted | A |
+| change of VS - VR in the 45 us after the signal sample (uV) | 50 at tt, 230 at every corner | -20.3 | 23.8 | -2889 | extracted | S |
+| signal gate's ramp lag from its line over the span above dark, at 56 mV (uV) | 12 | 2.78 | 1.14 | 12.51 | extracted | S |
 | frame after 20 us of idle less one back to back (mV) | 0.23 | 0.0006 | 0.0011 | 0.0089 | extracted | A |
 | signal gate's pedestal, dummies 5 ns late and pMOS half 0.5 ns either way (mV) | 1 | 0.022, -0.515 | 0.014, -0.182 | 0.016, -0.433 | extracted | A |
 | model against transistors, worst of 17 frames at 1 nA (mV) | 0.4 | 0.130 | 0.084 | 0.195 | model against extracted | A |
@@ -89,15 +90,15 @@ Figures marked extracted come from every analog block as Magic extracts it. sign
 | sequencer routing violations | 0 | 0 | | | layout from the kit's flow | A |
 | sequencer setup and hold slack, slow and fast corners, 5 % derate (ns) | at least 0 | setup 12.27 and 13.28, hold 0.222 and 0.095 | | | layout from the kit's flow | A |
 
-Runs: A is `signoff run signoff/buntia.toml` and B is `signoff run signoff/crossings.toml`, both inside `make test` from a clean clone of this tree with an empty HOME, and C is `signoff run` of the six block configurations in the same run. That run ended with SIGNOFF PASS for the six blocks and SIGNOFF OPEN for the channel and the crossings, every failed item standing in signoff/pending. D is `make crossing-sweeps`, E is `make mismatch-records`, F is `make sweep-tight` and P is `make profile`, each on this tree. H is the model bench at tt on a copy of the tree with the pixel fault patch applied and the layouts rebuilt, before the benches were cut.
+Runs: A is `signoff run signoff/buntia.toml` and B is `signoff run signoff/crossings.toml`, both inside `make test` from a clean clone of this tree with an empty HOME, and C is `signoff run` of the six block configurations in the same run. That run ended with SIGNOFF PASS for the six blocks and SIGNOFF OPEN for the channel and the crossings, every failed item standing in signoff/pending. D is `make crossing-sweeps`, E is `make mismatch-records`, F is `make sweep-tight` and P is `make profile`, each on this tree. H is the model bench at tt on a copy of the tree with the pixel fault patch applied and the layouts rebuilt, before the benches were cut. S is `signoff sim signoff/buntia.toml BENCH --corner C`, or the crossings' configuration for a crossing, on this tree. Run A's hold figure at ss_cold, -41.5 uV, came from an operating point that ngspice reached only through its transient fallback, with the bias lines still settling (Design failures).
 
-The crossings of the ranges that the locked corners do not pair (slow transistors with bcs capacitors, fast with wcs, slow and hot, fast and hot at 3.15 V, and the level shifters at 3.45 V against 1.08 V) are rows of signoff/crossings.toml. The sweep at slow transistors with bcs capacitors, 3.15 V and -20 C reads 0.055 % from 41.6 to 755.3 mV (B), and the other four crossings read 0.017 to 0.080 % (D). The hold bench reads -67.7 uV slow with bcs capacitors and cold, -191 uV slow and hot, -1981 uV fast with wcs capacitors and -2653 uV fast and hot at 3.15 V (B), and its operating point does not converge slow at 3.45 V and -20 C, which is not measured, and every frame there gives 13.3 to 16.0 uV/e- (B).
+The crossings of the ranges that the locked corners do not pair (slow transistors with bcs capacitors, fast with wcs, slow and hot, fast and hot at 3.15 V, and the level shifters at 3.45 V against 1.08 V) are rows of signoff/crossings.toml. The sweep at slow transistors with bcs capacitors, 3.15 V and -20 C reads 0.055 % from 41.6 to 755.3 mV (B), and the other four crossings read 0.017 to 0.080 % (D). The hold bench reads 25.6 uV slow with bcs capacitors and cold, -6.5 uV slow at 3.45 V and -20 C, -191 uV slow and hot, -1981 uV fast with wcs capacitors and -2653 uV fast and hot at 3.15 V (S), and every frame at the crossings gives 13.3 to 16.0 uV/e- (B).
 
 The sweep places its 20 exposures evenly from the lowest whole clock at or above 40.05 mV to 755 mV, so the fit range's low end, where EMVA 1288 weighs each microvolt most, is sampled at every corner. Fast and hot, the first fitted point deviates most, and the nonlinearity reads 0.089 % at ff_hot where the 14-frame sweep that started at 43.6 mV read 0.054 %. Every row stays met.
 
 The feedback capacitor is 5.8 % larger drawn than in the schematic, from the coupling around its two units, so the extracted conversion gain is about 5 % below the schematic's.
 
-Rows stay open in signoff/pending. The every-corner hold row is missed at ff_hot and at the 85 C crossings, where each gate's pMOS half leaks from its n-well (Error budget, Recorded attempts on the hold). The model's agreement at 0.1 nA is missed at ff_hot (Channel model, Agreement). The calibration sink and the column converter that the specification names as later work are not built.
+Rows stay open in signoff/pending. The every-corner hold row is missed at ff_hot and at the 85 C crossings, where each gate's pMOS half leaks from its n-well (Error budget, Recorded attempts on the hold). The model's agreement at 0.1 nA is missed at ff_hot (Channel model, Agreement). The signal gate's ramp lag leaves 12.5 uV from its line at ff_hot and 15.8 uV fast with wcs capacitors against 12 uV (Error budget, Ramp lag of the signal gate). The calibration sink and the column converter that the specification names as later work are not built.
 
 ## Use
 
