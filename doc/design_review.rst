@@ -291,8 +291,9 @@ Review of the whole channel drawn
 
 The fully drawn channel was read with its benches, configurations and documents, CI was rerun
 in a clean clone, and one frame was run with ngspice's accounting. The cases below are fixed
-at their cause and keep a make target or a run. The review's other cases stand with the hold,
-the linearity margins and the model, and are not in this table yet.
+at their cause and keep a make target, a row or a run, and a miss that stays open is named. The
+review's other cases stand with the hold, the linearity margins and the model, and are not in
+this table yet.
 
 .. list-table::
    :header-rows: 1
@@ -303,6 +304,19 @@ the linearity margins and the model, and are not in this table yet.
      - Severity
      - Fix
      - Covered by
+   * - E2
+     - The lag row took the spread of the signal gate's lag from 1.1 to 2.8 V with both halves
+       closed, a range wider than any corner's span. It counted the constant part, which CDS
+       removes, and the linear part, which the fit's gain takes up, and not the pMOS half alone
+       that the sample keeps.
+     - medium
+     - The lag bench takes the lag with the nMOS half open over each corner's span above its
+       dark reset sample, and its rows hold the residual from an EMVA 1288 line at 56 mV to the
+       budget's 12 uV. They miss at ff_hot and fast with wcs capacitors, which stand open
+       (Error budget, Ramp lag of the signal gate).
+     - rows lag_residual and lag_residual_crossed, 2.78, 1.14 and 12.51 uV at tt, ss_cold and
+       ff_hot, extracted (``signoff sim signoff/buntia.toml lag --corner C``), and the lag
+       tests in pytest
    * - E4
      - The tighter-tolerance sweep tightened only the .options line and kept xtrtol at 7, and it
        computed its own exposures, so a target that moved ended the comparison instead of
@@ -326,3 +340,19 @@ the linearity margins and the model, and are not in this table yet.
      - make profile and Simulation cost, with every figure against the reference run; the clean
        CI run, 13 minutes 9 seconds and 93 core-minutes on 8 cores (runs A, B and C of the
        README)
+   * - E9
+     - The hold bench's operating point converged only through ngspice's transient fallback at
+       ss_cold and slow with bcs capacitors and cold, and not at all at slow, 3.45 V and -20 C,
+       and the gate order bench's only through it at tt and ss_cold. The fallback leaves each
+       level shifter's latch to chance, and in the hold bench it left the decoupled bias lines
+       settling into the frame.
+     - medium
+     - Each bench sets its latches as their inputs hold them, the hold bench also its bias lines
+       and integrating nodes, and the gate order bench holds its open reset hold nodes for the
+       operating point. Each stops unless every level shifter output starts as its input sets
+       it. The pedestal bench, whose fallback the scan of the other benches found, takes the
+       same fix and a current tolerance of 1e-14 (Design failures).
+     - hold bench at the three corners and five crossings, gate order bench at the three corners
+       and pedestal bench at five, none with the fallback in its log (``signoff sim``, extracted);
+       the hold reads 23.8 uV at ss_cold and -6.5 uV at slow, 3.45 V and -20 C. The frame,
+       idle, settle, reset and level shifter benches showed no fallback at tt

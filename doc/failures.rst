@@ -374,3 +374,43 @@ Accounting of repeated transients summed
    twelve running totals and gave 50,090 accepted time points for 7,780. The profiled deck now
    marks a transient that follows another on the same circuit, and its figures replace those of
    the one before.
+
+Lag row that counted what CDS and the fit remove
+   The cds bench took the spread of the signal gate's lag from 1.1 to 2.8 V with both halves
+   of the gate closed. That range is wider than any corner's column span, the spread counted
+   the constant part, which CDS removes, and the linear part, which the fit's gain takes up,
+   and the sample keeps only the pMOS half's lag, since the nMOS half opens 3 ns earlier. The
+   lag bench now takes the lag with the nMOS half open over each corner's span above its dark
+   reset sample, and the row holds its residual from an EMVA 1288 line, in microvolts at
+   56 mV (Error budget, Ramp lag of the signal gate).
+
+Ramp lag residual at the fast and hot corners
+   With the pMOS half alone carrying the sample, the lag at ff_hot is 207 uV at the dark level
+   of 1.24 V and 15 uV at the top of the span, and its bend at the low end of the fit range
+   leaves 12.5 uV at ff_hot and 15.8 uV fast with wcs capacitors against the 12 uV line. The
+   dummies' state moves this by under 0.4 uV. Both rows stay open in signoff/pending.
+
+Hold bench started by the transient fallback
+   At ss_cold and slow with bcs capacitors and cold, the hold bench's operating point failed
+   Newton, gmin and source stepping, and ngspice's transient fallback left VBP 19 mV off and
+   still settling on its decoupling through the frame, and each level shifter's latch to
+   chance. At slow, 3.45 V and -20 C the fallback itself failed. An initial condition of 1 V on
+   the middle node of the feedback capacitor also held the pixel's output 0.2 V high while the
+   reset was on. Nodesets on each latch at the level its input holds, on the reference, the
+   bias lines, the column and the integrating nodes now let the operating point converge at
+   every corner and crossing, the initial condition on the middle node is gone, and the bench
+   stops unless every level shifter output starts as its input sets it. The change over 45 us
+   moved from -41.5 to +23.8 uV at ss_cold and from -67.7 to +25.6 uV slow with bcs capacitors
+   and cold, reads -6.5 uV at slow, 3.45 V and -20 C, and stays within 1 uV of runs A and B
+   of the README at the other corners and crossings.
+
+Open reset hold nodes in the gate order and pedestal benches
+   The gate order bench's operating point fell back to a transient one at tt and ss_cold, and
+   the pedestal bench's at six of its twenty levels at tt. In the gate order bench that left VR
+   at 0.15 V against its 1.5 V source. With a reset gate open, the operating point did not
+   converge at a current tolerance of 1e-15 even from its exact solution, while it did with
+   that gate closed or at a looser tolerance. Both benches now hold the open hold nodes at
+   1.5 V for the operating point, set each latch and its logic input, and stop unless every
+   level shifter output starts as its input sets it. The pedestal bench still failed at 1.1 V
+   and tt and now runs at 1e-14, which moved no pedestal by more than 0.001 mV. The gate order
+   bench's shifts moved by at most 0.001 mV.
