@@ -34,6 +34,8 @@ XDRIVE_RESET_DUMMY reset_gate_bar reset_dummy_gate vdd 0 dummy_drive
 CWIRE_RESET_GATE reset_gate 0 5f
 CWIRE_RESET_GATE_BAR reset_gate_bar 0 2f
 CWIRE_RESET_DUMMY_GATE reset_dummy_gate 0 5f
+
+* operating point in reset
 .nodeset v(xshift_reset.nodea)=0 v(xshift_reset.nodeb)={vdd}
 .nodeset v(reset_logic)={vddl} v(reset_logic_bar)=0 v(pd)=0.7 v(xpixel.out)=0.7 v(xpixel.middle)=0.7
 
