@@ -145,8 +145,9 @@ At ff_hot and fast with wcs capacitors the dark level lies at 1.24 V, where the 
 the least gate drive. Its lag there is 207 and 259 uV and bends most at the low end of the fit
 range, where EMVA 1288 weighs each microvolt most, so the residual misses the 12 uV line. With
 both dummies off, as they are in the 1.3 to 1.6 ns before they turn on, the two read 12.2 and
-15.5 uV. Over the span above the reset sample of a 1 nA frame, where the sweep's fitted points
-lie, they read 4.9 and 7.1 uV. Both rows stay open in signoff/pending.
+15.5 uV. Levels every 50 mV from 50 to 750 mV, which leave the lowest 10 mV of the fit range
+out, read 9.6 and 12.1 uV. Over the span above the reset sample of a 1 nA frame, where the
+sweep's fitted points lie, the two read 4.9 and 7.1 uV. Both rows stay open in signoff/pending.
 
 Sweeps at the crossings
 -----------------------
