@@ -104,7 +104,7 @@ sweep-tight: rtl layout
 # ngspice's accounting and what limits each step, for the long benches: each deck as signoff
 # writes it, rerun with its accounting and its time points
 PROFILE_RUNS := buntia:frame:tt buntia:frame:ff_hot buntia:sweep:tt buntia:idle:tt buntia:hold:tt \
-	buntia:settle:tt buntia:gate_order:tt crossings:frame:ss_bcs_cold crossings:hold:ss_bcs_cold
+	buntia:settle:tt crossings:frame:ss_bcs_cold crossings:hold:ss_bcs_cold
 PROFILE_MODEL_DECKS := transistor_sweep transistor_low ramp reset_gate
 profile: rtl layout
 	mkdir -p build/profile

@@ -5,14 +5,7 @@ XPIXEL PD COL RESET_GATE RESET_DUMMY_GATE SELECT_GATE VBP VCP VCN VDD VSS pixel
 
 * column source and sampling
 XCOLSRC COL VBCOL VCCOL VDD colsrc
-XCDS COL RESET_SAMPLE_GATE RESET_SAMPLE_GATE_BAR SIGNAL_SAMPLE_GATE SIGNAL_SAMPLE_GATE_BAR
-+ RESET_SAMPLE_DUMMY_N RESET_SAMPLE_DUMMY_P SIGNAL_SAMPLE_DUMMY_N SIGNAL_SAMPLE_DUMMY_P VR VS VDD VSS cds
-
-* sampling dummy drives
-XDRIVE_RESET_SAMPLE_DUMMY_N RESET_SAMPLE_GATE_BAR RESET_SAMPLE_DUMMY_N VDD VSS dummy_drive
-XDRIVE_RESET_SAMPLE_DUMMY_P RESET_SAMPLE_GATE_LATE RESET_SAMPLE_DUMMY_P VDD VSS dummy_drive
-XDRIVE_SIGNAL_SAMPLE_DUMMY_N SIGNAL_SAMPLE_GATE_BAR SIGNAL_SAMPLE_DUMMY_N VDD VSS dummy_drive
-XDRIVE_SIGNAL_SAMPLE_DUMMY_P SIGNAL_SAMPLE_GATE_LATE SIGNAL_SAMPLE_DUMMY_P VDD VSS dummy_drive
+XCDS COL RESET_SAMPLE_GATE SIGNAL_SAMPLE_GATE VR VS VDD VSS cds
 
 * bias
 XBIAS IREF VBP VCP VCN VBCOL VCCOL VDD VSS bias
@@ -52,13 +45,7 @@ CWIRE_RESET_GATE_BAR RESET_GATE_BAR VSS 2f
 CWIRE_RESET_DUMMY_GATE RESET_DUMMY_GATE VSS 5f
 CWIRE_SELECT_GATE SELECT_GATE VSS 5f
 CWIRE_RESET_SAMPLE_GATE RESET_SAMPLE_GATE VSS 3f
-CWIRE_RESET_SAMPLE_GATE_BAR RESET_SAMPLE_GATE_BAR VSS 3f
 CWIRE_SIGNAL_SAMPLE_GATE SIGNAL_SAMPLE_GATE VSS 3f
-CWIRE_SIGNAL_SAMPLE_GATE_BAR SIGNAL_SAMPLE_GATE_BAR VSS 3f
-CWIRE_RESET_SAMPLE_DUMMY_N RESET_SAMPLE_DUMMY_N VSS 2f
-CWIRE_RESET_SAMPLE_DUMMY_P RESET_SAMPLE_DUMMY_P VSS 2f
-CWIRE_SIGNAL_SAMPLE_DUMMY_N SIGNAL_SAMPLE_DUMMY_N VSS 2f
-CWIRE_SIGNAL_SAMPLE_DUMMY_P SIGNAL_SAMPLE_DUMMY_P VSS 2f
 CWIRE_RESET_LOGIC RESET_LOGIC VSS 2f
 CWIRE_RESET_LOGIC_BAR RESET_LOGIC_BAR VSS 2f
 CWIRE_SELECT_LOGIC SELECT_LOGIC VSS 2f

@@ -83,10 +83,9 @@ def subcircuit_ports(text, name):
 
 def column_load(sample="both"):
     """The sampling network on the column, with both gates or only the signal gate closed."""
-    reset_gate, reset_gate_bar = ("{vdd}", "0") if sample == "both" else ("0", "{vdd}")
-    return ("Xcds col shr shrb shs shsb shrb shr shsb shs vr vs vdd 0 cds\n"
-            f"Vshr shr 0 dc {reset_gate}\nVshrb shrb 0 dc {reset_gate_bar}\n"
-            "Vshs shs 0 dc {vdd}\nVshsb shsb 0 dc 0")
+    reset_gate = "{vdd}" if sample == "both" else "0"
+    return ("Xcds col shr shs vr vs vdd 0 cds\n"
+            f"Vshr shr 0 dc {reset_gate}\nVshs shs 0 dc {{vdd}}")
 
 
 def spice_number(text):

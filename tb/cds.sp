@@ -8,13 +8,10 @@ VSS vss 0 0
 VCOLA col_source_a vss {vdd/2}
 RCOLA col_source_a col_a 50k
 RGATEA1 vss shr_a 1k
-RGATEA2 vdd shrb_a 1k
 RGATEA3 vss shs_a 1k
-RGATEA4 vdd shsb_a 1k
 VPROBER probe_r vss dc {vdd/2} ac 1
 VPROBES probe_s vss dc {vdd/2} ac 1
-* both gates open, their dummies on
-XCAP col_a shr_a shrb_a shs_a shsb_a vdd vss vdd vss probe_r probe_s vdd vss cds
+XCAP col_a shr_a shs_a probe_r probe_s vdd vss cds
 
 .control
 let frequency = 1e6

@@ -16,9 +16,7 @@ XDUT in inb out outb out_late vddl vdd vss lshift
 * load as in the channel, one sampling gate
 VCOL col_source vss {vdd/2}
 RCOL col_source col 50k
-XLOAD col out outb vss vdd dummy_n dummy_p vdd vss hold_r hold_s vdd vss cds
-XDRIVE_DUMMY_N outb dummy_n vdd vss dummy_drive
-XDRIVE_DUMMY_P out_late dummy_p vdd vss dummy_drive
+XLOAD col out vss hold_r hold_s vdd vss cds
 * The hold nodes float while their gates are open, which stalls the operating point. A 1 T
 * leak to the column defines them, with a time constant of seconds.
 RHOLDR hold_r col 1t

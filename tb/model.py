@@ -309,10 +309,8 @@ def block_curves(work, dark_current):
 NODE_LEVELS = tuple(round(1.1 + 0.1 * step, 1) for step in range(21))
 HOLD_LEVELS = (1.1, 1.5, 1.9, 2.3, 2.7, 3.1)
 HOLD_FREQUENCY = 1e6
-# what each port of the cds cell sees while both gates hold, with the late dummies on
-HOLD_CONNECTIONS = {"COL": "column", "VR": "reset", "VS": "signal", "SHR": "0", "SHS": "0", "SHRB": "vdd",
-                    "SHSB": "vdd", "RESET_DUMMY_N": "vdd", "SIGNAL_DUMMY_N": "vdd", "RESET_DUMMY_P": "0",
-                    "SIGNAL_DUMMY_P": "0", "VDD": "vdd", "VSS": "0"}
+# what each port of the cds cell sees while both gates hold
+HOLD_CONNECTIONS = {"COL": "column", "VR": "reset", "VS": "signal", "SHR": "0", "SHS": "0", "VDD": "vdd", "VSS": "0"}
 HOLD_DECK = Template("""hold drift of the CDS cell for the channel's model
 .include "$header"
 .include "$netlist"

@@ -16,8 +16,10 @@ VCOLUMN column_source 0 {level}
 RCOLUMN column_source col 50k
 CCOLUMN col 0 1p
 
-* signal gate closed from the start and opened at 1.2 us, the reset gate open throughout
-VSHS shs_drive 0 PWL(0 {vddl} 1.2u {vddl} {1.2u+3n} 0)
+* signal gate closed at 0.1 us and opened at 1.2 us, the reset gate open throughout
+* The gates start open, as the channel holds them between frames, because the bootstrap
+* capacitor takes its charge only while its gate is open.
+VSHS shs_drive 0 PWL(0 0 0.1u 0 {0.1u+3n} {vddl} 1.2u {vddl} {1.2u+3n} 0)
 RSHS shs_drive shs 1k
 XBUFFER_SIGNAL signal_logic shs vddl 0 sg13g2_buf_1
 XINVERT_SIGNAL signal_logic_bar signal_logic vddl 0 sg13g2_inv_1
@@ -25,22 +27,25 @@ XSHIFT_SIGNAL signal_logic signal_logic_bar signal_gate signal_gate_bar signal_g
 XBUFFER_RESET reset_logic 0 vddl 0 sg13g2_buf_1
 XINVERT_RESET reset_logic_bar reset_logic vddl 0 sg13g2_inv_1
 XSHIFT_RESET reset_logic reset_logic_bar reset_gate reset_gate_bar reset_gate_late vddl vdd 0 lshift
-XCDS col reset_gate reset_gate_bar signal_gate signal_gate_bar reset_dummy_n reset_dummy_p
-+ signal_dummy_n signal_dummy_p vr vs vdd 0 cds
-XDRIVE_RESET_DUMMY_N reset_gate_bar reset_dummy_n vdd 0 dummy_drive
-XDRIVE_RESET_DUMMY_P reset_gate_late reset_dummy_p vdd 0 dummy_drive
-XDRIVE_SIGNAL_DUMMY_N signal_gate_bar signal_dummy_n vdd 0 dummy_drive
-XDRIVE_SIGNAL_DUMMY_P signal_gate_late signal_dummy_p vdd 0 dummy_drive
-* The reset hold node floats with its gate open, so 1 G to a source defines it.
-VHOLD_RESET reset_hold 0 1.5
-RHOLD_RESET vr reset_hold 1g
+XCDS col reset_gate signal_gate vr vs vdd 0 cds
+* The hold nodes float while their gates are open, so 1 G to a source defines each.
+VHOLD hold_level 0 1.5
+RHOLD_RESET vr hold_level 1g
+RHOLD_SIGNAL vs hold_level 1g
 
 * operating point
-* As in the gate order bench, the open reset hold node is held at 1.5 V for the operating point,
-* and each latch and its logic input are set as their lines hold them before the first edge.
-.ic v(vr)=1.5
-.nodeset v(signal_logic)={vddl} v(signal_logic_bar)=0 v(xshift_signal.nodea)=0 v(xshift_signal.nodeb)={vdd}
+* Both hold nodes are held at 1.5 V for the operating point, and each latch, its logic input
+* and each bootstrap node are set as the open gates hold them before the first edge. Without
+* the bootstrap nodes the operating point went to NaN at ss_cold.
+.ic v(vr)=1.5 v(vs)=1.5
+.nodeset v(signal_logic)=0 v(signal_logic_bar)={vddl} v(xshift_signal.nodea)={vdd} v(xshift_signal.nodeb)=0
++ v(xshift_signal.nodec)={vdd} v(signal_gate)=0
 .nodeset v(reset_logic)=0 v(reset_logic_bar)={vddl} v(xshift_reset.nodea)={vdd} v(xshift_reset.nodeb)=0
++ v(xshift_reset.nodec)={vdd} v(reset_gate)=0
+.nodeset v(xcds.signal_gate)=0 v(xcds.signal_boost_top)={vdd} v(xcds.signal_boost_bottom)=0
++ v(xcds.signal_connect)={vdd} v(xcds.signal_clock_bar)={vdd} v(xcds.signal_pull)=0
+.nodeset v(xcds.reset_gate)=0 v(xcds.reset_boost_top)={vdd} v(xcds.reset_boost_bottom)=0
++ v(xcds.reset_connect)={vdd} v(xcds.reset_clock_bar)={vdd} v(xcds.reset_pull)=0
 .csparam supply={vdd}
 
 .save v(vs) v(col)
@@ -55,18 +60,18 @@ while index < levels
   alterparam level = $&point
   reset
   tran 2n 1.6u
-  * level shifters before the first edge, SHS high and the reset gate's input low
-  foreach node signal_gate signal_gate_late reset_gate_bar
+  * level shifters before the first edge, both inputs low
+  foreach node signal_gate_bar reset_gate_bar
     let level = -1
-    meas tran level find v($node) at=1.1u
+    meas tran level find v($node) at=0.05u
     if level < 0.9*supply
       echo pedestal: $node is not at VDD before the first edge at $&point V
       quit 1
     end
   end
-  foreach node signal_gate_bar reset_gate reset_gate_late
+  foreach node signal_gate signal_gate_late reset_gate reset_gate_late
     let level = -100
-    meas tran level find v($node) at=1.1u
+    meas tran level find v($node) at=0.05u
     if level < -10 or level > 0.1*supply
       echo pedestal: $node is not at VSS before the first edge at $&point V
       quit 1

@@ -246,9 +246,8 @@ def test_a_missing_repeated_or_garbled_hold_point_fails(change):
 
 
 @pytest.mark.parametrize("ports, connected", [
-    ("COL SHR SHRB SHS SHSB VR VS VDD VSS", "column_1_6 0 vdd 0 vdd reset_1_6 signal_1_6 vdd 0 cds"),
-    ("COL SHR SHRB SHS SHSB RESET_DUMMY_N RESET_DUMMY_P SIGNAL_DUMMY_N SIGNAL_DUMMY_P VR VS VDD VSS",
-     "column_1_6 0 vdd 0 vdd vdd 0 vdd 0 reset_1_6 signal_1_6 vdd 0 cds"),
+    ("COL SHR SHS VR VS VDD VSS", "column_1_6 0 0 reset_1_6 signal_1_6 vdd 0 cds"),
+    ("VR VS COL SHS SHR VSS VDD", "reset_1_6 signal_1_6 column_1_6 0 0 0 vdd cds"),
 ])
 def test_hold_deck_connects_the_cds_ports_by_name(tmp_path, ports, connected):
     netlist = tmp_path / "cells.spice"
@@ -260,7 +259,7 @@ def test_hold_deck_connects_the_cds_ports_by_name(tmp_path, ports, connected):
     assert f"XHOLD_1_6 {connected}" in deck
 
 
-@pytest.mark.parametrize("ports", ["COL SHR SHRB SHS SHSB MID VR VS VDD VSS", "COL SHR SHRB SHS SHSB VR VDD VSS"])
+@pytest.mark.parametrize("ports", ["COL SHR SHS MIDDLE VR VS VDD VSS", "COL SHR SHS VR VDD VSS"])
 def test_hold_deck_fails_on_a_port_it_cannot_place(tmp_path, ports):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(f".subckt cds {ports}\n.ends cds\n")
