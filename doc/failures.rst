@@ -414,3 +414,38 @@ Open reset hold nodes in the gate order and pedestal benches
    level shifter output starts as its input sets it. The pedestal bench still failed at 1.1 V
    and tt and now runs at 1e-14, which moved no pedestal by more than 0.001 mV. The gate order
    bench's shifts moved by at most 0.001 mV.
+
+Hold-side pMOS narrowed in a split gate
+   Splitting each gate's pMOS half into a wide column-side device and a hold-side device,
+   with the middle node pulled to VSS while the gate holds, removed the column's part of the
+   leakage. The rest followed the hold-side width at about 38 uV per um over 45 us at ff_hot,
+   -1610, -534 and -364 uV for 40, 12 and 8 um (schematic, ``signoff sim signoff/buntia.toml
+   hold --corner ff_hot --schematic``), so the 230 uV row needed about 4 um. The pMOS path
+   also carries the nMOS half's charge to the column in the 3 ns before it opens, and at 4 um
+   its time constant at ff_hot's dark level is 6.4 ns. The split gate was dropped.
+
+Hold-side pMOS in a lowered well
+   With the hold-side pMOS in a well of its own at about 2.7 V, and its gate turned off at the
+   same level, the change over 45 us at ff_hot fell to -109, -143, -214 and -356 uV for 12,
+   16, 24 and 40 um (schematic). Three faults followed. The column-side device's gate, rising
+   with the hold-side's, lifted the middle node above the lowered gate, and its charge reached
+   VS, up to 250 mV of pedestal at tt. The inverter that drives the hold-side gate dipped the
+   well's rail by 130 to 200 mV, which came back onto VS through the junctions. With the rails
+   apart and the column side opened later, the pedestal still bowed, its slope falling from 1.9
+   to 0.3 mV per 0.1 V between 1.5 and 2.3 V at tt (``signoff sim signoff/buntia.toml pedestal
+   --schematic``), because the body effect changes fastest as the column nears the well's
+   level. A lower well holds better and bends more, so the lowered well was dropped for the
+   bootstrapped gate.
+
+Bootstrapped gate's operating point at ss_cold
+   With the bootstrapped gates, the pedestal bench's operating point went to NaN at ss_cold,
+   through Newton, gmin and source stepping and the transient fallback. The bootstrap cell
+   alone converged, and so did the bench without its boosted well, its capacitor or its
+   connect node. Nodesets on each bootstrap node at the level that the open gate holds, beside
+   those on each latch, let every level converge directly.
+
+Lag read to a microvolt
+   The lag bench first found each column level's crossing and read VS there, and every lag
+   came out as a whole microvolt, since meas returns a node's level to seven digits. It now
+   reads the difference of the column and VS at the crossing, whose ten microvolts keep their
+   seven digits.

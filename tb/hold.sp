@@ -49,7 +49,7 @@ XCHANNEL pd col vr vs iref rst sel shr shs vddl vdd 0 channel
 * corners, which left the decoupled bias lines settling into the frame and each level shifter's
 * latch to chance, and at 3.45 V and -20 C not at all. Each latch is set as its input holds it
 * before the first edge, and the reference, bias lines, column and integrating nodes near their
-* levels.
+* levels, and each bootstrap node as the open gates hold it.
 .nodeset v(xchannel.xshift_reset.nodea)=0 v(xchannel.xshift_reset.nodeb)={vdd}
 .nodeset v(xchannel.xshift_select.nodea)={vdd} v(xchannel.xshift_select.nodeb)=0
 .nodeset v(xchannel.xshift_reset_sample.nodea)={vdd} v(xchannel.xshift_reset_sample.nodeb)=0
@@ -60,6 +60,10 @@ XCHANNEL pd col vr vs iref rst sel shr shs vddl vdd 0 channel
 .nodeset v(xchannel.vbcol)={vdd-0.7} v(xchannel.vccol)={vdd-0.85} v(col)={vdd} v(xchannel.xcolsrc.middle)={vdd}
 .nodeset v(pd)=0.7 v(xchannel.xpixel.out)=0.7 v(xchannel.xpixel.middle)=0.7
 .nodeset v(pd_next)=0.7 v(xpixel_next.out)=0.7 v(xpixel_next.middle)=0.7
+.nodeset v(xchannel.xcds.signal_gate)=0 v(xchannel.xcds.signal_boost_top)={vdd} v(xchannel.xcds.signal_boost_bottom)=0
++ v(xchannel.xcds.signal_connect)={vdd} v(xchannel.xcds.signal_clock_bar)={vdd} v(xchannel.xcds.signal_pull)=0
+.nodeset v(xchannel.xcds.reset_gate)=0 v(xchannel.xcds.reset_boost_top)={vdd} v(xchannel.xcds.reset_boost_bottom)=0
++ v(xchannel.xcds.reset_connect)={vdd} v(xchannel.xcds.reset_clock_bar)={vdd} v(xchannel.xcds.reset_pull)=0
 .csparam supply={vdd}
 
 VRST rst_drive 0 PWL(0 {vddl} {release} {vddl} {release+edge} 0 {frame_end} 0 {frame_end+edge} {vddl})
