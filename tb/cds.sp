@@ -8,7 +8,7 @@ VSS vss 0 0
 VCOLA col_source_a vss {vdd/2}
 RCOLA col_source_a col_a 50k
 RGATEA1 vss shr_a 1k
-RGATEA3 vss shs_a 1k
+RGATEA2 vss shs_a 1k
 VPROBER probe_r vss dc {vdd/2} ac 1
 VPROBES probe_s vss dc {vdd/2} ac 1
 XCAP col_a shr_a shs_a probe_r probe_s vdd vss cds
