@@ -6,11 +6,11 @@ BUNTIA is a capacitive trans-impedance amplifier (CTIA) pixel-and-column readout
             VDD 3.3 V                                           VDD
   PD --+--[ctia]--+-- pixel out --[SF pMOS, bulk=source]-- COL --[colsrc 2 uA]
        |          |                       | drain             |
-       +-[21f]-m-[21f]-+               [SEL nMOS]             +--[TG]--CR 0.56 pF  (VR)
-       +-[RST sw, m sw]-+                 VSS                 +--[TG]--CS 0.56 pF  (VS)
+       +-[21f]-m-[21f]-+               [SEL nMOS]             +--[boot nMOS]--CR 0.56 pF  (VR)
+       +-[RST sw, m sw]-+                 VSS                 +--[boot nMOS]--CS 0.56 pF  (VS)
                                                               +-- 1 pF column line (bench)
   IREF 1 uA -[bias]- VBP VCP VCN VBCOL VCCOL (MIM-decoupled)
-  sequencer (1.2 V) - RST SEL SHR SHS -[sg13g2_buf_1, lshift x4]- 3.3 V gates, complements and late edges
+  sequencer (1.2 V) - RST SEL SHR SHS -[sg13g2_buf_1, lshift x4]- 3.3 V gates and complements
 ```
 
 ## Blocks
@@ -20,17 +20,17 @@ BUNTIA is a capacitive trans-impedance amplifier (CTIA) pixel-and-column readout
 | ctia | cells/ctia.sp | telescopic cascode, nMOS input 5/0.9 in moderate inversion, 1.5 uA, 0.49 pF MIM output load |
 | pixel | cells/pixel.sp, layout/pixel.py | ctia, two 21.1 fF cap_cmim in series as Cf, reset nMOS with a late-driven 0.32 um dummy, a reset switch on the middle node of Cf, pMOS follower in its own well, row select in the follower's drain; drawn |
 | colsrc | cells/colsrc.sp, layout/colsrc.py | cascoded pMOS column source, 2.0 uA, source and cascode interdigitated in one diffusion; drawn |
-| cds | cells/cds.sp, layout/cds.py | two hv transmission gates with late-driven dummies of 0.375 of the nMOS and 0.25 of the pMOS switch, onto two 0.56 pF cap_cmim side by side; drawn |
+| cds | cells/cds.sp, layout/cds.py | two bootstrapped 2.5/0.45 hv nMOS sampling switches, each with a 0.3 pF cap_cmim that holds its gate at the column level plus about 0.85 VDD while it is closed, onto two 0.56 pF cap_cmim side by side; drawn |
 | bias | cells/bias.sp, layout/bias.py | cascoded mirrors from the 1 uA reference in one row with end dummies, VCN from a replica that sets the input device's Vds, 2.4 pF MIM on VBP and VBCOL; drawn |
-| lshift | cells/lshift.sp, layout/lshift.py | cross-coupled hv level shifter, both outputs from one latch node, OUTB about 3 ns after OUT through a delay stage, OUT_LATE for the pMOS dummies; drawn |
-| dummy_drive | cells/dummy_drive.sp, layout/dummy_drive.py | two hv inverters that turn a dummy on 1.3 to 1.6 ns after their input; drawn |
-| channel | cells/channel.sp | connections only: pixel, colsrc, cds, bias, four level shifters with their kit buffer and inverter cells, five dummy drives, and estimated loads on the wires between blocks |
+| lshift | cells/lshift.sp, layout/lshift.py | cross-coupled hv level shifter, both outputs from one latch node, OUTB about 3 ns after OUT through a delay stage; drawn |
+| dummy_drive | cells/dummy_drive.sp, layout/dummy_drive.py | two hv inverters that turn the pixel's reset dummy on 1.3 to 1.6 ns after their input; drawn |
+| channel | cells/channel.sp | connections only: pixel, colsrc, cds, bias, four level shifters with their kit buffer and inverter cells, one dummy drive, and estimated loads on the wires between blocks |
 | sequencer | rtl/sequencer.sv, flow/ | reset, integration and the two samples, 50 MHz, t_int latched when start is accepted, RST held high between frames; through the kit's OpenROAD flow on sg13g2_stdcell by flow/run.py |
 | model | model/channel.sv | real-number SystemVerilog model of the channel, with curves that the model bench takes from block runs at each corner |
 
 The frame timing is given in clocks of 20 ns from the accepted start: the sampling gates close at 0.4 us, RST is released at 1.4 us, SHR opens at 2.4 us, SHS opens t_int clocks later and SEL falls 0.5 us after that, as RST rises again. In reset and between frames RST is high and SEL low, so PD stays at the amplifier's virtual ground. Start is ignored while busy, and t_int may change at any other time.
 
-Each level shifter opens the nMOS half of a sampling gate about 3 ns before the pMOS half and turns the dummies on after both. The nMOS half's charge then shares out to the hold capacitor and the column through the pMOS half that is still on, in the ratio of their capacitances at any column level and corner, and each nMOS dummy is that share (0.375) of its switch, so it takes back exactly what the hold node got. The middle node of Cf has no DC path, so it is reset with the amplifier.
+Each sample is taken by one nMOS whose gate a bootstrap capacitor, charged to VDD while the gate holds, lifts to the column level plus about 0.85 VDD while it is closed. Its on-resistance and channel charge then do not follow the column, so its pedestal is nearly the same at every level and cancels between the two samples, and each hold node touches only n+ in the substrate, which leaks about 0.1 pA at 85 C where the 40 um pMOS half of the former transmission gate leaked 15 to 77 pA from its n-well. The middle node of Cf has no DC path, so it is reset with the amplifier.
 
 ## Layout
 
