@@ -10,15 +10,17 @@
 * It copies the signal gate so that the two pedestals cancel in the dark frame.
 XMRESET_CLOCK_BAR_P RESET_CLOCK_BAR SHR VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 m=1
 XMRESET_CLOCK_BAR_N RESET_CLOCK_BAR SHR VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
-* 5 um keeps the lag near 20 uV at every level. Its channel charge dips the column when the
-* reset sample is taken, and at 10 um the column fell 38 mV there at ff_hot and had not
-* recovered when the shortest exposures were sampled.
-XMRESET_SWITCH COL RESET_GATE VR VSS sg13_hv_nmos w=2.5u l=0.45u ng=2 m=1
-* 14 um square, 0.3 pF against about 40 fF on the gate node
+* The sweep at ff_hot read 0.155 and 0.132 % with 5 and 2.5 um switches against 0.076 % at
+* 10 um, though the narrower switches dip the column less at the reset sample.
+XMRESET_SWITCH COL RESET_GATE VR VSS sg13_hv_nmos w=10u l=0.45u ng=2 m=1
+* 14 um square, 0.3 pF against about 50 fF on the gate node
 XCRESET_BOOST RESET_BOOST_TOP RESET_BOOST_BOTTOM cap_cmim w=14u l=14u
 * Both pMOS sit in one well tied to the boosted node, which rises to the column level plus VDD.
 XMRESET_CHARGE VDD RESET_GATE RESET_BOOST_TOP RESET_BOOST_TOP sg13_hv_pmos w=2u l=0.4u ng=1 m=1
 XMRESET_CONNECT RESET_GATE RESET_CONNECT RESET_BOOST_TOP RESET_BOOST_TOP sg13_hv_pmos w=4u l=0.4u ng=1 m=1
+* 1 um long, since it still conducts from the column while the discharge device pulls the bottom
+* plate down at the sample. At 1/0.45 the column dipped 10 mV more at the reset sample at ff_hot
+* than at 0.3/0.45, which the drawn row of devices does not fit.
 XMRESET_INPUT COL RESET_GATE RESET_BOOST_BOTTOM VSS sg13_hv_nmos w=1u l=1u ng=1 m=1
 * The clock starts the connect node down, and the boosted gate carries it up to the column level,
 * which an nMOS on VDD alone would not pass near the top of the span.
@@ -35,7 +37,7 @@ XCR VR VSS cap_cmim w=19.3u l=19.3u
 * signal sample gate
 XMSIGNAL_CLOCK_BAR_P SIGNAL_CLOCK_BAR SHS VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 m=1
 XMSIGNAL_CLOCK_BAR_N SIGNAL_CLOCK_BAR SHS VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
-XMSIGNAL_SWITCH COL SIGNAL_GATE VS VSS sg13_hv_nmos w=2.5u l=0.45u ng=2 m=1
+XMSIGNAL_SWITCH COL SIGNAL_GATE VS VSS sg13_hv_nmos w=10u l=0.45u ng=2 m=1
 XCSIGNAL_BOOST SIGNAL_BOOST_TOP SIGNAL_BOOST_BOTTOM cap_cmim w=14u l=14u
 XMSIGNAL_CHARGE VDD SIGNAL_GATE SIGNAL_BOOST_TOP SIGNAL_BOOST_TOP sg13_hv_pmos w=2u l=0.4u ng=1 m=1
 XMSIGNAL_CONNECT SIGNAL_GATE SIGNAL_CONNECT SIGNAL_BOOST_TOP SIGNAL_BOOST_TOP sg13_hv_pmos w=4u l=0.4u ng=1 m=1

@@ -258,9 +258,9 @@ between frames RST is high and SEL low, so PD sits at the amplifier's virtual gr
 photocharge drains through the reset switch, and a frame after a long idle reads like one back
 to back. SHR and SHS stay low between frames, so VR and VS hold for a conversion.
 
-Each sampling gate opens its nMOS half first. Its level shifter opens the pMOS half about 3 ns
-later and turns both dummies on after that, so the nMOS half's charge shares out through the
-pMOS half by capacitance alone at every column level. The diagram below
+Each sample is taken by one bootstrapped nMOS, whose gate sits at the column level plus about
+0.85 VDD while SHR or SHS is high and falls to VSS within a nanosecond of its falling edge. The
+diagram below
 comes from an Icarus simulation of the sequencer at t_int of 50 clocks, whose edges the plotting
 script compares with this table.
 

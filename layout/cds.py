@@ -2,7 +2,7 @@ import pya
 
 # device sizes, as in the schematic: PCell, width, length, fingers
 devices = {
-    "switch": ("nmosHV", 2.5, 0.45, 2),
+    "switch": ("nmosHV", 10.0, 0.45, 2),
     "release_upper": ("nmosHV", 4.0, 0.6, 1),
     "release_lower": ("nmosHV", 4.0, 0.45, 1),
     "discharge": ("nmosHV", 2.0, 0.45, 1),

@@ -20,7 +20,7 @@ BUNTIA is a capacitive trans-impedance amplifier (CTIA) pixel-and-column readout
 | ctia | cells/ctia.sp | telescopic cascode, nMOS input 5/0.9 in moderate inversion, 1.5 uA, 0.49 pF MIM output load |
 | pixel | cells/pixel.sp, layout/pixel.py | ctia, two 21.1 fF cap_cmim in series as Cf, reset nMOS with a late-driven 0.32 um dummy, a reset switch on the middle node of Cf, pMOS follower in its own well, row select in the follower's drain; drawn |
 | colsrc | cells/colsrc.sp, layout/colsrc.py | cascoded pMOS column source, 2.0 uA, source and cascode interdigitated in one diffusion; drawn |
-| cds | cells/cds.sp, layout/cds.py | two bootstrapped 2.5/0.45 hv nMOS sampling switches, each with a 0.3 pF cap_cmim that holds its gate at the column level plus about 0.85 VDD while it is closed, onto two 0.56 pF cap_cmim side by side; drawn |
+| cds | cells/cds.sp, layout/cds.py | two bootstrapped 10/0.45 hv nMOS sampling switches, each with a 0.3 pF cap_cmim that holds its gate at the column level plus about 0.85 VDD while it is closed, onto two 0.56 pF cap_cmim side by side; drawn |
 | bias | cells/bias.sp, layout/bias.py | cascoded mirrors from the 1 uA reference in one row with end dummies, VCN from a replica that sets the input device's Vds, 2.4 pF MIM on VBP and VBCOL; drawn |
 | lshift | cells/lshift.sp, layout/lshift.py | cross-coupled hv level shifter, both outputs from one latch node, OUTB about 3 ns after OUT through a delay stage; drawn |
 | dummy_drive | cells/dummy_drive.sp, layout/dummy_drive.py | two hv inverters that turn the pixel's reset dummy on 1.3 to 1.6 ns after their input; drawn |
