@@ -66,88 +66,40 @@ span over a corner's column range (``make pedestal-curves``), which is what the 
 Ramp lag of the signal gate
 ---------------------------
 
-The level shifter opens the signal gate's nMOS half about 3 ns before its pMOS half, so the
-held sample keeps the pMOS half's lag behind the column, its on-resistance times the hold
-capacitance times the column's slope. The lag bench (``signoff sim signoff/buntia.toml lag
---corner C``) takes that lag at a slope of 0.1 V/us from an AC run at 1 MHz, with the nMOS half
-open, the pMOS half closed and both dummies on as they are while the sample is held. It does so
-at both ends of each corner's span, from its dark level to 0.8 V above it, and at 18 levels from
-41 to 755 mV above dark, where the sweep places its fitted exposures. The column's move less the
-lag is fitted against the move as EMVA 1288 fits the sweep. CDS removes a constant lag and the
-fit's gain takes up a linear one, so the row lag_residual holds what is left, given in
-microvolts at 56 mV, to the 12 uV of the signal gate's line above.
+The signal sample is taken while the column climbs, so VS lags the column by the switch's
+on-resistance times the hold capacitance times the column's slope. The lag bench
+(``signoff sim signoff/buntia.toml lag --corner C``) closes the signal gate of a copy of the CDS
+block through its own level shifter, drives that copy's column up at 0.1 V/us through 50 kohm
+onto 1 pF, and reads the difference of the column and VS where the column crosses each level.
+It does so at both ends of each corner's span, from its dark level to 0.8 V above it, and at 18
+levels from 41 to 755 mV above dark, where the sweep places its fitted exposures. The column's
+move less the lag is fitted against the move as EMVA 1288 fits the sweep. CDS removes a constant
+lag and the fit's gain takes up a linear one, so the row lag_residual holds what is left, given
+in microvolts at 56 mV, to the 12 uV of the signal gate's line above.
 
-The row it replaces took the spread of the lag with both halves closed from 1.1 to 2.8 V, a
-range wider than any corner's span, and counted the constant and linear parts. The table gives
-its figure from run A of the README, which ``signoff sim signoff/buntia.toml cds --corner C``
-gave again before the cds bench lost its lag sweep. Every figure comes from every block
-extracted.
+The bootstrapped switch's on-resistance does not follow the column, and its lag is nearly
+straight. The former transmission gate kept the lag of its pMOS half, which opened 3 ns after
+the nMOS half, and at the fast and hot corners its dark level of 1.24 V left that half little
+gate drive. Its residual was taken from an AC run at 1 MHz with the nMOS half open, every block
+extracted. The row before that took the spread of the lag with both halves closed from 1.1 to
+2.8 V, a range wider than any corner's span, and counted the constant and linear parts. Its
+figure is that of run A of the README before the gates were rebuilt.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Dark level
-     - Lag at dark and 0.8 V above
-     - Residual at 56 mV
-     - Old spread, 1.1 to 2.8 V
-   * - tt
-     - 1.449 V
-     - 70.5 and 13.6 uV
-     - 2.78 uV
-     - 5.50 uV
-   * - ss_cold
-     - 1.624 V
-     - 43.1 and 13.8 uV
-     - 1.14 uV
-     - 6.35 uV
-   * - ff_hot
-     - 1.244 V
-     - 207.0 and 14.9 uV
-     - 12.51 uV
-     - 5.22 uV
-   * - ss, bcs, 3.15 V, -20 C
-     - 1.626 V
-     - 36.1 and 11.6 uV
-     - 0.95 uV
-     - not run
-   * - ff, wcs, 3.45 V, 85 C
-     - 1.240 V
-     - 259.0 and 17.8 uV
-     - 15.82 uV
-     - not run
-   * - ss, wcs, 3.15 V, 85 C
-     - 1.444 V
-     - 91.0 and 18.4 uV
-     - 3.64 uV
-     - not run
-   * - ff, bcs, 3.15 V, 85 C
-     - 1.241 V
-     - 114.5 and 13.7 uV
-     - 5.82 uV
-     - not run
-   * - ss, wcs, 3.45 V, -20 C
-     - 1.624 V
-     - 56.5 and 14.7 uV
-     - 1.86 uV
-     - not run
+     - Residual, bootstrapped gate
+     - Residual, former pMOS half
+     - Former spread, 1.1 to 2.8 V
+LAG_ROWS
 
-The crossings come from ``signoff sim signoff/crossings.toml lag --corner C``. The dark level is
-the column at the reset sample, 1 us after the release, in a dark frame of the bench's own pixel,
-bias, column source and CDS block. The release moves the column by 14 to 23 mV from its level
-in reset at the operating point, 1.431 V at tt and 1.221 V at ff_hot, so the span starts at the
-reset sample. The frame bench's column_reset_V reads 1.520 V at tt and 1.320 V at ff_hot (run A),
-71 and 76 mV above the dark level, because the frame's 1 nA integrates from the release to the
-reset sample. The lag bench's deck run once with 1 nA on its photodiode reads 1.5204 and
-1.3205 V there.
-
-At ff_hot and fast with wcs capacitors the dark level lies at 1.24 V, where the pMOS half has
-the least gate drive. Its lag there is 207 and 259 uV and bends most at the low end of the fit
-range, where EMVA 1288 weighs each microvolt most, so the residual misses the 12 uV line. With
-both dummies off, as they are in the 1.3 to 1.6 ns before they turn on, the two read 12.2 and
-15.5 uV. Levels every 50 mV from 50 to 750 mV, which leave the lowest 10 mV of the fit range
-out, read 9.6 and 12.1 uV. Over the span above the reset sample of a 1 nA frame, where the
-sweep's fitted points lie, the two read 4.9 and 7.1 uV. Both rows stay open in signoff/pending.
+The dark level is the column at the reset sample, 1 us after the release, in a dark frame of the
+bench's own pixel, bias, column source and CDS block. The release moves the column by 14 to 23 mV
+from its level in reset at the operating point, so the span starts at the reset sample. The
+frame bench's column_reset_V lies 71 to 76 mV higher, because the frame's 1 nA integrates from
+the release to the reset sample.
 
 Sweeps at the crossings
 -----------------------
@@ -394,19 +346,21 @@ VR and VS must hold from the signal sample through a conversion of 45 us while t
 moves the column from its reset level to the top of its range and the column parks at VDD
 with no row selected. The budget is one code of the planned converter (230 uV) at every corner
 and a fifth of it (50 uV) at tt, on the change of VS - VR (``signoff sim signoff/buntia.toml
-hold``). Each hold node leaks through the pMOS half of its gate, whose gate sits at VDD while it
-is open. At 85 C the kit's model gives that device gate-induced drain leakage from its n-well,
-proportional to its width and falling with the hold level (52 pA at 1.1 V, 10 pA at 2.0 V,
-4.6 pA at 2.8 V for 40 um), and subthreshold current of about 0.5 nA from a column at VDD.
-VR sits at the reset level and VS above it, so the two nodes leak apart. At 27 C both currents
-are under 3 pA.
+hold``). Each hold node now touches only the n+ drain of its bootstrapped switch, whose gate
+sits at VSS while it holds. At 85 C and ff the kit's model gives a 10 um hv nMOS there 0.05 pA
+at 1.0 V and 0.12 pA at 2.6 V. The transmission gates before it put the p+ drain of a 40/0.4
+pMOS on each hold node, in an n-well at VDD with its gate at VDD, and that device leaked 77 pA
+at 1.2 V and 15 pA at 2.0 V, mostly gate-induced, and about 0.6 nA from a column at VDD. VR
+sits at the reset level and VS above it, so the two nodes leaked apart by 2.9 mV in 45 us at
+ff_hot.
 
 Recorded attempts on the hold
 -----------------------------
 
-Each attempt was run on the hold bench with the CDS block, level shifters, bias and dummy
+Attempts 1 to 3 were run on the hold bench with the CDS block, level shifters, bias and dummy
 drives as schematic, ``signoff sim signoff/buntia.toml hold --corner C --schematic``, on a copy
-of the tree with the change.
+of the tree with the change, and so were attempts 4 and 5. Attempt 6 is the drawn block, every
+block extracted, in run A of the README and at the crossings in run B.
 
 .. list-table::
    :header-rows: 1
@@ -420,7 +374,7 @@ of the tree with the change.
      - the transmission gates as drawn
      - -11.5 uV
      - -3842 uV
-     - yes
+     - no
    * - 2
      - pMOS half split into two 40/0.4 devices in series, the middle node pulled to VSS by a
        0.5/0.45 nMOS on the nMOS dummy's drive
@@ -432,16 +386,30 @@ of the tree with the change.
      - -1.1 uV
      - -1446 uV
      - no, the gate-induced leakage of the hold-side device is unchanged
+   * - 4
+     - as 3 with the hold-side device narrowed to 12 and 8 um
+     - not run
+     - -534 and -364 uV
+     - no, the nMOS half's charge no longer shares out in the 3 ns gap (Design failures)
+   * - 5
+     - as 3 with a 16 um hold-side device in a well at about 2.7 V, its gate turned off at that
+       level
+     - not run
+     - -143 uV
+     - no, the pedestal bows as the column nears the well's level (Design failures)
+   * - 6
+     - one bootstrapped 10/0.45 nMOS for each sample, no pMOS on the hold nodes
+     - HOLD_TT
+     - HOLD_FF
+     - yes
 
-The split gate removes the column's part, so the change no longer depends on what the column
-does, and leaves the gate-induced leakage, which no series device reaches. That leakage scales
-with the hold-side pMOS width over the hold capacitance, while the ramp lag spread scales with
-the capacitance over the width, so their product is fixed for a transmission gate at this
-temperature. With the lag's spread from 1.1 to 2.8 V that the lag row then held, it was about
-35 uV/us times 5.5 uV against the 5 uV/us times 12 uV that both budgets allow. The lag's
-residual that the row now holds scales with the capacitance over the width in the same way. The
-every-corner hold row stays open with the drawn gates' figure, and the model carries each
-node's drift.
+The split gate of attempts 2 to 4 removes the column's part of the leakage and leaves the
+gate-induced part, which follows the hold-side width. Narrowing that device also slows the path
+through which the nMOS half's charge shares out before the pMOS half opens, so the width that
+holds is too narrow for the gate's linearity. Attempt 5 lowers the leakage per micrometre
+instead, and the body effect of a well near the column's level then bends the pedestal. The
+bootstrapped gate of attempt 6 takes the sample through one nMOS whose gate-source voltage does
+not follow the column, so neither the hold nor the pedestal depends on a pMOS. HOLD_CROSSINGS
 
 Deviation of each point at tt
 -----------------------------

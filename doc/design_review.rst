@@ -308,15 +308,15 @@ this table yet.
      - The lag row took the spread of the signal gate's lag from 1.1 to 2.8 V with both halves
        closed, a range wider than any corner's span. It counted the constant part, which CDS
        removes, and the linear part, which the fit's gain takes up, and not the pMOS half alone
-       that the sample keeps.
+       that the sample kept.
      - medium
-     - The lag bench takes the lag with the nMOS half open over each corner's span above its
-       dark reset sample, and its rows hold the residual from an EMVA 1288 line at 56 mV to the
-       budget's 12 uV. They miss at ff_hot and fast with wcs capacitors, which stand open
-       (Error budget, Ramp lag of the signal gate).
-     - rows lag_residual and lag_residual_crossed, 2.78, 1.14 and 12.51 uV at tt, ss_cold and
-       ff_hot, extracted (``signoff sim signoff/buntia.toml lag --corner C``), and the lag
-       tests in pytest
+     - The lag bench closes the signal gate of a copy of the CDS block, ramps its column at
+       0.1 V/us over each corner's span above its dark reset sample, and reads the lag where the
+       column crosses each level. Its rows hold the residual from an EMVA 1288 line, at 56 mV,
+       to the budget's 12 uV. The former gate's pMOS half missed at ff_hot, 12.5 uV, and fast
+       with wcs capacitors, 15.8 uV. The bootstrapped gate of E6 removes that at its cause.
+     - rows lag_residual and lag_residual_crossed, under 0.001 uV at every corner and crossing,
+       extracted (runs A and B of the README), and the lag tests in pytest
    * - E4
      - The tighter-tolerance sweep tightened only the .options line and kept xtrtol at 7, and it
        computed its own exposures, so a target that moved ended the comparison instead of
@@ -329,6 +329,17 @@ this table yet.
      - make sweep-tight (run F of the README), every bound met, with every fitted point within
        1.7 uV at tt and 2.4 uV at ff_hot of both reruns, the nonlinearity within 0.0002 % and
        the conversion gain within 0.0001 uV/e- (Simulation cost)
+   * - E6
+     - VS - VR changed by -2.9 mV in 45 us at ff_hot and by -2.65 and -1.98 mV at the 85 C
+       crossings against 230 uV, from the gate-induced leakage of each gate's 40/0.4 pMOS half
+       in its n-well at VDD and the subthreshold current from a column at VDD. The hold bench's
+       operating point did not converge at slow, 3.45 V and -20 C.
+     - serious
+     - Each sample is taken by one bootstrapped nMOS, so each hold node touches only n+ in the
+       substrate. The split gates with a narrow or lowered hold-side pMOS that were tried first
+       are recorded in Error budget and Design failures.
+     - rows hold_typ, hold_all and hold_crossed, 0.3, 0.0 and 0.0 uV at tt, ss_cold and ff_hot
+       and -0.1 to 0.3 uV at the five crossings, extracted (runs A and B of the README)
    * - E7
      - CI took 53 to 57 minutes and 369 to 396 core-minutes on 8 cores, so a 2-core machine
        would need more than three hours against CI's two.
@@ -347,12 +358,11 @@ this table yet.
        level shifter's latch to chance, and in the hold bench it left the decoupled bias lines
        settling into the frame.
      - medium
-     - Each bench sets its latches as their inputs hold them, the hold bench also its bias lines
-       and integrating nodes, and the gate order bench holds its open reset hold nodes for the
-       operating point. Each stops unless every level shifter output starts as its input sets
-       it. The pedestal bench, whose fallback the scan of the other benches found, takes the
-       same fix and a current tolerance of 1e-14 (Design failures).
-     - hold bench at the three corners and five crossings, gate order bench at the three corners
-       and pedestal bench at five, none with the fallback in its log (``signoff sim``, extracted);
-       the hold reads 23.8 uV at ss_cold and -6.5 uV at slow, 3.45 V and -20 C. The frame,
-       idle, settle, reset and level shifter benches showed no fallback at tt
+     - Each bench sets its latches as their inputs hold them, and the hold bench also its bias
+       lines and integrating nodes. The open hold nodes are held for the operating point, and
+       every bootstrap node of the CDS block is set as the open gate holds it. The hold,
+       pedestal, lag and settle benches stop unless every level shifter output starts as its
+       input sets it. The settle bench and the model bench's hold cells, whose fallback came
+       with the bootstrapped gates, take the same fix (Design failures). The gate order bench
+       went with the transmission gates.
+     - every transient bench of runs A and B of the README, none with the fallback in its log

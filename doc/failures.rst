@@ -449,3 +449,25 @@ Lag read to a microvolt
    came out as a whole microvolt, since meas returns a node's level to seven digits. It now
    reads the difference of the column and VS at the crossing, whose ten microvolts keep their
    seven digits.
+
+Closed bootstrapped gates at the operating point
+   The settle bench held both sampling gates closed from the start, so that no node floated at
+   its operating point. A closed bootstrapped gate's boosted node has no DC level, and at ss_cold
+   and slow with bcs capacitors and cold two of its five runs failed through the transient
+   fallback. Its gates now close at 0.3 us, the open hold nodes are held for the operating point,
+   and the bootstrap nodes and sampling latches are set as the open gates hold them.
+
+Model bench's hold cells at a current tolerance of 1e-16
+   The model bench's hold deck places 147 copies of the CDS block side by side. With the
+   bootstrapped gates its operating point fell back to a transient one at tt and had not
+   converged at ss_cold after nine minutes. One copy alone converged at 1e-14, the deck at 1e-13,
+   and the hold nodes' leakage of about 0.1 pA at 85 C is resolved there.
+
+Noise bench counting the bootstrap capacitors
+   The noise bench took every cap_cmim of the CDS cell for a sampling capacitor and stopped on
+   finding four. It now takes the capacitors whose top plate is VR or VS.
+
+Lag copy's column crossing the dark level at the gate's closing
+   Fast with wcs capacitors, the lag copy's column, 0.1 V below the 1.24 V dark level, jumped
+   above it when the signal gate closed onto its hold node at 1.5 V, and the bench read that
+   crossing. It now looks for each crossing from 2.5 us on, once the ramp has started.

@@ -126,8 +126,8 @@ frames as the sequencer holds it, and the curves come from its second frame.
      - column before the first frame, SEL low
    * - reset_drift, signal_drift
      - D, the current that a source at each hold node takes from the CDS cell at its
-       operating point, over the node's capacitance at 1 MHz, with both gates open, the late
-       dummies on and the column driven, at node levels of 1.1 to 3.1 V in steps of 0.1 V and
+       operating point, over the node's capacitance at 1 MHz, with both gates open and the
+       column driven, at node levels of 1.1 to 3.1 V in steps of 0.1 V and
        column levels of 1.1 to 3.1 V in steps of 0.4 V and VDD
 
 The pedestals are read against the column at the digital edge of the gate in a run that tracks

@@ -153,7 +153,7 @@ while index < points
   let target = start + moves[index]
   let crossing = -1
   let held = -100
-  meas tran crossing when v(lag_column)=$&target rise=1
+  meas tran crossing when v(lag_column)=$&target rise=1 td=2.5u
   if crossing < 2.5e-6
     echo lag: the column ramp did not reach $&target V after the gate settled
     quit 1

@@ -23,12 +23,14 @@ CAPACITANCE_TOLERANCE = 0.01
 HOLD_TOLERANCE = 1e-3
 
 
-def cmim_instances(path):
-    """(w, l) of the cap_cmim instances in a cell file."""
+def cmim_instances(path, plate=None):
+    """(w, l) of the cap_cmim instances in a cell file, or of those whose top plate is that net."""
     found = []
     for line in path.read_text().splitlines():
         fields = line.split()
         if len(fields) < 4 or fields[3].lower() != "cap_cmim" or fields[0][0] not in "xX":
+            continue
+        if plate is not None and fields[1].upper() != plate.upper():
             continue
         size = dict(re.findall(r"(\w+)=(\S+)", line))
         if "w" not in size or "l" not in size:
@@ -38,10 +40,14 @@ def cmim_instances(path):
 
 
 def sampling_capacitor_sizes():
-    sampling = cmim_instances(ROOT / "cells" / "cds.sp")
-    if len(sampling) != 2:
-        raise BenchError(f"expected two sampling capacitors, found {len(sampling)}")
-    return {"reset_sample": sampling[0], "signal_sample": sampling[1]}
+    """The hold capacitors on VR and VS, beside the block's bootstrap capacitors."""
+    sizes = {}
+    for name, plate in (("reset_sample", "VR"), ("signal_sample", "VS")):
+        sampling = cmim_instances(ROOT / "cells" / "cds.sp", plate)
+        if len(sampling) != 1:
+            raise BenchError(f"expected one sampling capacitor on {plate}, found {len(sampling)}")
+        sizes[name] = sampling[0]
+    return sizes
 
 
 def hold_network(gain=HOLD_GAIN, crossover=HOLD_CROSSOVER, feedback=NOMINAL_FEEDBACK, resistor=HOLD_RESISTOR):

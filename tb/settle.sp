@@ -42,19 +42,35 @@ CCOLUMN col 0 1p
 XCHANNEL pd col vr vs iref rst sel shr shs vddl vdd 0 channel
 
 * control lines
-* Select and both sampling gates are closed throughout, so both hold capacitors load the
-* column and no node floats at the operating point. Reset is released for the release
-* case and the step up, and asserted again for the step down.
+* Select is high throughout, and both sampling gates close at 0.3 us and stay closed, so both
+* hold capacitors load the column. They start open because each bootstrap capacitor takes its
+* charge while its gate is open, and a closed gate's boosted node has no DC level. Reset is
+* released for the release case and the step up, and asserted again for the step down.
 VRST rst_drive 0 PWL(0 {vddl} {release_time} {vddl} {release_time+3n} 0 {reset_time} 0 {reset_time+3n} {vddl})
 VSEL sel_drive 0 {vddl}
-VSHR shr_drive 0 {vddl}
-VSHS shs_drive 0 {vddl}
+VSHR shr_drive 0 PWL(0 0 0.3u 0 0.303u {vddl})
+VSHS shs_drive 0 PWL(0 0 0.3u 0 0.303u {vddl})
 RRST rst_drive rst 1k
 RSEL sel_drive sel 1k
 RSHR shr_drive shr 1k
 RSHS shs_drive shs 1k
 
-.save v(col) v(vr) v(vs) v(pd) v(xphotodiode.capacitance) v(xchannel.xpixel.out)
+* operating point
+* The hold nodes float with their gates open and are held at 1.5 V for the operating point,
+* and each sampling latch and bootstrap node is set as the open gates hold it. Without them
+* the operating point failed at the slow and cold corners.
+.ic v(vr)=1.5 v(vs)=1.5
+.nodeset v(xchannel.xshift_reset_sample.nodea)={vdd} v(xchannel.xshift_reset_sample.nodeb)=0
+.nodeset v(xchannel.xshift_signal_sample.nodea)={vdd} v(xchannel.xshift_signal_sample.nodeb)=0
+.nodeset v(xchannel.xcds.signal_gate)=0 v(xchannel.xcds.signal_boost_top)={vdd} v(xchannel.xcds.signal_boost_bottom)=0
++ v(xchannel.xcds.signal_connect)={vdd} v(xchannel.xcds.signal_clock_bar)={vdd} v(xchannel.xcds.signal_pull)=0
+.nodeset v(xchannel.xcds.reset_gate)=0 v(xchannel.xcds.reset_boost_top)={vdd} v(xchannel.xcds.reset_boost_bottom)=0
++ v(xchannel.xcds.reset_connect)={vdd} v(xchannel.xcds.reset_clock_bar)={vdd} v(xchannel.xcds.reset_pull)=0
+
+.save v(col) v(vr) v(vs) v(pd) v(xphotodiode.capacitance) v(xchannel.xpixel.out) v(vdd)
+.save v(xchannel.reset_gate) v(xchannel.reset_gate_bar) v(xchannel.select_gate) v(xchannel.select_gate_bar)
+.save v(xchannel.reset_sample_gate) v(xchannel.reset_sample_gate_bar)
+.save v(xchannel.signal_sample_gate) v(xchannel.signal_sample_gate_bar)
 
 .control
 let span = 0.8
@@ -96,6 +112,23 @@ tran 2n $&t_calibrate 0 20n
 if time[length(time)-1] < t_calibrate*0.999
   echo settle: the transient stopped early
   quit 1
+end
+* level shifters before the first edge, RST and SEL high and both sampling inputs low
+foreach node xchannel.reset_gate xchannel.select_gate xchannel.reset_sample_gate_bar xchannel.signal_sample_gate_bar
+  let output = -1
+  meas tran output find v($node) at=0.2u
+  if output < 0.9*v(vdd)[0]
+    echo settle: $node is not at VDD before the first edge
+    quit 1
+  end
+end
+foreach node xchannel.reset_gate_bar xchannel.select_gate_bar xchannel.reset_sample_gate xchannel.signal_sample_gate
+  let output = -100
+  meas tran output find v($node) at=0.2u
+  if output < -10 or output > 0.1*v(vdd)[0]
+    echo settle: $node is not at VSS before the first edge
+    quit 1
+  end
 end
 let photodiode_fF = 1e15*v(xphotodiode.capacitance)[0]
 echo "photodiode_fF = $&photodiode_fF"

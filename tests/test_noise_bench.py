@@ -4,7 +4,7 @@ import math
 import pytest
 
 from tb.bench import BenchError
-from tb.noise import device_totals, hold_network, read_spectra
+from tb.noise import cmim_instances, device_totals, hold_network, read_spectra
 
 
 def test_device_totals_keep_whole_devices():
@@ -69,3 +69,31 @@ def test_hold_network_known_answer(crossover):
 def test_bad_hold_network_fails(arguments):
     with pytest.raises(BenchError):
         hold_network(**arguments)
+
+
+CELL = """.subckt cds COL SHR SHS VR VS VDD VSS
+XCRESET_BOOST RESET_BOOST_TOP RESET_BOOST_BOTTOM cap_cmim w=14u l=14u
+XCR VR VSS cap_cmim w=19.3u l=19.1u
+XCSIGNAL_BOOST SIGNAL_BOOST_TOP SIGNAL_BOOST_BOTTOM cap_cmim w=14u l=14u
+XCS vs VSS cap_cmim w=18u l=19.3u
+.ends cds
+"""
+
+
+def test_hold_capacitors_are_found_by_their_top_plate(tmp_path):
+    path = tmp_path / "cds.sp"
+    path.write_text(CELL)
+    assert cmim_instances(path, "VR") == [("19.3u", "19.1u")]
+    assert cmim_instances(path, "VS") == [("18u", "19.3u")]
+    assert len(cmim_instances(path)) == 4
+
+
+@pytest.mark.parametrize("text", [CELL.replace("XCS vs", "XCS VSIGNAL"), CELL.replace(" l=19.1u", "")])
+def test_a_missing_or_unsized_hold_capacitor_is_not_taken(tmp_path, text):
+    path = tmp_path / "cds.sp"
+    path.write_text(text)
+    if " l=19.1u" not in text:
+        with pytest.raises(BenchError):
+            cmim_instances(path, "VR")
+    else:
+        assert cmim_instances(path, "VS") == []
