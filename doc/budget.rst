@@ -83,7 +83,8 @@ the nMOS half, and at the fast and hot corners its dark level of 1.24 V left tha
 gate drive. Its residual was taken from an AC run at 1 MHz with the nMOS half open, every block
 extracted. The row before that took the spread of the lag with both halves closed from 1.1 to
 2.8 V, a range wider than any corner's span, and counted the constant and linear parts. Its
-figure is that of run A of the README before the gates were rebuilt.
+figure is that of run A of the README before the gates were rebuilt. The bootstrapped gate's
+figures come from runs A and B of the README.
 
 .. list-table::
    :header-rows: 1
@@ -93,7 +94,46 @@ figure is that of run A of the README before the gates were rebuilt.
      - Residual, bootstrapped gate
      - Residual, former pMOS half
      - Former spread, 1.1 to 2.8 V
-LAG_ROWS
+   * - tt
+     - 1.449 V
+     - 0.0003 uV, 10.2 to 10.9 uV of lag
+     - 2.78 uV
+     - 5.50 uV
+   * - ss_cold
+     - 1.624 V
+     - 0.0006 uV, 10.4 to 11.2 uV of lag
+     - 1.14 uV
+     - 6.35 uV
+   * - ff_hot
+     - 1.244 V
+     - 0.0001 uV, 10.0 to 10.7 uV of lag
+     - 12.51 uV
+     - 5.22 uV
+   * - ss, bcs, 3.15 V, -20 C
+     - 1.626 V
+     - 0.0007 uV, 8.9 to 9.6 uV of lag
+     - 0.95 uV
+     - not run
+   * - ff, wcs, 3.45 V, 85 C
+     - 1.240 V
+     - 0.00003 uV, 11.9 to 12.6 uV of lag
+     - 15.82 uV
+     - not run
+   * - ss, wcs, 3.15 V, 85 C
+     - 1.444 V
+     - 0.0006 uV, 15.2 to 16.4 uV of lag
+     - 3.64 uV
+     - not run
+   * - ff, bcs, 3.15 V, 85 C
+     - 1.241 V
+     - 0.0003 uV, 10.9 to 11.7 uV of lag
+     - 5.82 uV
+     - not run
+   * - ss, wcs, 3.45 V, -20 C
+     - 1.624 V
+     - 0.0004 uV, 9.7 to 10.3 uV of lag
+     - 1.86 uV
+     - not run
 
 The dark level is the column at the reset sample, 1 us after the release, in a dark frame of the
 bench's own pixel, bias, column source and CDS block. The release moves the column by 14 to 23 mV
@@ -399,8 +439,8 @@ block extracted, in run A of the README and at the crossings in run B.
      - no, the pedestal bows as the column nears the well's level (Design failures)
    * - 6
      - one bootstrapped 10/0.45 nMOS for each sample, no pMOS on the hold nodes
-     - HOLD_TT
-     - HOLD_FF
+     - +0.3 uV
+     - 0.0 uV
      - yes
 
 The split gate of attempts 2 to 4 removes the column's part of the leakage and leaves the
@@ -409,7 +449,10 @@ through which the nMOS half's charge shares out before the pMOS half opens, so t
 holds is too narrow for the gate's linearity. Attempt 5 lowers the leakage per micrometre
 instead, and the body effect of a well near the column's level then bends the pedestal. The
 bootstrapped gate of attempt 6 takes the sample through one nMOS whose gate-source voltage does
-not follow the column, so neither the hold nor the pedestal depends on a pMOS. HOLD_CROSSINGS
+not follow the column, so neither the hold nor the pedestal depends on a pMOS. At the
+five crossings the change reads -0.1 to +0.3 uV, slow at 3.45 V and -20 C included, where
+the hold bench now converges. Both nodes move together by 0.8 to 1.6 mV in the 45 us while the
+next row moves the column, which VS - VR does not see.
 
 Deviation of each point at tt
 -----------------------------

@@ -60,11 +60,11 @@ RSHS shs_drive shs 1k
 * and each sampling latch and bootstrap node is set as the open gates hold it. Without them
 * the operating point failed at the slow and cold corners.
 .ic v(vr)=1.5 v(vs)=1.5
-.nodeset v(xchannel.xshift_reset_sample.nodea)={vdd} v(xchannel.xshift_reset_sample.nodeb)=0
-.nodeset v(xchannel.xshift_signal_sample.nodea)={vdd} v(xchannel.xshift_signal_sample.nodeb)=0
-.nodeset v(xchannel.xcds.signal_gate)=0 v(xchannel.xcds.signal_boost_top)={vdd} v(xchannel.xcds.signal_boost_bottom)=0
+.ic v(xchannel.xshift_reset_sample.nodea)={vdd} v(xchannel.xshift_reset_sample.nodeb)=0
+.ic v(xchannel.xshift_signal_sample.nodea)={vdd} v(xchannel.xshift_signal_sample.nodeb)=0
+.ic v(xchannel.xcds.signal_gate)=0 v(xchannel.xcds.signal_boost_top)={vdd} v(xchannel.xcds.signal_boost_bottom)=0
 + v(xchannel.xcds.signal_connect)={vdd} v(xchannel.xcds.signal_clock_bar)={vdd} v(xchannel.xcds.signal_pull)=0
-.nodeset v(xchannel.xcds.reset_gate)=0 v(xchannel.xcds.reset_boost_top)={vdd} v(xchannel.xcds.reset_boost_bottom)=0
+.ic v(xchannel.xcds.reset_gate)=0 v(xchannel.xcds.reset_boost_top)={vdd} v(xchannel.xcds.reset_boost_bottom)=0
 + v(xchannel.xcds.reset_connect)={vdd} v(xchannel.xcds.reset_clock_bar)={vdd} v(xchannel.xcds.reset_pull)=0
 
 .save v(col) v(vr) v(vs) v(pd) v(xphotodiode.capacitance) v(xchannel.xpixel.out) v(vdd)
@@ -94,15 +94,18 @@ alterparam pulse_current = $&pulse_nominal
 reset
 
 * reset level of the column and PD
-* Vectors belong to the plot of their analysis, so the levels are kept as variables.
-op
-let column_reset = v(col)
+* Vectors belong to the plot of their analysis, so the levels are kept as variables. They are
+* read 0.25 us into a transient, whose start holds the nodes that the initial conditions set,
+* since a bare operating point went to NaN at ss_cold with the bootstrapped gates.
+tran 1n 0.25u
+let column_reset = v(col)[length(v(col))-1]
 if column_reset < 0.5
   echo settle: no operating point in reset
   quit 1
 end
 set column_value = "$&column_reset"
-set photodiode_level = "$&v(pd)"
+let photodiode_end = v(pd)[length(v(pd))-1]
+set photodiode_level = "$&photodiode_end"
 echo "column_reset_V = $column_value"
 alterparam photodiode_bias = $photodiode_level
 reset
