@@ -460,8 +460,15 @@ Closed bootstrapped gates at the operating point
 Model bench's hold cells at a current tolerance of 1e-16
    The model bench's hold deck places 147 copies of the CDS block side by side. With the
    bootstrapped gates its operating point fell back to a transient one at tt and had not
-   converged at ss_cold after nine minutes. One copy alone converged at 1e-14, the deck at 1e-13,
-   and the hold nodes' leakage of about 0.1 pA at 85 C is resolved there.
+   converged at ss_cold after nine minutes. One copy alone converged at 1e-14, the deck at tt at
+   1e-13 and at ss_cold only at 1e-12, where each hold node's leakage of about 0.1 pA at 85 C is
+   read to within a picoampere.
+
+Loop and noise benches with closed bootstrapped gates
+   The loop and noise benches load the column with the CDS block, its gates closed. A closed
+   bootstrapped gate has no DC level of its own, and the loop bench's operating point at the top
+   of the span fell back to a transient one at tt with 30 fF. Its boosted node settles just below
+   VDD at DC, and nodesets there and on each bootstrap node now start the operating point.
 
 Noise bench counting the bootstrap capacitors
    The noise bench took every cap_cmim of the CDS cell for a sampling capacitor and stopped on

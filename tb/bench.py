@@ -81,11 +81,21 @@ def subcircuit_ports(text, name):
     return [word for word in headers[0][2:] if "=" not in word and word.lower() != "params:"]
 
 
+# Each bootstrap node of an open gate at its level, which the operating point starts from.
+OPEN_GATE_NODES = {"gate": "0", "boost_top": "{vdd}", "boost_bottom": "0", "connect": "{vdd}", "clock_bar": "{vdd}",
+                   "pull": "0"}
+
+
 def column_load(sample="both"):
-    """The sampling network on the column, with both gates or only the signal gate closed."""
-    reset_gate = "{vdd}" if sample == "both" else "0"
+    """The sampling network on the column, with both gates, only the signal gate or neither closed."""
+    if sample not in ("both", "signal", "none"):
+        raise BenchError(f"'{sample}' names no state of the sampling gates")
+    closed = {"reset": sample == "both", "signal": sample != "none"}
+    nodesets = "\n".join(".nodeset " + " ".join(f"v(xcds.{gate}_{node})={level}" for node, level in OPEN_GATE_NODES.items())
+                          for gate, shut in closed.items() if not shut)
     return ("Xcds col shr shs vr vs vdd 0 cds\n"
-            f"Vshr shr 0 dc {reset_gate}\nVshs shs 0 dc {{vdd}}")
+            f"Vshr shr 0 dc {'{vdd}' if closed['reset'] else '0'}\nVshs shs 0 dc {'{vdd}' if closed['signal'] else '0'}\n"
+            f"{nodesets}").rstrip("\n")
 
 
 def spice_number(text):

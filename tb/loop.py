@@ -135,7 +135,9 @@ def run_mode(work, mode, level, cpd, output):
         cpd=cpd,
         rst="{vdd}" if mode == "reset" else "0",
         rstb="0" if mode == "reset" else "{vdd}",
-        column_load=column_load(),
+        # A closed bootstrapped gate has no DC level of its own, and its operating point fell back to a
+        # transient one at tt, so the column carries the CDS block with both gates open.
+        column_load=column_load(sample="none"),
         settle_hold="" if mode == "reset" else
             f"let hold_new = 2*{level} - (v(xpixel.{output}) - v(pd))\nalterparam hold = $&hold_new",
         voltage_data=f"loop_{mode}_voltage.txt",

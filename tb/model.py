@@ -320,9 +320,10 @@ HOLD_DECK = Template("""hold drift of the CDS cell for the channel's model
 .include "$netlist"
 
 * A current tolerance of 1e-16 left the bootstrapped cells' operating point to ngspice's
-* transient fallback, and so did 1e-14 with all of them side by side. Each hold node leaks about
-* 0.1 pA at 85 C, under 10 uV over a conversion, so 1e-13 resolves what the model needs.
-.options method=gear reltol=1e-5 abstol=1e-13 vntol=1e-9
+* transient fallback, and with all of them side by side so did 1e-14 at tt and 1e-13 at ss_cold.
+* At 1e-12 each node's leakage, about 0.1 pA at 85 C, is read to within a picoampere, a drift of
+* 2 uV/us on the hold capacitor.
+.options method=gear reltol=1e-5 abstol=1e-12 vntol=1e-9
 
 VDD vdd 0 {vdd}
 

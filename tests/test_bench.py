@@ -3,7 +3,8 @@ import stat
 
 import pytest
 
-from tb.bench import ROOT, BenchError, amplifier_include, pixel_include, simulate, spice_number, subcircuit_ports
+from tb.bench import (ROOT, BenchError, amplifier_include, column_load, pixel_include, simulate, spice_number,
+                      subcircuit_ports)
 
 NETLIST = """* cells
 .subckt ctia IN OUT VBP VCP VCN VDD VSS
@@ -90,3 +91,16 @@ def test_schematic_pixel_when_the_netlist_has_none():
 def test_pixel_with_other_ports_fails():
     with pytest.raises(BenchError):
         pixel_include(PIXEL.replace(" VDD VSS", " VSS VDD"))
+
+
+def test_column_load_closes_the_gates_it_names():
+    both, signal, none = (column_load(sample) for sample in ("both", "signal", "none"))
+    assert "Vshr shr 0 dc {vdd}" in both and "Vshs shs 0 dc {vdd}" in both and ".nodeset" not in both
+    assert "Vshr shr 0 dc 0" in signal and "Vshs shs 0 dc {vdd}" in signal
+    assert "v(xcds.reset_boost_top)={vdd}" in signal and "xcds.signal_" not in signal
+    assert "Vshr shr 0 dc 0" in none and "Vshs shs 0 dc 0" in none and "v(xcds.signal_gate)=0" in none
+
+
+def test_column_load_refuses_an_unknown_state():
+    with pytest.raises(BenchError):
+        column_load("reset")
