@@ -10,8 +10,8 @@
 * It copies the signal gate so that the two pedestals cancel in the dark frame.
 XMRESET_CLOCK_BAR_P RESET_CLOCK_BAR SHR VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 m=1
 XMRESET_CLOCK_BAR_N RESET_CLOCK_BAR SHR VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
-* The sweep at ff_hot read 0.155 and 0.132 % with 5 and 2.5 um switches against 0.076 % at
-* 10 um, though the narrower switches dip the column less at the reset sample.
+* With this block as schematic the ff_hot sweep read 0.155 and 0.132 % with 5 and 2.5 um
+* switches against 0.076 % at 10 um, though narrower ones dip the column less at the reset sample.
 XMRESET_SWITCH COL RESET_GATE VR VSS sg13_hv_nmos w=10u l=0.45u ng=2 m=1
 * 14 um square, 0.3 pF against about 50 fF on the gate node
 XCRESET_BOOST RESET_BOOST_TOP RESET_BOOST_BOTTOM cap_cmim w=14u l=14u

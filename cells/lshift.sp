@@ -11,11 +11,10 @@ XMN2 NODEB INB VSS VSS sg13_hv_nmos w=6u l=0.45u ng=2 m=1 as=2.04p ad=1.14p ps=1
 * output drivers
 * Both outputs come from NODEB, whose falling edge is the fast one. Taken from
 * NODEA and NODEB, OUT would trail OUTB by the 3 ns latch flip. OUTB follows OUT
-* through the delay stage, so a sampling gate's nMOS half opens and
-* its charge is shared with the column through the pMOS half before the pMOS half
-* opens. The share then settles at every column level, where one inverter of delay
-* left the pedestal moving by 15 mV for 0.5 ns of skew. OUT_LATE, the drive of OUTB,
-* turns the pMOS dummies on after both halves have opened.
+* about 3 ns later through the delay stage, and OUT_LATE is the drive of OUTB. The
+* delay once let a transmission gate's nMOS half share its charge out before its pMOS
+* half opened. The bootstrapped sampling gates take OUT alone, and the pixel's reset
+* dummy drive takes OUTB.
 XMP5 NODEC NODEB VDD VDD sg13_hv_pmos w=4u l=0.4u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMN5 NODEC NODEB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * Twice the size the 0.1 pF switch gate needs for speed alone. A slower gate edge

@@ -35,9 +35,9 @@ stands for 0.7 times as many microvolts.
    * - SHS gate, signal-dependent charge injection and ramp lag
      - 0.020 %
      - 12 uV
-     - ramp lag 2.8 uV from its line at tt, 1.1 uV at ss_cold and 12.5 uV at ff_hot over each
-       corner's span above dark, every block extracted (Ramp lag of the signal gate, below); the
-       injection dominates the sweep's residual, see the recorded attempts below
+     - ramp lag under 0.001 uV from its line at every corner and crossing over each corner's
+       span above dark, every block extracted (Ramp lag of the signal gate, below); the reset
+       sample's disturbance of the column sets the sweep's low end at ff_hot, see below
    * - Cf voltage coefficient and parasitic feedback capacitance
      - 0.005 %
      - 3 uV
@@ -46,22 +46,34 @@ stands for 0.7 times as many microvolts.
    * - Sampling instant and settling residue
      - 0.005 %
      - 3 uV
-     - settling error 0.0008 % at tt, extracted (run A of the README)
+     - settling error 0.0007 % at tt, extracted (run A of the README)
    * - Simulator tolerance
      - 0.005 %
      - 3 uV
      - every fitted point lies within 1.7 uV at tt and 2.4 uV at ff_hot of the same exposures
        rerun at the settings from before the benches were cut with trtol 1 and at ten times
-       tighter tolerances, every block extracted (run F of the README, Simulation cost)
+       tighter tolerances, every block extracted, on the transmission gates (run F of the
+       README, Simulation cost)
    * - Total
      - 0.065 %
      - 39 uV
-     - 0.036 % at tt, 0.036 % at ss_cold, 0.089 % at ff_hot on 22 fitted points, the first at
-       40.1 to 41.5 mV, every block extracted (run A of the README)
+     - 0.032 % at tt, 0.018 % at ss_cold, 0.128 % at ff_hot on 22 fitted points, the first at
+       40.4 to 40.5 mV, every block extracted (run A of the README)
 
-The signal gate takes more than its share. Its pedestal moves with the column level by about
-2 % of the column's move, a gain error that the fit takes up, and bends by up to 0.1 % of the
-span over a corner's column range (``make pedestal-curves``), which is what the sweep reads.
+The bootstrapped signal gate's pedestal moves with the column level by 0.3 to 0.5 % of the
+column's move, against about 2 % for the transmission gate before it, and bends little over a
+corner's span, 0.34 to 0.53 mV per 0.1 V from 1.0 to 2.9 V at the three corners and two
+crossings (``make pedestal-curves`` on this tree). At tt and ss_cold the sweep reads less than
+with the transmission gates, 0.032 and 0.018 % against 0.036 and 0.036 %. At ff_hot
+its first fitted points carry a transient that follows the reset sample. The first point, at
+0.38 us of exposure, deviates by -0.15 % and the next by +0.11 %, and the deviation then decays
+over about 2 us, as it did with the transmission gates, whose first two points deviated by
+-0.11 and +0.07 %. The reset gate's opening dips the column by 33 mV at ff_hot (schematic),
+but the sweep does not follow that dip. A 2.5 um switch dipped it by 17 mV and read 0.132 %,
+and a 5 um one read 0.155 %, against 0.076 % at 10 um, with the CDS as schematic and every other
+block extracted (``signoff sim signoff/buntia.toml sweep --corner ff_hot`` on copies of the
+tree). With every block extracted ff_hot reads 0.128 %, within the every-corner row's 0.20 %
+and beyond the stretch row's 0.10 %, which ff_hot met with the transmission gates at 0.089 %.
 
 Ramp lag of the signal gate
 ---------------------------
@@ -157,25 +169,30 @@ the others come from ``make crossing-sweeps`` (run D).
      - First and last fitted point
      - Smallest colsrc Vds
    * - ss, bcs, 3.15 V, -20 C
-     - 0.055 %
-     - 41.6 and 755.3 mV
-     - 694 mV
+     - 0.018 %
+     - 40.2 and 756.0 mV
+     - 681 mV
    * - ff, wcs, 3.45 V, 85 C
-     - 0.044 %
-     - 40.8 and 754.9 mV
-     - 1396 mV
+     - 0.050 %
+     - 40.7 and 754.9 mV
+     - 1388 mV
    * - ss, wcs, 3.15 V, 85 C
-     - 0.023 %
-     - 41.2 and 754.8 mV
-     - 895 mV
+     - 0.102 %
+     - 41.0 and 755.2 mV
+     - 884 mV
    * - ff, bcs, 3.15 V, 85 C
-     - 0.080 %
-     - 40.3 and 754.3 mV
-     - 1082 mV
+     - 0.123 %
+     - 40.5 and 754.5 mV
+     - 1072 mV
    * - ss, wcs, 3.45 V, -20 C
-     - 0.017 %
-     - 41.7 and 755.4 mV
-     - 1010 mV
+     - 0.014 %
+     - 40.4 and 755.7 mV
+     - 1000 mV
+
+With the transmission gates the five read 0.055, 0.044, 0.023, 0.080 and 0.017 %. The two hot
+crossings at 3.15 V show the low-end transient of ff_hot, their first two points deviating by
+-0.12 and +0.09 % slow and hot and by -0.14 and +0.10 % fast and hot, and miss the stretch row's
+0.10 % while meeting the every-corner row's 0.20 %.
 
 Noise
 -----
@@ -196,16 +213,16 @@ which lists the five largest device contributors.
      - Measured at tt, 85 C
    * - CTIA thermal and 1/f noise after CDS
      - 0.40 and 0.80 mV
-     - input device 0.230 mV, load 0.077 mV
+     - input device 0.233 mV, load 0.079 mV
    * - Bias lines VBP and VBCOL after decoupling
      - 0.20 mV
-     - reference 0.106 mV, VBP sink 0.096 mV
+     - three bias devices at 0.077, 0.070 and 0.070 mV
    * - Follower and column source
      - 0.15 mV
-     - column source replica 0.077 mV
+     - each under 0.070 mV, below the five largest
    * - All device noise at the column, CDS-weighted
      -
-     - 0.343 mV
+     - 0.349 mV
    * - kT/C of both sampling capacitors
      - 0.13 mV
      - 0.133 mV
@@ -214,9 +231,9 @@ which lists the five largest device contributors.
      - 0.190 mV
    * - Total, root sum of squares, against 1.5 mV
      - 0.96 mV
-     - 0.416 mV at tt, 0.391 mV at ss_cold, 0.448 mV at ff_hot, extracted (run A)
+     - 0.419 mV at tt, 0.394 mV at ss_cold, 0.450 mV at ff_hot, extracted (run A)
 
-At 4095 clocks (81.9 us) the totals are 0.696, 0.645 and 0.758 mV.
+At 4095 clocks (81.9 us) the totals are 0.699, 0.648 and 0.761 mV.
 
 Conversion-gain mismatch
 ------------------------
@@ -251,7 +268,8 @@ Mismatch records
 ----------------
 
 ``make mismatch-records`` runs the settle bench at ten fixed seeds and the typical sweep at
-five, with every block extracted (run E of the README). The settling error of the ten samples
+five, with every block extracted (run E of the README, on the transmission gates, not run again
+with the bootstrapped gates). The settling error of the ten samples
 lies between 0.0004 and 0.0036 %. The nonlinearity of the five reads 0.0316, 0.0313, 0.0351,
 0.0329 and 0.0309 %, against 0.0362 % at the nominal point, with the first fitted point at 40.2
 to 41.8 mV and the last at 754.0 to 754.9 mV.
@@ -347,15 +365,23 @@ corner) is recorded here with the sweep's figure at each corner run, from
      - 0.035 %
      - 0.054 %
      - 0.051 %
-     - the kept design
+     - the transmission gates as drawn
    * - 5, 23 frames
-     - the kept design on the sweep of 20 exposures from the lowest whole clock at or above
-       40.05 mV to 755 mV (runs A and B of the README)
+     - as 5 on the sweep of 20 exposures from the lowest whole clock at or above 40.05 mV to
+       755 mV, the last clean run on the transmission gates
      - 0.036 %
      - 0.036 %
      - 0.089 %
      - 0.055 %
-     - the kept design's figures
+     - replaced by attempt 6 for the hold
+   * - 6
+     - one bootstrapped 10/0.45 nMOS for each sample, no dummies, the 23-frame sweep, every block
+       extracted (runs A and B of the README)
+     - 0.032 %
+     - 0.018 %
+     - 0.128 %
+     - 0.018 %
+     - yes, the stretch row missed at ff_hot
 
 Attempts 4 and 5 remove the level dependence at its cause. With one inverter between the
 halves, the nMOS half's charge had not finished spreading through the pMOS half when the pMOS

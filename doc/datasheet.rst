@@ -278,7 +278,7 @@ mismatch sample. The status compares each figure with its row's limit, and the v
 the sign-off run's.
 
 The source column says what was simulated. Extracted is every analog block as Magic extracts
-it (pixel, column source, CDS, bias, level shifters and dummy drives), with the kit's standard
+it (pixel, column source, CDS, bias, level shifters and dummy drive), with the kit's standard
 cells as the kit gives them and estimated loads on the wires between blocks. The loop bench opens the amplifier's loop in its own copy of the schematic
 pixel, which takes the wiring capacitance that extraction finds on the drawn pixel's nets. Model
 rows compare the channel's real-number model with the transistors. The logic rows run the
@@ -346,8 +346,8 @@ kit's DRC, Magic and netgen LVS and the extraction. The wiring capacitance below
      - 15.78 x 7.24 um, 114 um2
      - 14.7 fF
    * - cds
-     - 43.35 x 30.45 um, 1320 um2
-     - 44.2 fF, with 2.9 fF from COL to each hold node
+     - 43.35 x 39.00 um, 1691 um2
+     - 73.0 fF, with 0.53 fF from COL to each hold node
    * - bias
      - 188.3 x 41.2 um, 7757 um2
      - 173.5 fF

@@ -379,16 +379,18 @@ Lag row that counted what CDS and the fit remove
    The cds bench took the spread of the signal gate's lag from 1.1 to 2.8 V with both halves
    of the gate closed. That range is wider than any corner's column span, the spread counted
    the constant part, which CDS removes, and the linear part, which the fit's gain takes up,
-   and the sample keeps only the pMOS half's lag, since the nMOS half opens 3 ns earlier. The
-   lag bench now takes the lag with the nMOS half open over each corner's span above its dark
-   reset sample, and the row holds its residual from an EMVA 1288 line, in microvolts at
-   56 mV (Error budget, Ramp lag of the signal gate).
+   and the sample kept only the pMOS half's lag, since the nMOS half opened 3 ns earlier. The
+   lag bench took the lag with the nMOS half open over each corner's span above its dark reset
+   sample, and now reads it on a ramp through the bootstrapped gate. The row holds its residual
+   from an EMVA 1288 line, in microvolts at 56 mV (Error budget, Ramp lag of the signal gate).
 
 Ramp lag residual at the fast and hot corners
    With the pMOS half alone carrying the sample, the lag at ff_hot is 207 uV at the dark level
    of 1.24 V and 15 uV at the top of the span, and its bend at the low end of the fit range
    leaves 12.5 uV at ff_hot and 15.8 uV fast with wcs capacitors against the 12 uV line. The
-   dummies' state moves this by under 0.4 uV. Both rows stay open in signoff/pending.
+   dummies' state moved this by under 0.4 uV. The bootstrapped gate, whose on-resistance does
+   not follow the column, leaves under 0.001 uV at every corner and crossing (runs A and B of
+   the README).
 
 Hold bench started by the transient fallback
    At ss_cold and slow with bcs capacitors and cold, the hold bench's operating point failed
@@ -478,3 +480,12 @@ Lag copy's column crossing the dark level at the gate's closing
    Fast with wcs capacitors, the lag copy's column, 0.1 V below the 1.24 V dark level, jumped
    above it when the signal gate closed onto its hold node at 1.5 V, and the bench read that
    crossing. It now looks for each crossing from 2.5 us on, once the ramp has started.
+
+Low end of the hot sweeps with the bootstrapped gates
+   With the bootstrapped gates the sweep reads 0.128 % at ff_hot, 0.102 % slow and hot and
+   0.123 % fast and hot at 3.15 V, against 0.089, 0.023 and 0.080 % with the transmission gates,
+   and misses the stretch row's 0.10 % there. The first fitted point lies below the line and the
+   next above it, and the deviation decays over about 2 us of exposure, the shape that the
+   transmission gates showed more weakly. Narrower switches, which dip the column less at the
+   reset sample, read more, not less, so the dip alone is not the cause. The cause is not found,
+   and every row that gates is met.

@@ -179,57 +179,57 @@ against every block extracted.
      - ss_cold
      - ff_hot
    * - worst error of the 17 frames at 1 nA (mV), limit 0.4
-     - 0.130
-     - 0.084
-     - 0.195
+     - 0.190
+     - 0.158
+     - 0.234
    * - worst error of the 0.1 nA frames (mV)
-     - 0.322
-     - 0.171
-     - 2.115
+     - 0.908
+     - 0.697
+     - 0.893
    * - conversion gain, sweep fit, model (uV/e-)
-     - 14.559
-     - 13.329
-     - 16.080
+     - 14.282
+     - 13.083
+     - 15.763
    * - conversion gain, sweep fit, transistors (uV/e-)
-     - 14.557
-     - 13.329
-     - 16.076
+     - 14.279
+     - 13.081
+     - 15.755
    * - nonlinearity, 17 frames, model (%)
-     - 0.0261
-     - 0.0298
-     - 0.0475
+     - 0.0016
+     - 0.0128
+     - 0.0031
    * - nonlinearity, 17 frames, transistors (%)
-     - 0.0258
-     - 0.0312
-     - 0.0276
+     - 0.0060
+     - 0.0143
+     - 0.0069
    * - feedback capacitance (fF)
      - 11.132
      - 12.154
      - 10.111
    * - follower gain
-     - 0.9985
-     - 0.9985
-     - 0.9982
+     - 0.9987
+     - 0.9988
+     - 0.9986
    * - settled release transient (mV)
-     - 10.04
-     - 7.05
-     - 12.75
+     - 10.07
+     - 7.07
+     - 12.80
    * - further lag with both gates tracking (ns)
-     - 33.6
-     - 33.9
-     - 33.3
+     - 28.4
+     - 28.8
+     - 28.2
    * - coupling of VR to the column (%)
-     - 0.672
-     - 0.615
-     - 0.742
+     - 0.312
+     - 0.284
+     - 0.346
    * - coupling of VS to the column (%)
-     - 0.473
-     - 0.433
-     - 0.521
+     - 0.092
+     - 0.084
+     - 0.102
    * - largest drift of a hold node (uV/us)
-     - 4.48
-     - 0.17
-     - 1125
+     - 0.046
+     - 0.010
+     - 0.092
    * - dark current (fA)
      - 10
      - 0.10
@@ -237,17 +237,17 @@ against every block extracted.
 
 Every frame is read just before SEL falls, on the transistors and on the model, because the held
 samples follow their share of the column as it swings at that edge. At tt the 17 frames agree
-within 130 uV, and the model reads low by an amount that falls from 130 uV at the frame of no
-exposure to 2 uV at the top, 71 uV at 0.58 us. The 0.1 nA frames agree within 54 uV up to
-4.64 us. The frame of 4095 clocks reads 322 uV high, after VR has followed its coupling over
-0.73 V of the column for 82 us, with the coupling taken over 2 us at 1 nA. At ss_cold the 17
-frames agree within 84 uV and the 0.1 nA frames within 171 uV. At ff_hot the 17 frames agree
-within 195 uV, and the 0.1 nA frames read 1.25 to 2.12 mV low from 0.58 us on, beyond the
-0.4 mV held at 1 nA. The model does not yet carry what moves them.
+within 190 uV and the 0.1 nA frames up to 4.64 us within 84 uV. The frame of 4095 clocks reads
+908 uV high, after VR has followed its coupling over 0.73 V of the column for 82 us, with the
+coupling taken over 2 us at 1 nA. At ss_cold the 17 frames agree within 158 uV and the 0.1 nA
+frames up to 4.64 us within 50 uV, and at ff_hot within 234 and 131 uV, while the frame of 4095
+clocks reads 697 and 893 uV high. The hold nodes now drift by under 0.1 uV/us, where the
+transmission gates' drifted by up to 1125 uV/us at ff_hot, so the 0.1 nA frames at ff_hot no
+longer read 1.3 to 2.1 mV low. The model does not yet carry what moves the longest frame.
 
-The model bench runs its decks one after another, 10 to 11 minutes at each corner in run A.
-The 1 nA transistor sweep took 243 to 298 s, the 0.1 nA frames 78 to 95 s, each block run 21 to
-72 s and the model's 4096 exposures in Icarus 30 to 38 s. The model's frames through the
+The model bench runs its decks one after another, 6.1 to 7.3 minutes at each corner in run A.
+The 1 nA transistor sweep took 137 to 173 s, the 0.1 nA frames 40 to 52 s, the hold cells 44 to
+55 s and the model's 4096 exposures in Icarus 22 to 24 s. The model's frames through the
 sequencer take about a second.
 
 Full sweep
@@ -268,25 +268,24 @@ are from the same runs of the model bench, run A of the README.
      - ss_cold
      - ff_hot
    * - nonlinearity (%)
-     - 0.059
-     - 0.034
-     - 0.179
+     - 0.155
+     - 0.072
+     - 0.350
    * - conversion gain, fit (uV/e-)
-     - 14.558
-     - 13.329
-     - 16.080
+     - 14.282
+     - 13.083
+     - 15.766
    * - run time in Icarus (s)
-     - 36.5
-     - 29.6
-     - 37.6
+     - 22.1
+     - 23.5
+     - 22.0
 
 The 4096 exposures fit from the first exposure above 5 % of the span, at 40 mV, up to 760 mV,
-where the 17 frames at 1 nA fit from 56 mV and stop at their last frame below 760 mV. At tt the
-4096 exposures deviate from their fit by -0.096 % at 40 mV, +0.022 % at their highest near
-210 mV and -0.028 % at 760 mV, so the low end that the 17 frames leave out sets the figure. At
-ff_hot they read -0.305 % at 40 mV, where the model already reads 150 uV below the transistors
-at 29 clocks, so that figure overstates the channel's. The transistors' 23-frame sweep, which
-samples the low end, reads 0.036 % at tt and 0.089 % at ff_hot (run A).
+where the 17 frames at 1 nA fit from 56 mV and stop at their last frame below 760 mV. The model
+reads 0.155, 0.072 and 0.350 % at tt, ss_cold and ff_hot, where the transistors' 23-frame sweep,
+which samples the low end, reads 0.032, 0.018 and 0.128 % (run A), so the model's figure
+overstates the channel's at every corner. Which of its terms carries that with the
+bootstrapped gates has not been found.
 
 Before the model carried the reset gate's opening transient, its 4096 exposures read 0.144 % at
 tt where a transistor sweep of 20 frames fitted from 41 mV up read 0.085 %. The column settles

@@ -10,6 +10,10 @@ belongs to the edge. Any other step at the run's longest step is the step cap's,
 one is set by the truncation error. The phase is reset while RST is high, integration while RST
 is low and SHS closed, and held once SHS has opened.
 
+The profile and the comparisons below ran on the transmission gates, before the sampling gates
+were bootstrapped, and were not run again. The gate order bench that they list went with the
+transmission gates. The clean CI run on the bootstrapped gates took 86 core-minutes (README, Time).
+
 Where the time went
 -------------------
 

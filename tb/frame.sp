@@ -67,7 +67,7 @@ let power_uW = 1e6*power_average
 
 * column levels
 * The pedestal is the CDS output less the column's own move between the two samples, the
-* difference of the two sampling gates' pedestals that their dummies are sized to cancel.
+* difference of the two sampling gates' pedestals, which differ only by the levels they take.
 * The column is read at the logic edges, which the gates follow within a nanosecond, because
 * each gate's opening kicks the column by tens of millivolts.
 let release = -1

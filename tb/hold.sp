@@ -101,7 +101,7 @@ XSHIFT_SEL_NEXT next_select_logic next_select_logic_bar next_select_gate next_se
 .save v(next_select_gate) v(next_select_gate_bar) v(next_select_gate_late)
 
 .control
-* The first point after the signal gate has opened is taken once its dummies have turned on.
+* The first point is taken 0.1 us after the signal gate has opened.
 let t_open = 8.8e-6
 let t_end = t_open + 45e-6
 let t_stop = t_end + 20e-9

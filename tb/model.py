@@ -305,7 +305,7 @@ def block_curves(work, dark_current):
 # cell at the operating point and the node's capacitance at 1 MHz. Nothing in the cell latches,
 # and a transient stalls on the nodes that sources pin at both ends of a switch.
 # A junction's leakage falls steeply with the node's level at 85 C, so the node levels are 0.1 V
-# apart. The column matters only where the pMOS half nears Vgs = 0.
+# apart. The column reaches the bootstrapped gates' hold nodes only through their switches' leakage.
 NODE_LEVELS = tuple(round(1.1 + 0.1 * step, 1) for step in range(21))
 HOLD_LEVELS = (1.1, 1.5, 1.9, 2.3, 2.7, 3.1)
 HOLD_FREQUENCY = 1e6

@@ -34,17 +34,18 @@ RHOLD_RESET vr hold_level 1g
 RHOLD_SIGNAL vs hold_level 1g
 
 * operating point
-* Both hold nodes are held at 1.5 V for the operating point, and each latch, its logic input
-* and each bootstrap node are set as the open gates hold them before the first edge. Without
-* the bootstrap nodes the operating point went to NaN at ss_cold.
+* Both hold nodes and each bootstrap node are held for the operating point at the levels that
+* the open gates give them, and each latch and its logic input are set as their lines hold them
+* before the first edge. With nodesets alone on the bootstrap nodes the operating point went to
+* NaN at ss_cold and failed at one level at tt.
 .ic v(vr)=1.5 v(vs)=1.5
 .nodeset v(signal_logic)=0 v(signal_logic_bar)={vddl} v(xshift_signal.nodea)={vdd} v(xshift_signal.nodeb)=0
 + v(xshift_signal.nodec)={vdd} v(signal_gate)=0
 .nodeset v(reset_logic)=0 v(reset_logic_bar)={vddl} v(xshift_reset.nodea)={vdd} v(xshift_reset.nodeb)=0
 + v(xshift_reset.nodec)={vdd} v(reset_gate)=0
-.nodeset v(xcds.signal_gate)=0 v(xcds.signal_boost_top)={vdd} v(xcds.signal_boost_bottom)=0
+.ic v(xcds.signal_gate)=0 v(xcds.signal_boost_top)={vdd} v(xcds.signal_boost_bottom)=0
 + v(xcds.signal_connect)={vdd} v(xcds.signal_clock_bar)={vdd} v(xcds.signal_pull)=0
-.nodeset v(xcds.reset_gate)=0 v(xcds.reset_boost_top)={vdd} v(xcds.reset_boost_bottom)=0
+.ic v(xcds.reset_gate)=0 v(xcds.reset_boost_top)={vdd} v(xcds.reset_boost_bottom)=0
 + v(xcds.reset_connect)={vdd} v(xcds.reset_clock_bar)={vdd} v(xcds.reset_pull)=0
 .csparam supply={vdd}
 

@@ -40,12 +40,12 @@ Every analog block is drawn by one KLayout script, which places the kit's PCells
 | --- | --- | --- | --- |
 | pixel | 30.55 x 19.50 um, 596 um2 | 40.0 fF, of which 3.8 fF on PD and 12.0 fF on OUT | feedback capacitance from a 1 nA integration, 9 to 12.5 fF: 11.13 at tt, 12.15 at ss_cold, 10.11 fF at ff_hot (C) |
 | colsrc | 15.78 x 7.24 um, 114 um2 | 14.7 fF | compliance at most 300 mV: 157 at tt, 140 at ss_cold, 201 mV at ff_hot (C) |
-| cds | 43.35 x 30.45 um, 1320 um2 | 44.2 fF, 2.9 fF of it from COL to each hold node | signal hold capacitance at least 0.5 pF: 0.628 at tt, 0.685 at ss_cold, 0.571 pF at ff_hot (C) |
+| cds | 43.35 x 39.00 um, 1691 um2 | 73.0 fF, of which 6.6 fF on each hold node and 0.53 fF from COL to each | signal hold capacitance at least 0.5 pF: 0.570 at tt, 0.626 at ss_cold, 0.515 pF at ff_hot (C) |
 | bias | 188.3 x 41.2 um, 7757 um2 | 173.5 fF | current from VDD besides the reference, at most 4 uA: 2.504 at tt, 2.503 at ss_cold, 2.506 uA at ff_hot (C) |
 | lshift | 17.46 x 17.30 um, 302 um2 | 25.3 fF | rising delay loaded by one sampling gate, at most 20 ns: 2.61 at tt, 2.66 at ss_cold, 2.76 ns at ff_hot (C) |
 | dummy_drive | 10.67 x 8.02 um, 86 um2 | 4.1 fF | delay of the dummy's turn-on edge, at least 1 ns: 1.41 at tt, 1.34 at ss_cold, 1.49 ns at ff_hot (C) |
 
-Magic gives a dummy whose source and drain are one net the whole Metal1 area of that net as a junction on one terminal. In the CDS block this adds 11 to 15 fF of junction that is not drawn to VR's nMOS dummy and to VS's pMOS dummy, so the extracted CR and CS differ by 1.3 to 1.5 fF. The figures keep this pessimistic netlist.
+Magic gives a dummy whose source and drain are one net the whole Metal1 area of that net as a junction on one terminal. The pixel's reset dummy, on PD, is such a device, and the figures keep this pessimistic netlist. The CDS block has had no dummies since its gates were bootstrapped, and its extracted CR and CS now agree within 0.02 fF.
 
 ![pixel layout](doc/pixel_layout.png)
 
@@ -65,40 +65,39 @@ Figures marked extracted come from every analog block as Magic extracts it. sign
 
 | figure | limit | tt | ss_cold | ff_hot | source | run |
 | --- | --- | --- | --- | --- | --- | --- |
-| conversion gain, one frame (uV/e-) | 12 to 18 at tt, 11 to 20 at every corner | 14.50 | 13.31 | 16.00 | extracted | A |
-| read noise at 85 C, .noise estimate (mV rms) | 1.5 | 0.416 | 0.391 | 0.448 | extracted | A |
-| CTIA phase margin, 10 and 30 fF (deg) | at least 60 | 71.7 | 72.2 | 71.2 | schematic with extracted wiring | A |
-| settling error in 2 us (% of 0.8 V) | 0.05 | 0.0008 | 0.0011 | 0.0019 | extracted | A |
-| drift after the reset release, dark (uV/us) | 10 | -0.14 | -0.27 | 1.73 | extracted | A |
-| power per channel (uW) | 40 at tt | 24.9 | | | extracted | A |
-| CDS pedestal left by the dummies, one frame (mV) | 20 | 2.03 | 2.64 | 1.72 | extracted | A |
-| conversion-gain mismatch, stretch (sigma/mean) | 0.003 | 0.0019 over 30 samples | | | extracted | A |
-| conversion gain, slope of the sweep's fit (uV/e-) | | 14.56 | 13.33 | 16.08 | extracted | A |
-| nonlinearity, EMVA 1288, 23 frames of which 22 fitted (%) | 0.10 at tt, 0.20 at every corner, stretch 0.10 at every corner | 0.036 | 0.036 | 0.089 | extracted | A |
-| first and last fitted point of the sweep (mV) | at most 46, at least 730 | 40.1, 754.1 | 41.0, 754.4 | 41.5, 755.8 | extracted | A |
-| smallest colsrc Vds over the sweep (mV) | | 1030 | 712 | 1377 | extracted | A |
-| change of VS - VR in the 45 us after the signal sample (uV) | 50 at tt, 230 at every corner | -20.3 | 23.8 | -2889 | extracted | S |
-| signal gate's ramp lag from its line over the span above dark, at 56 mV (uV) | 12 | 2.78 | 1.14 | 12.51 | extracted | S |
-| frame after 20 us of idle less one back to back (mV) | 0.23 | 0.0006 | 0.0011 | 0.0089 | extracted | A |
-| signal gate's pedestal, dummies 5 ns late and pMOS half 0.5 ns either way (mV) | 1 | 0.022, -0.515 | 0.014, -0.182 | 0.016, -0.433 | extracted | A |
-| model against transistors, worst of 17 frames at 1 nA (mV) | 0.4 | 0.130 | 0.084 | 0.195 | model against extracted | A |
-| model against transistors, worst of five frames at 0.1 nA (mV) | 0.4 | 0.322 | 0.171 | 2.115 | model against extracted | A |
-| nonlinearity of the model bench's own 17-frame transistor sweep, fitted from 56 mV, reltol 1e-4 (%) | | 0.026 | 0.031 | 0.028 | extracted | A |
-| model nonlinearity, 4096 real-valued exposures (%) | | 0.059 | 0.034 | 0.179 | model | A |
+| conversion gain, one frame (uV/e-) | 12 to 18 at tt, 11 to 20 at every corner | 14.35 | 13.15 | 15.83 | extracted | A |
+| read noise at 85 C, .noise estimate (mV rms) | 1.5 | 0.419 | 0.394 | 0.450 | extracted | A |
+| CTIA phase margin, 10 and 30 fF (deg) | at least 60 | 71.5 | 72.0 | 70.9 | schematic with extracted wiring | A |
+| settling error in 2 us (% of 0.8 V) | 0.05 | 0.0007 | 0.0004 | 0.0028 | extracted | A |
+| drift after the reset release, dark (uV/us) | 10 | -0.08 | -0.18 | 1.78 | extracted | A |
+| power per channel (uW) | 40 at tt | 24.8 | | | extracted | A |
+| CDS output less the column's move, one frame (mV) | 20 | -3.11 | -2.63 | -4.05 | extracted | A |
+| conversion-gain mismatch, stretch (sigma/mean) | 0.003 | 0.0018 over 30 samples | | | extracted | A |
+| conversion gain, slope of the sweep's fit (uV/e-) | | 14.28 | 13.08 | 15.76 | extracted | A |
+| nonlinearity, EMVA 1288, 23 frames of which 22 fitted (%) | 0.10 at tt, 0.20 at every corner, stretch 0.10 at every corner | 0.032 | 0.018 | 0.128 | extracted | A |
+| first and last fitted point of the sweep (mV) | at most 46, at least 730 | 40.4, 755.1 | 40.5, 755.5 | 40.4, 754.5 | extracted | A |
+| smallest colsrc Vds over the sweep (mV) | | 1019 | 700 | 1369 | extracted | A |
+| change of VS - VR in the 45 us after the signal sample (uV) | 50 at tt, 230 at every corner | 0.3 | 0.0 | 0.0 | extracted | A |
+| signal gate's ramp lag from its line over the span above dark, at 56 mV (uV) | 12 | 0.0003 | 0.0006 | 0.0001 | extracted | A |
+| frame after 20 us of idle less one back to back (mV) | 0.23 | 0.0005 | 0.0011 | 0.0084 | extracted | A |
+| model against transistors, worst of 17 frames at 1 nA (mV) | 0.4 | 0.190 | 0.158 | 0.234 | model against extracted | A |
+| model against transistors, worst of five frames at 0.1 nA (mV) | 0.4 | 0.908 | 0.697 | 0.893 | model against extracted | A |
+| nonlinearity of the model bench's own 17-frame transistor sweep, fitted from 56 mV, reltol 1e-4 (%) | | 0.006 | 0.014 | 0.007 | extracted | A |
+| model nonlinearity, 4096 real-valued exposures (%) | | 0.155 | 0.072 | 0.350 | model | A |
 | reset pedestal, and its change with the dummy's edge 5 ns later (mV) | 30, 1 | 19.5, 0.009 | 15.0, 0.004 | 24.5, 0.008 | extracted | A |
 | sequencer bench failures, reset test unknown outputs and idle errors | 0, 0, 0 | 0, 0, 0 | | | RTL with the model | A |
 | sequencer routing violations | 0 | 0 | | | layout from the kit's flow | A |
 | sequencer setup and hold slack, slow and fast corners, 5 % derate (ns) | at least 0 | setup 12.27 and 13.28, hold 0.222 and 0.095 | | | layout from the kit's flow | A |
 
-Runs: A is `signoff run signoff/buntia.toml` and B is `signoff run signoff/crossings.toml`, both inside `make test` from a clean clone of this tree with an empty HOME, and C is `signoff run` of the six block configurations in the same run. That run ended with SIGNOFF PASS for the six blocks and SIGNOFF OPEN for the channel and the crossings, every failed item standing in signoff/pending. D is `make crossing-sweeps`, E is `make mismatch-records`, F is `make sweep-tight` and P is `make profile`, each on this tree. H is the model bench at tt on a copy of the tree with the pixel fault patch applied and the layouts rebuilt, before the benches were cut. S is `signoff sim signoff/buntia.toml BENCH --corner C`, or the crossings' configuration for a crossing, on this tree. Run A's hold figure at ss_cold, -41.5 uV, came from an operating point that ngspice reached only through its transient fallback, with the bias lines still settling (Design failures).
+Runs: A is `signoff run signoff/buntia.toml` and B is `signoff run signoff/crossings.toml`, both inside `make test` from a clean clone of this tree with an empty HOME, and C is `signoff run` of the six block configurations in the same run. That run ended with SIGNOFF PASS for the six blocks and the crossings and SIGNOFF OPEN for the channel, every failed item standing in signoff/pending. No bench in it reached an operating point through ngspice's transient fallback. D is `make crossing-sweeps` and the pedestal curves are `make pedestal-curves`, each on this tree. E is `make mismatch-records`, F is `make sweep-tight` and P is `make profile`, each run on the tree before the sampling gates were bootstrapped and not run again since. H is the model bench at tt on a copy of the tree with the pixel fault patch applied and the layouts rebuilt, before the benches were cut.
 
-The crossings of the ranges that the locked corners do not pair (slow transistors with bcs capacitors, fast with wcs, slow and hot, fast and hot at 3.15 V, and the level shifters at 3.45 V against 1.08 V) are rows of signoff/crossings.toml. The sweep at slow transistors with bcs capacitors, 3.15 V and -20 C reads 0.055 % from 41.6 to 755.3 mV (B), and the other four crossings read 0.017 to 0.080 % (D). The hold bench reads 25.6 uV slow with bcs capacitors and cold, -6.5 uV slow at 3.45 V and -20 C, -191 uV slow and hot, -1981 uV fast with wcs capacitors and -2653 uV fast and hot at 3.15 V (S), and every frame at the crossings gives 13.3 to 16.0 uV/e- (B).
+The crossings of the ranges that the locked corners do not pair (slow transistors with bcs capacitors, fast with wcs, slow and hot, fast and hot at 3.15 V, and the level shifters at 3.45 V against 1.08 V) are rows of signoff/crossings.toml, and every one is met (B). The sweep at slow transistors with bcs capacitors, 3.15 V and -20 C reads 0.018 % from 40.2 to 756.0 mV (B), and the other four crossings read 0.014 to 0.123 % (D), where the two hot crossings at 3.15 V miss the stretch row's 0.10 %. The hold bench reads -0.1 to +0.3 uV at the five crossings, slow at 3.45 V and -20 C included, the ramp lag's residual is under 0.001 uV, and every frame at the crossings gives 13.2 to 15.8 uV/e- (B).
 
-The sweep places its 20 exposures evenly from the lowest whole clock at or above 40.05 mV to 755 mV, so the fit range's low end, where EMVA 1288 weighs each microvolt most, is sampled at every corner. Fast and hot, the first fitted point deviates most, and the nonlinearity reads 0.089 % at ff_hot where the 14-frame sweep that started at 43.6 mV read 0.054 %. Every row stays met.
+The sweep places its 20 exposures evenly from the lowest whole clock at or above 40.05 mV to 755 mV, so the fit range's low end, where EMVA 1288 weighs each microvolt most, is sampled at every corner. Fast and hot, the first fitted points carry a transient that follows the reset sample, and the nonlinearity reads 0.128 % at ff_hot, within the every-corner row's 0.20 % and beyond the stretch row's 0.10 %, which the transmission gates met there at 0.089 % (Error budget, Nonlinearity). Every row that gates stays met.
 
 The feedback capacitor is 5.8 % larger drawn than in the schematic, from the coupling around its two units, so the extracted conversion gain is about 5 % below the schematic's.
 
-Rows stay open in signoff/pending. The every-corner hold row is missed at ff_hot and at the 85 C crossings, where each gate's pMOS half leaks from its n-well (Error budget, Recorded attempts on the hold). The model's agreement at 0.1 nA is missed at ff_hot (Channel model, Agreement). The signal gate's ramp lag leaves 12.5 uV from its line at ff_hot and 15.8 uV fast with wcs capacitors against 12 uV (Error budget, Ramp lag of the signal gate). The calibration sink and the column converter that the specification names as later work are not built.
+Rows stay open in signoff/pending. The model's agreement at 0.1 nA is missed at every corner in the frame of 4095 clocks (Channel model, Agreement). The calibration sink and the column converter that the specification names as later work are not built. The stretch row on the nonlinearity at every corner, which gates nothing, is missed at ff_hot (0.128 %), and so are the sweeps of the two hot crossings at 3.15 V (0.102 and 0.123 %, D).
 
 ## Use
 
@@ -115,9 +114,9 @@ Other targets are `make layout` (the six GDS files), `make model-sweep` (the mod
 
 ## Time
 
-A clean CI run (`.ci/run` from a clean clone with an empty HOME) took 13 minutes 9 seconds of wall time on 8 cores and 93 core-minutes of user and system time (runs A, B and C), against 25 minutes and 150 core-minutes. A machine of 2 cores, which runs the configurations one after another, would need about 47 minutes for those core-minutes, which was not run here. Each sweep took 8.7 to 11.0 minutes of it, and the four sweeps together 40 of the 93 core-minutes. Two earlier clean runs, before the frame, idle and sweep benches took the channel's circuit from one shared file, gave the same figures in 12 minutes 42 seconds and 89 core-minutes and in 20 minutes 17 seconds and 144 core-minutes. In the slower one each single-threaded sweep took 1.6 times as long, which points to other load on the machine then. Before the benches were cut, clean runs took 53 to 57 minutes and 369 to 396 core-minutes.
+A clean CI run (`.ci/run` from a clean clone with an empty HOME) took 12 minutes 22 seconds of wall time on 8 cores and 86 core-minutes of user and system time (runs A, B and C), against 25 minutes and 150 core-minutes. A machine of 2 cores, which runs the configurations one after another, would need about 43 minutes for those core-minutes, which was not run here. Each sweep took 7.6 to 9.9 minutes of it, and the model bench 6.1 to 7.3 minutes at each corner. The clean run before the sampling gates were bootstrapped took 13 minutes 9 seconds and 93 core-minutes. Before the benches were cut, clean runs took 53 to 57 minutes and 369 to 396 core-minutes.
 
-The time of a transient goes into its time points, and most of them lie in the 10 ns after each control edge, where the standard cells, level shifters and dummy drives switch. The cut sized each bench's charge tolerance to what its rows resolve, drove every bench but the frame by bench control lines at the sequencer's edge times, let the steps grow where nothing is sampled, and runs the configurations so that they never simulate more than the cores. Simulation cost gives the profile before and after (P) and the figures against the reference runs, within a tenth of each limit, and the sweep stays within 2.4 uV of reruns at the old settings and ten times tighter (F). The sweep grew from 14 frames to 23, at 27 s of user time and 6,900 time points a frame against 55 s and 10,700 before.
+The time of a transient goes into its time points, and most of them lie in the 10 ns after each control edge, where the standard cells, level shifters, dummy drive and bootstrap circuits switch. The cut sized each bench's charge tolerance to what its rows resolve, drove every bench but the frame by bench control lines at the sequencer's edge times, let the steps grow where nothing is sampled, and runs the configurations so that they never simulate more than the cores. Simulation cost gives the profile before and after (P) and the figures against the reference runs, within a tenth of each limit, and the sweep stays within 2.4 uV of reruns at the old settings and ten times tighter (F). The sweep grew from 14 frames to 23, at 27 s of user time and 6,900 time points a frame against 55 s and 10,700 before.
 
 ## Documents
 
