@@ -363,6 +363,7 @@ this table yet.
        every bootstrap node of the CDS block is set as the open gate holds it. The hold,
        pedestal, lag and settle benches stop unless every level shifter output starts as its
        input sets it. The settle bench and the model bench's hold cells, whose fallback came
-       with the bootstrapped gates, take the same fix (Design failures). The gate order bench
-       went with the transmission gates.
+       with the bootstrapped gates, take the same fix (Design failures). The frame, idle, sweep,
+       reset and level shifter benches converge directly and carry no such check yet. The gate
+       order bench went with the transmission gates.
      - every transient bench of runs A and B of the README, none with the fallback in its log
