@@ -458,8 +458,8 @@ block extracted, in run A of the README and at the crossings in run B.
      - -534 and -364 uV
      - no, the nMOS half's charge no longer shares out in the 3 ns gap (Design failures)
    * - 5
-     - as 3 with a 16 um hold-side device in a well at about 2.7 V, its gate turned off at that
-       level
+     - as 3 with a 16 um hold-side device in a well at 2.7 V, its gate turned off at that level,
+       both from ideal sources in this run
      - not run
      - -143 uV
      - no, the pedestal bows as the column nears the well's level (Design failures)
