@@ -429,9 +429,9 @@ Hold-side pMOS narrowed in a split gate
 Hold-side pMOS in a lowered well
    With the hold-side pMOS in a well of its own at 2.7 V, and its gate turned off at the same
    level, both from ideal sources, the change over 45 us at ff_hot fell to -109, -143, -214 and
-   -356 uV for 12, 16, 24 and 40 um (schematic). With the rail from a diode-connected pMOS
-   and its own MIM, the later faults followed. Three faults followed. The column-side device's gate, rising
-   with the hold-side's, lifted the middle node above the lowered gate, and its charge reached
+   -356 uV for 12, 16, 24 and 40 um (schematic). With the rail taken from a diode-connected
+   pMOS on a MIM of its own, 16 um read -153 uV, and three faults followed. The column-side
+   device's gate, rising with the hold-side's, lifted the middle node above the lowered gate, and its charge reached
    VS, up to 250 mV of pedestal at tt. The inverter that drives the hold-side gate dipped the
    well's rail by 130 to 200 mV, which came back onto VS through the junctions. With the rails
    apart and the column side opened later, the pedestal still bowed, its slope falling from 1.9
