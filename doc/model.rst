@@ -238,8 +238,9 @@ against every block extracted.
 Every frame is read just before SEL falls, on the transistors and on the model, because the held
 samples follow their share of the column as it swings at that edge. At tt the 17 frames agree
 within 190 uV and the 0.1 nA frames up to 4.64 us within 84 uV. The frame of 4095 clocks reads
-908 uV high, after VR has followed its coupling over 0.73 V of the column for 82 us, with the
-coupling taken over 2 us at 1 nA. At ss_cold the 17 frames agree within 158 uV and the 0.1 nA
+908 uV high. On the transistors VR rises by 2.21 mV while the column climbs 0.71 V in that frame,
+0.31 % of its move, as the model's coupling has it, so the error lies elsewhere and is not yet
+found. At ss_cold the 17 frames agree within 158 uV and the 0.1 nA
 frames up to 4.64 us within 50 uV, and at ff_hot within 234 and 131 uV, while the frame of 4095
 clocks reads 697 and 893 uV high. The hold nodes now drift by under 0.1 uV/us, where the
 transmission gates' drifted by up to 1125 uV/us at ff_hot, so the 0.1 nA frames at ff_hot no
