@@ -86,13 +86,18 @@ OPEN_GATE_NODES = {"gate": "0", "boost_top": "{vdd}", "boost_bottom": "0", "conn
                    "pull": "0"}
 
 
+def open_gate_nodeset(instance, gates):
+    """A .nodeset line that puts the bootstrap nodes of these open gates of one CDS instance at their levels."""
+    return ".nodeset " + " ".join(f"v({instance}.{gate}_{node})={level}" for gate in gates
+                                  for node, level in OPEN_GATE_NODES.items())
+
+
 def column_load(sample="both"):
     """The sampling network on the column, with both gates, only the signal gate or neither closed."""
     if sample not in ("both", "signal", "none"):
         raise BenchError(f"'{sample}' names no state of the sampling gates")
     closed = {"reset": sample == "both", "signal": sample != "none"}
-    nodesets = "\n".join(".nodeset " + " ".join(f"v(xcds.{gate}_{node})={level}" for node, level in OPEN_GATE_NODES.items())
-                          for gate, shut in closed.items() if not shut)
+    nodesets = "\n".join(open_gate_nodeset("xcds", [gate]) for gate, shut in closed.items() if not shut)
     return ("Xcds col shr shs vr vs vdd 0 cds\n"
             f"Vshr shr 0 dc {'{vdd}' if closed['reset'] else '0'}\nVshs shs 0 dc {'{vdd}' if closed['signal'] else '0'}\n"
             f"{nodesets}").rstrip("\n")

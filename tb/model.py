@@ -10,7 +10,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure.linearity import emva_nonlinearity
 from measure.spicedata import read_wrdata
-from tb.bench import ROOT, SPAN, BenchError, environment, pixel_include, run_bench, simulate, subcircuit_ports
+from tb.bench import (ROOT, SPAN, BenchError, environment, open_gate_nodeset, pixel_include, run_bench, simulate,
+                      subcircuit_ports)
 from tb.sweep_post import CLOCK, PHOTOCURRENT, fitted_slope, per_electron, read_sweep
 
 SWEEP_FRAMES = 17
@@ -311,10 +312,6 @@ HOLD_LEVELS = (1.1, 1.5, 1.9, 2.3, 2.7, 3.1)
 HOLD_FREQUENCY = 1e6
 # what each port of the cds cell sees while both gates hold
 HOLD_CONNECTIONS = {"COL": "column", "VR": "reset", "VS": "signal", "SHR": "0", "SHS": "0", "VDD": "vdd", "VSS": "0"}
-# Each bootstrap node at the level that the holding gate gives it. Without these the operating
-# point of the cells side by side converged only by ngspice's transient fallback at ss_cold.
-HOLD_NODESETS = {"gate": "0", "boost_top": "{vdd}", "boost_bottom": "0", "connect": "{vdd}", "clock_bar": "{vdd}",
-                 "pull": "0"}
 HOLD_DECK = Template("""hold drift of the CDS cell for the channel's model
 .include "$header"
 .include "$netlist"
@@ -363,8 +360,8 @@ def hold_deck(header, netlist, vdd):
                       f"VRESET_{point} reset_{point} 0 dc {node:g} ac 1",
                       f"VSIGNAL_{point} signal_{point} 0 dc {node:g} ac 1",
                       f"XHOLD_{point} {' '.join(nets)} cds",
-                      ".nodeset " + " ".join(f"v(xhold_{point}.{gate}_{node})={level}" for gate in ("reset", "signal")
-                                             for node, level in HOLD_NODESETS.items())]
+                      # Without these the cells side by side converged only by ngspice's transient fallback at ss_cold.
+                      open_gate_nodeset(f"xhold_{point}", ("reset", "signal"))]
             for kind in ("reset", "signal"):
                 leaks.append(f"let leak = i(v{kind}_{point})\n"
                              f"echo \"leak {kind} {row} {column} $&leak\"")
