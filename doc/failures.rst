@@ -490,3 +490,9 @@ Low end of the hot sweeps with the bootstrapped gates
    transmission gates showed more weakly. Narrower switches, which dip the column less at the
    reset sample, read more, not less, so the dip alone is not the cause. The cause is not found,
    and every row that gates is met.
+
+Narrow input device in the drawn row
+   A 0.3/0.45 or 0.5/0.45 input device, which dips the column less at the reset sample than
+   1/0.45, broke the kit's DRC where it shares its strips with the connect devices in the drawn
+   row (Gat.d, M2.b and the contact bar rules). The device is 1/1 instead, the same current
+   drive as about 0.45/0.45, and the block passes DRC and LVS.
