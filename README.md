@@ -114,7 +114,7 @@ Other targets are `make layout` (the six GDS files), `make model-sweep` (the mod
 
 ## Time
 
-A clean CI run (`.ci/run` from a clean clone with an empty HOME) took 11 minutes 58 seconds of wall time on 8 cores and 86 core-minutes of user and system time (runs A, B and C), against 25 minutes and 150 core-minutes. A clean run of the same circuits and benches, before the documents, comments and the pedestal bench's start were brought up to date, gave the same figures in 12 minutes 22 seconds and 86 core-minutes. A machine of 2 cores, which runs the configurations one after another, would need about 43 minutes for those core-minutes, which was not run here. Each sweep took 7.6 to 9.9 minutes of it, and the model bench 6.1 to 7.3 minutes at each corner. The clean run before the sampling gates were bootstrapped took 13 minutes 9 seconds and 93 core-minutes. Before the benches were cut, clean runs took 53 to 57 minutes and 369 to 396 core-minutes.
+A clean CI run (`.ci/run` from a clean clone with an empty HOME) took 12 minutes 7 seconds of wall time on 8 cores and 87 core-minutes of user and system time (runs A, B and C), against 25 minutes and 150 core-minutes. Another on the commit before the bootstrap nodesets of the model bench and the column load were built by one helper gave the same figures in 11 minutes 58 seconds and 86 core-minutes. A clean run of the same circuits and benches, before the documents, comments and the pedestal bench's start were brought up to date, gave the same figures in 12 minutes 22 seconds and 86 core-minutes. A machine of 2 cores, which runs the configurations one after another, would need about 44 minutes for those core-minutes, which was not run here. Each sweep took 7.6 to 9.9 minutes of it, and the model bench 6.1 to 7.3 minutes at each corner. The clean run before the sampling gates were bootstrapped took 13 minutes 9 seconds and 93 core-minutes. Before the benches were cut, clean runs took 53 to 57 minutes and 369 to 396 core-minutes.
 
 The time of a transient goes into its time points, and most of them lie in the 10 ns after each control edge, where the standard cells, level shifters, dummy drive and bootstrap circuits switch. The cut sized each bench's charge tolerance to what its rows resolve, drove every bench but the frame by bench control lines at the sequencer's edge times, let the steps grow where nothing is sampled, and runs the configurations so that they never simulate more than the cores. Simulation cost gives the profile before and after (P) and the figures against the reference runs, within a tenth of each limit, and the sweep stays within 2.4 uV of reruns at the old settings and ten times tighter (F). The sweep grew from 14 frames to 23, at 27 s of user time and 6,900 time points a frame against 55 s and 10,700 before.
 
