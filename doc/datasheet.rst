@@ -31,7 +31,7 @@ The channel's ports, in the order of its subcircuit.
      - inout
      - analog
      - photodiode node at the amplifier's virtual ground, held near the input device's gate-source
-       voltage (0.56 to 0.9 V over the corners, 0.66 V at tt)
+       voltage (0.56 to 0.74 V over the corners, 0.66 V at tt)
    * - COL
      - output
      - analog, VDD
@@ -95,7 +95,7 @@ The sequencer's ports. Its outputs change on the rising edge of clk.
    * - rst_n
      - input
      - asynchronous
-     - reset, active low, which holds every output low
+     - reset, active low, which holds rst high and every other output low
    * - start
      - input
      - clk
@@ -184,8 +184,10 @@ Operating conditions
      -
      - V
 
-The benches drive the photodiode with 1 nA. The frame and sweep benches size it at 20 fF and the
-loop bench at 10 and 30 fF. The three corners pair the process with the supplies and the
+The benches drive the photodiode with 1 nA. The nonlinearity rows hold at 1 nA. At 2 nA the
+shortest fitted frames fall inside the column's recovery from the reset sample, and the
+nonlinearity exceeds 0.20 % at ff_hot. The frame and sweep benches size the photodiode at 20 fF
+and the loop bench at 10 and 30 fF. The three corners pair the process with the supplies and the
 temperature as below.
 
 .. list-table::
@@ -252,11 +254,17 @@ the accepting edge. Every later edge is a whole number of 20 ns clocks from it.
      - 2.92 + 0.02 t_int
      - earliest accepting edge of the next frame
 
-The charge read is the photocurrent integrated between the two samples, for t_int clocks. With
-t_int of 0, SHS falls with SHR and the signal sample repeats the reset level. In reset and
+The charge read is the photocurrent integrated between the two samples, for t_int clocks. At
+short t_int the signal sample still carries the column's recovery from the reset sample, so there
+the dark output depends on t_int and a dark frame is taken at the same t_int. With t_int of 0,
+SHS falls with SHR and the signal sample repeats the reset level. In reset and
 between frames RST is high and SEL low, so PD sits at the amplifier's virtual ground and the
 photocharge drains through the reset switch, and a frame after a long idle reads like one back
 to back. SHR and SHS stay low between frames, so VR and VS hold for a conversion.
+
+After power-up, frames are valid once the bias network has settled. Frames taken earlier read
+millivolts off and miss the settling row, and are discarded. Every bench of the project starts
+with the bias settled, so no wake-up time is given.
 
 Each sample is taken by one bootstrapped nMOS, whose gate sits at the column level plus about
 0.85 VDD while SHR or SHS is high and falls to VSS within a nanosecond of its falling edge. The

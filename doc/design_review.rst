@@ -367,3 +367,9 @@ this table yet.
        reset and level shifter benches converge directly and carry no such check yet. The gate
        order bench went with the transmission gates.
      - every transient bench of runs A and B of the README, none with the fallback in its log
+   * - E10
+     - The signal sample carries the column's recovery from the reset sample at short t_int, so
+       dark output follows t_int, and at 2 nA nonlinearity exceeds 0.20 % at ff_hot.
+     - medium
+     - A dark frame at each t_int (Datasheet, Timing).
+     - no row

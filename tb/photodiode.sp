@@ -13,7 +13,7 @@
 .param saturation = 2.315e-7
 
 * square junction sized for cpd at bias
-* PD sits at the input device's Vgs, 0.56 to 0.9 V over the corners and 0.66 V at tt, so a
+* PD sits at the input device's Vgs, 0.56 to 0.74 V over the corners and 0.66 V at tt, so a
 * bench that knows the node's level passes it as bias.
 .param area_cap_bias = {area_cap*(1+bias/area_vj)**(-area_m)}
 .param perimeter_cap_bias = {perimeter_cap*(1+bias/perimeter_vj)**(-perimeter_m)}

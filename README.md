@@ -28,7 +28,7 @@ BUNTIA is a capacitive trans-impedance amplifier (CTIA) pixel-and-column readout
 | sequencer | rtl/sequencer.sv, flow/ | reset, integration and the two samples, 50 MHz, t_int latched when start is accepted, RST held high between frames; through the kit's OpenROAD flow on sg13g2_stdcell by flow/run.py |
 | model | model/channel.sv | real-number SystemVerilog model of the channel, with curves that the model bench takes from block runs at each corner |
 
-The frame timing is given in clocks of 20 ns from the accepted start: the sampling gates close at 0.4 us, RST is released at 1.4 us, SHR opens at 2.4 us, SHS opens t_int clocks later and SEL falls 0.5 us after that, as RST rises again. In reset and between frames RST is high and SEL low, so PD stays at the amplifier's virtual ground. Start is ignored while busy, and t_int may change at any other time.
+The frame timing is given in clocks of 20 ns from the accepted start: the sampling gates close at 0.4 us, RST is released at 1.4 us, SHR opens at 2.4 us, SHS opens t_int clocks later and SEL falls 0.5 us after that, as RST rises again. In reset and between frames RST is high and SEL low, so PD stays at the amplifier's virtual ground. Start is ignored while busy, and t_int may change at any other time. At short t_int the signal sample still carries the column's recovery from the reset sample, so there the dark output depends on t_int and a dark frame is taken at the same t_int. After power-up, frames are valid once the bias network has settled. Frames taken earlier read millivolts off and miss the settling row, and are discarded.
 
 Each sample is taken by one nMOS whose gate a bootstrap capacitor, charged to VDD while the gate holds, lifts to the column level plus about 0.85 VDD while it is closed. Its on-resistance and channel charge then do not follow the column, so its pedestal is nearly the same at every level and cancels between the two samples, and each hold node touches only n+ in the substrate, which leaks about 0.1 pA at 85 C where the 40 um pMOS half of the former transmission gate leaked 15 to 77 pA from its n-well. The middle node of Cf has no DC path, so it is reset with the amplifier.
 
@@ -94,6 +94,8 @@ Runs: A is `signoff run signoff/buntia.toml` and B is `signoff run signoff/cross
 The crossings of the ranges that the locked corners do not pair (slow transistors with bcs capacitors, fast with wcs, slow and hot, fast and hot at 3.15 V, and the level shifters at 3.45 V against 1.08 V) are rows of signoff/crossings.toml, and every one is met (B). The sweep at slow transistors with bcs capacitors, 3.15 V and -20 C reads 0.018 % from 40.2 to 756.0 mV (B), and the other four crossings read 0.014 to 0.123 % (D), where the two hot crossings at 3.15 V miss the stretch row's 0.10 %. The hold bench reads -0.1 to +0.3 uV at the five crossings, slow at 3.45 V and -20 C included, the ramp lag's residual is under 0.001 uV, and every frame at the crossings gives 13.2 to 15.8 uV/e- (B).
 
 The sweep places its 20 exposures evenly from the lowest whole clock at or above 40.05 mV to 755 mV, so the fit range's low end, where EMVA 1288 weighs each microvolt most, is sampled at every corner. Fast and hot, the first fitted points carry a transient that follows the reset sample, and the nonlinearity reads 0.128 % at ff_hot, within the every-corner row's 0.20 % and beyond the stretch row's 0.10 %, which the transmission gates met there at 0.089 % (Error budget, Nonlinearity). Every row that gates stays met.
+
+The nonlinearity rows hold at 1 nA. At 2 nA the shortest fitted frames fall inside the column's recovery from the reset sample, and the nonlinearity exceeds 0.20 % at ff_hot.
 
 The feedback capacitor is 5.8 % larger drawn than in the schematic, from the coupling around its two units, so the extracted conversion gain is about 5 % below the schematic's.
 
