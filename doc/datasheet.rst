@@ -31,7 +31,8 @@ The channel's ports, in the order of its subcircuit.
      - inout
      - analog
      - photodiode node at the amplifier's virtual ground, held near the input device's gate-source
-       voltage (0.56 to 0.74 V over the corners, 0.66 V at tt)
+       voltage (0.56 to 0.74 V over the corners, 0.66 V at tt, from the loop bench's operating
+       point on the schematic pixel with extracted wiring in run A of the README)
    * - COL
      - output
      - analog, VDD
