@@ -355,8 +355,8 @@ kit's DRC, Magic and netgen LVS and the extraction. The wiring capacitance below
      - 15.78 x 7.24 um, 114 um2
      - 14.7 fF
    * - cds
-     - 43.35 x 39.00 um, 1691 um2
-     - 73.0 fF, with 0.53 fF from COL to each hold node
+     - 43.55 x 39.00 um, 1698 um2
+     - 72.9 fF, with 0.53 fF from COL to each hold node
    * - bias
      - 188.3 x 41.2 um, 7757 um2
      - 173.5 fF

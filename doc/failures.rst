@@ -496,3 +496,11 @@ Narrow input device in the drawn row
    1/0.45, broke the kit's DRC where it shares its strips with the connect devices in the drawn
    row (Gat.d, M2.b and the contact bar rules). The device is 1/1 instead, the same current
    drive as about 0.45/0.45, and the block passes DRC and LVS.
+
+Space between the hold capacitors' plates
+   The two hold capacitors' Metal5 plates, each about 20.8 um wide, stood 0.5 um apart over a
+   run of 19.9 um, where M5.f asks 0.6 um beside a line wider than 10 um. The kit's KLayout
+   deck, which the block's DRC runs, gave no M5.f marker there, and a separation check of the
+   same rule without shielding found the pair. The gates now stand 21.1 um apart, which leaves
+   the plates 0.6 um apart, and the same check of the wide-line rules on Metal1 to Metal5
+   (M1.e, M1.f, Mn.e and Mn.f) finds nothing in any of the six blocks.

@@ -20,7 +20,9 @@ boost_side = 14.0
 
 # the two gates, reset on the left and signal on the right
 gates = {"reset": {"clock": "SHR", "hold": "VR"}, "signal": {"clock": "SHS", "hold": "VS"}}
-gate_pitch = 21.0
+# The hold capacitors' Metal5 plates are wider than 10 um, so the pitch keeps them 0.6 um apart
+# (M5.f). The kit's KLayout deck reports no M5.f marker at 0.5 um, so the space is set here.
+gate_pitch = 21.1
 
 # Each gate is drawn at its own offset from one description, so the two are copies. Its devices
 # lie under its bootstrap capacitor and its switch to their left, just under the hold capacitor,

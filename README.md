@@ -40,7 +40,7 @@ Every analog block is drawn by one KLayout script, which places the kit's PCells
 | --- | --- | --- | --- |
 | pixel | 30.55 x 19.50 um, 596 um2 | 40.0 fF, of which 3.8 fF on PD and 12.0 fF on OUT | feedback capacitance from a 1 nA integration, 9 to 12.5 fF: 11.13 at tt, 12.15 at ss_cold, 10.11 fF at ff_hot (C) |
 | colsrc | 15.78 x 7.24 um, 114 um2 | 14.7 fF | compliance at most 300 mV: 157 at tt, 140 at ss_cold, 201 mV at ff_hot (C) |
-| cds | 43.35 x 39.00 um, 1691 um2 | 73.0 fF, of which 6.6 fF on each hold node and 0.53 fF from COL to each | signal hold capacitance at least 0.5 pF: 0.570 at tt, 0.626 at ss_cold, 0.515 pF at ff_hot (C) |
+| cds | 43.55 x 39.00 um, 1698 um2 | 72.9 fF, of which 6.5 fF on each hold node and 0.53 fF from COL to each | signal hold capacitance at least 0.5 pF: 0.570 at tt, 0.626 at ss_cold, 0.514 pF at ff_hot (C) |
 | bias | 188.3 x 41.2 um, 7757 um2 | 173.5 fF | current from VDD besides the reference, at most 4 uA: 2.504 at tt, 2.503 at ss_cold, 2.506 uA at ff_hot (C) |
 | lshift | 17.46 x 17.30 um, 302 um2 | 25.3 fF | rising delay loaded by one sampling gate, at most 20 ns: 2.61 at tt, 2.66 at ss_cold, 2.76 ns at ff_hot (C) |
 | dummy_drive | 10.67 x 8.02 um, 86 um2 | 4.1 fF | delay of the dummy's turn-on edge, at least 1 ns: 1.41 at tt, 1.34 at ss_cold, 1.49 ns at ff_hot (C) |
