@@ -170,23 +170,23 @@ the others come from ``make crossing-sweeps`` (run D).
      - Smallest colsrc Vds
    * - ss, bcs, 3.15 V, -20 C
      - 0.018 %
-     - 40.2 and 756.0 mV
-     - 681 mV
+     - 40.2 and 754.1 mV
+     - 683 mV
    * - ff, wcs, 3.45 V, 85 C
      - 0.050 %
      - 40.7 and 754.9 mV
      - 1388 mV
    * - ss, wcs, 3.15 V, 85 C
      - 0.102 %
-     - 41.0 and 755.2 mV
+     - 41.0 and 755.3 mV
      - 884 mV
    * - ff, bcs, 3.15 V, 85 C
      - 0.123 %
-     - 40.5 and 754.5 mV
+     - 40.5 and 754.6 mV
      - 1072 mV
    * - ss, wcs, 3.45 V, -20 C
      - 0.014 %
-     - 40.4 and 755.7 mV
+     - 40.4 and 755.8 mV
      - 1000 mV
 
 With the transmission gates the five read 0.055, 0.044, 0.023, 0.080 and 0.017 %. The two hot
@@ -262,7 +262,7 @@ and is reset with the amplifier by its own switch.
      - 0.0025
    * - series pair, kept
      - two 3.7 um squares in series, extracted
-     - 0.0019 (run A)
+     - 0.0018 (run A)
 
 Mismatch records
 ----------------
@@ -493,91 +493,91 @@ the README. The frames of 0.60 and 6.00 us are the calibration frames.
      - Above dark (mV)
      - Deviation (%)
      - Deviation (uV)
-   * - 0.46
-     - 40.087
-     - -0.0447
-     - -17.9
+   * - 0.42
+     - 40.393
+     - -0.0351
+     - -14.2
    * - 0.60
-     - 52.832
+     - 56.462
+     - +0.0191
+     - +10.8
+   * - 0.84
+     - 77.865
+     - +0.0286
+     - +22.3
+   * - 1.26
+     - 115.297
+     - +0.0157
+     - +18.2
+   * - 1.68
+     - 152.728
      - +0.0093
-     - +4.9
-   * - 0.88
-     - 78.287
-     - +0.0222
-     - +17.4
-   * - 1.28
-     - 114.646
-     - +0.0264
-     - +30.2
-   * - 1.70
-     - 152.823
-     - +0.0277
-     - +42.3
-   * - 2.12
-     - 190.997
-     - +0.0274
-     - +52.3
-   * - 2.54
-     - 229.168
-     - +0.0259
-     - +59.4
+     - +14.3
+   * - 2.10
+     - 190.160
+     - +0.0056
+     - +10.6
+   * - 2.52
+     - 227.592
+     - +0.0031
+     - +7.1
    * - 2.94
-     - 265.518
-     - +0.0236
-     - +62.5
-   * - 3.36
-     - 303.681
-     - +0.0203
-     - +61.8
-   * - 3.78
-     - 341.840
-     - +0.0164
-     - +56.2
-   * - 4.18
-     - 378.176
-     - +0.0122
-     - +46.0
-   * - 4.60
-     - 416.325
-     - +0.0073
-     - +30.2
-   * - 5.02
-     - 454.468
-     - +0.0021
-     - +9.4
-   * - 5.42
-     - 490.790
-     - -0.0031
-     - -15.4
-   * - 5.84
-     - 528.923
-     - -0.0088
-     - -46.3
+     - 265.025
+     - +0.0017
+     - +4.4
+   * - 3.38
+     - 304.240
+     - +0.0003
+     - +1.0
+   * - 3.80
+     - 341.673
+     - -0.0003
+     - -1.1
+   * - 4.22
+     - 379.106
+     - -0.0010
+     - -3.7
+   * - 4.64
+     - 416.539
+     - -0.0015
+     - -6.1
+   * - 5.06
+     - 453.973
+     - -0.0019
+     - -8.5
+   * - 5.48
+     - 491.406
+     - -0.0022
+     - -10.6
+   * - 5.90
+     - 528.839
+     - -0.0025
+     - -13.0
    * - 6.00
-     - 543.449
-     - -0.0109
-     - -59.3
-   * - 6.26
-     - 567.052
-     - -0.0144
-     - -81.9
-   * - 6.68
-     - 605.177
-     - -0.0200
-     - -121.1
-   * - 7.08
-     - 641.485
-     - -0.0249
-     - -159.9
-   * - 7.50
-     - 679.610
-     - -0.0293
-     - -198.8
-   * - 7.92
-     - 717.743
-     - -0.0320
-     - -229.9
-   * - 8.32
-     - 754.075
-     - -0.0324
-     - -244.0
+     - 537.677
+     - -0.0164
+     - -88.2
+   * - 6.32
+     - 566.272
+     - -0.0027
+     - -15.5
+   * - 6.74
+     - 603.705
+     - -0.0031
+     - -18.5
+   * - 7.18
+     - 642.919
+     - -0.0035
+     - -22.4
+   * - 7.60
+     - 680.351
+     - -0.0039
+     - -26.3
+   * - 8.02
+     - 717.781
+     - -0.0044
+     - -31.6
+   * - 8.44
+     - 755.209
+     - -0.0051
+     - -38.7

@@ -140,7 +140,7 @@ shifters, in the runs that the README names.
        photocurrent pulse whose charge a first run calibrates and down through the reset, with
        both hold capacitors on it, and the reset release is the third case.
      - settle bench at every corner and crossing, which stops unless the step up is 0.8 V
-       within 2 mV; 0.0008 % at tt, extracted (run A of the README)
+       within 2 mV; 0.0007 % at tt, extracted (run A of the README)
    * - C2
      - The bench column line was a MIM sized for 1 pF at tt, so 0.9 pF at every bcs corner.
      - minor
@@ -248,7 +248,7 @@ record that made it.
        falls.
      - make logic (the directed test and the self-checking bench read a frame after 45 to
        50 us of idle), row logic_idle, and the idle bench, whose frame after 20 us of idle
-       reads 0.0006, 0.0011 and 0.0089 mV from one back to back at tt, ss_cold and
+       reads 0.0007, 0.00005 and 0.0084 mV from one back to back at tt, ss_cold and
        ff_hot (row idle_frame, run A of the README)
    * - D4
      - The sampling gates' order rested on 0.1 to 0.3 ns between the nMOS half, the pMOS half
@@ -338,7 +338,7 @@ this table yet.
      - Each sample is taken by one bootstrapped nMOS, so each hold node touches only n+ in the
        substrate. The split gates with a narrow or lowered hold-side pMOS that were tried first
        are recorded in Error budget and Design failures.
-     - rows hold_typ, hold_all and hold_crossed, 0.3, 0.0 and 0.0 uV at tt, ss_cold and ff_hot
+     - rows hold_typ, hold_all and hold_crossed, 0.3, 0.2 and 0.0 uV at tt, ss_cold and ff_hot
        and -0.1 to 0.3 uV at the five crossings, extracted (runs A and B of the README)
    * - E7
      - CI took 53 to 57 minutes and 369 to 396 core-minutes on 8 cores, so a 2-core machine
@@ -349,7 +349,7 @@ this table yet.
        each bench, longer steps where nothing is sampled, no re-parse in the gate order bench,
        and two lanes of signoff runs that never exceed the cores.
      - make profile and Simulation cost, with every figure against the reference run; the clean
-       CI run, 13 minutes 9 seconds and 93 core-minutes on 8 cores (runs A, B and C of the
+       CI run, 14 minutes 24 seconds and 104 core-minutes on 8 cores (runs A, B and C of the
        README)
    * - E9
      - The hold bench's operating point converged only through ngspice's transient fallback at

@@ -179,29 +179,29 @@ against every block extracted.
      - ss_cold
      - ff_hot
    * - worst error of the 17 frames at 1 nA (mV), limit 0.4
-     - 0.190
+     - 0.185
      - 0.158
-     - 0.234
+     - 0.225
    * - worst error of the 0.1 nA frames (mV)
      - 0.908
-     - 0.697
-     - 0.893
+     - 0.694
+     - 0.894
    * - conversion gain, sweep fit, model (uV/e-)
-     - 14.282
-     - 13.083
-     - 15.763
+     - 14.283
+     - 13.084
+     - 15.764
    * - conversion gain, sweep fit, transistors (uV/e-)
-     - 14.279
-     - 13.081
-     - 15.755
+     - 14.280
+     - 13.082
+     - 15.756
    * - nonlinearity, 17 frames, model (%)
-     - 0.0016
-     - 0.0128
-     - 0.0031
+     - 0.0020
+     - 0.0130
+     - 0.0030
    * - nonlinearity, 17 frames, transistors (%)
-     - 0.0060
-     - 0.0143
-     - 0.0069
+     - 0.0059
+     - 0.0147
+     - 0.0065
    * - feedback capacitance (fF)
      - 11.132
      - 12.154
@@ -211,17 +211,17 @@ against every block extracted.
      - 0.9988
      - 0.9986
    * - settled release transient (mV)
-     - 10.07
-     - 7.07
+     - 10.08
+     - 7.06
      - 12.80
    * - further lag with both gates tracking (ns)
      - 28.4
      - 28.8
      - 28.2
    * - coupling of VR to the column (%)
-     - 0.312
-     - 0.284
-     - 0.346
+     - 0.303
+     - 0.276
+     - 0.336
    * - coupling of VS to the column (%)
      - 0.092
      - 0.084
@@ -237,18 +237,19 @@ against every block extracted.
 
 Every frame is read just before SEL falls, on the transistors and on the model, because the held
 samples follow their share of the column as it swings at that edge. At tt the 17 frames agree
-within 190 uV and the 0.1 nA frames up to 4.64 us within 84 uV. The frame of 4095 clocks reads
-908 uV high. On the transistors VR rises by 2.21 mV while the column climbs 0.71 V in that frame,
-0.31 % of its move, as the model's coupling has it, so the error lies elsewhere and is not yet
-found. At ss_cold the 17 frames agree within 158 uV and the 0.1 nA
-frames up to 4.64 us within 50 uV, and at ff_hot within 234 and 131 uV, while the frame of 4095
-clocks reads 697 and 893 uV high. The hold nodes now drift by under 0.1 uV/us, where the
-transmission gates' drifted by up to 1125 uV/us at ff_hot, so the 0.1 nA frames at ff_hot no
-longer read 1.3 to 2.1 mV low. The model does not yet carry what moves the longest frame.
+within 185 uV and the 0.1 nA frames up to 4.64 us within 81 uV. The frame of 4095 clocks reads
+908 uV high. On the transistors VR rises by 2.16 mV while the column climbs 0.75 V in that frame,
+from 0.1 us after the reset sample to the read, which is 0.29 % of its move against the model's
+0.30 %, so the error lies elsewhere and is not yet found. At ss_cold the 17 frames agree within
+158 uV and the 0.1 nA frames up to 4.64 us within 49 uV, and at ff_hot within 225 and 128 uV,
+while the frame of 4095 clocks reads 694 and 894 uV high. The hold nodes now drift by under
+0.1 uV/us, where the transmission gates' drifted by up to 1125 uV/us at ff_hot, so the 0.1 nA
+frames at ff_hot no longer read 1.3 to 2.1 mV low. The model does not yet carry what moves the
+longest frame.
 
-The model bench runs its decks one after another, 6.1 to 7.3 minutes at each corner in run A.
-The 1 nA transistor sweep took 137 to 173 s, the 0.1 nA frames 40 to 52 s, the hold cells 44 to
-55 s and the model's 4096 exposures in Icarus 22 to 24 s. The model's frames through the
+The model bench runs its decks one after another, 7.5 to 9.0 minutes at each corner in run A.
+The 1 nA transistor sweep took 152 to 216 s, the 0.1 nA frames 62 to 67 s, the hold cells 62 to
+91 s and the model's 4096 exposures in Icarus 23.6 to 24.5 s. The model's frames through the
 sequencer take about a second.
 
 Full sweep
@@ -269,21 +270,21 @@ are from the same runs of the model bench, run A of the README.
      - ss_cold
      - ff_hot
    * - nonlinearity (%)
-     - 0.155
+     - 0.156
      - 0.072
      - 0.350
    * - conversion gain, fit (uV/e-)
-     - 14.282
-     - 13.083
-     - 15.766
+     - 14.284
+     - 13.084
+     - 15.767
    * - run time in Icarus (s)
-     - 22.1
-     - 23.5
-     - 22.0
+     - 23.6
+     - 24.5
+     - 24.0
 
 The 4096 exposures fit from the first exposure above 5 % of the span, at 40 mV, up to 760 mV,
 where the 17 frames at 1 nA fit from 56 mV and stop at their last frame below 760 mV. The model
-reads 0.155, 0.072 and 0.350 % at tt, ss_cold and ff_hot, where the transistors' 23-frame sweep,
+reads 0.156, 0.072 and 0.350 % at tt, ss_cold and ff_hot, where the transistors' 23-frame sweep,
 which samples the low end, reads 0.032, 0.018 and 0.128 % (run A), so the model's figure
 overstates the channel's at every corner. Which of its terms carries that with the
 bootstrapped gates has not been found.

@@ -12,7 +12,7 @@ is low and SHS closed, and held once SHS has opened.
 
 The profile and the comparisons below ran on the transmission gates, before the sampling gates
 were bootstrapped, and were not run again. The gate order bench that they list went with the
-transmission gates. The clean CI run on the bootstrapped gates took 86 core-minutes (README, Time).
+transmission gates. The last clean CI run on the bootstrapped gates took 104 core-minutes (README, Time).
 
 Where the time went
 -------------------

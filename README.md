@@ -69,21 +69,21 @@ Figures marked extracted come from every analog block as Magic extracts it. sign
 | read noise at 85 C, .noise estimate (mV rms) | 1.5 | 0.419 | 0.394 | 0.450 | extracted | A |
 | CTIA phase margin, 10 and 30 fF (deg) | at least 60 | 71.5 | 72.0 | 70.9 | schematic with extracted wiring | A |
 | settling error in 2 us (% of 0.8 V) | 0.05 | 0.0007 | 0.0004 | 0.0028 | extracted | A |
-| drift after the reset release, dark (uV/us) | 10 | -0.08 | -0.18 | 1.78 | extracted | A |
+| drift after the reset release, dark (uV/us) | 10 | -0.08 | -0.16 | 1.78 | extracted | A |
 | power per channel (uW) | 40 at tt | 24.8 | | | extracted | A |
-| CDS output less the column's move, one frame (mV) | 20 | -3.11 | -2.63 | -4.05 | extracted | A |
+| CDS output less the column's move, one frame (mV) | 20 | -3.07 | -2.60 | -4.00 | extracted | A |
 | conversion-gain mismatch, stretch (sigma/mean) | 0.003 | 0.0018 over 30 samples | | | extracted | A |
 | conversion gain, slope of the sweep's fit (uV/e-) | | 14.28 | 13.08 | 15.76 | extracted | A |
 | nonlinearity, EMVA 1288, 23 frames of which 22 fitted (%) | 0.10 at tt, 0.20 at every corner, stretch 0.10 at every corner | 0.032 | 0.018 | 0.128 | extracted | A |
-| first and last fitted point of the sweep (mV) | at most 46, at least 730 | 40.4, 755.1 | 40.5, 755.5 | 40.4, 754.5 | extracted | A |
+| first and last fitted point of the sweep (mV) | at most 46, at least 730 | 40.4, 755.2 | 40.5, 755.6 | 40.4, 754.5 | extracted | A |
 | smallest colsrc Vds over the sweep (mV) | | 1019 | 700 | 1369 | extracted | A |
-| change of VS - VR in the 45 us after the signal sample (uV) | 50 at tt, 230 at every corner | 0.3 | 0.0 | 0.0 | extracted | A |
+| change of VS - VR in the 45 us after the signal sample (uV) | 50 at tt, 230 at every corner | 0.3 | 0.2 | 0.0 | extracted | A |
 | signal gate's ramp lag from its line over the span above dark, at 56 mV (uV) | 12 | 0.0003 | 0.0006 | 0.0001 | extracted | A |
-| frame after 20 us of idle less one back to back (mV) | 0.23 | 0.0005 | 0.0011 | 0.0084 | extracted | A |
-| model against transistors, worst of 17 frames at 1 nA (mV) | 0.4 | 0.190 | 0.158 | 0.234 | model against extracted | A |
-| model against transistors, worst of five frames at 0.1 nA (mV) | 0.4 | 0.908 | 0.697 | 0.893 | model against extracted | A |
-| nonlinearity of the model bench's own 17-frame transistor sweep, fitted from 56 mV, reltol 1e-4 (%) | | 0.006 | 0.014 | 0.007 | extracted | A |
-| model nonlinearity, 4096 real-valued exposures (%) | | 0.155 | 0.072 | 0.350 | model | A |
+| frame after 20 us of idle less one back to back (mV) | 0.23 | 0.0007 | 0.00005 | 0.0084 | extracted | A |
+| model against transistors, worst of 17 frames at 1 nA (mV) | 0.4 | 0.185 | 0.158 | 0.225 | model against extracted | A |
+| model against transistors, worst of five frames at 0.1 nA (mV) | 0.4 | 0.908 | 0.694 | 0.894 | model against extracted | A |
+| nonlinearity of the model bench's own 17-frame transistor sweep, fitted from 56 mV, reltol 1e-4 (%) | | 0.006 | 0.015 | 0.007 | extracted | A |
+| model nonlinearity, 4096 real-valued exposures (%) | | 0.156 | 0.072 | 0.350 | model | A |
 | reset pedestal, and its change with the dummy's edge 5 ns later (mV) | 30, 1 | 19.5, 0.009 | 15.0, 0.004 | 24.5, 0.008 | extracted | A |
 | sequencer bench failures, reset test unknown outputs and idle errors | 0, 0, 0 | 0, 0, 0 | | | RTL with the model | A |
 | sequencer routing violations | 0 | 0 | | | layout from the kit's flow | A |
@@ -91,7 +91,7 @@ Figures marked extracted come from every analog block as Magic extracts it. sign
 
 Runs: A is `signoff run signoff/buntia.toml` and B is `signoff run signoff/crossings.toml`, both inside `make test` from a clean clone of this tree with an empty HOME, and C is `signoff run` of the six block configurations in the same run. That run ended with SIGNOFF PASS for the six blocks and the crossings and SIGNOFF OPEN for the channel, every failed item standing in signoff/pending. No bench in it reached an operating point through ngspice's transient fallback. D is `make crossing-sweeps` and the pedestal curves are `make pedestal-curves`, each on this tree. E is `make mismatch-records`, F is `make sweep-tight` and P is `make profile`, each run on the tree before the sampling gates were bootstrapped and not run again since. H is the model bench at tt on a copy of the tree with the pixel fault patch applied and the layouts rebuilt, before the benches were cut.
 
-The crossings of the ranges that the locked corners do not pair (slow transistors with bcs capacitors, fast with wcs, slow and hot, fast and hot at 3.15 V, and the level shifters at 3.45 V against 1.08 V) are rows of signoff/crossings.toml, and every one is met (B). The sweep at slow transistors with bcs capacitors, 3.15 V and -20 C reads 0.018 % from 40.2 to 756.0 mV (B), and the other four crossings read 0.014 to 0.123 % (D), where the two hot crossings at 3.15 V miss the stretch row's 0.10 %. The hold bench reads -0.1 to +0.3 uV at the five crossings, slow at 3.45 V and -20 C included, the ramp lag's residual is under 0.001 uV, and every frame at the crossings gives 13.2 to 15.8 uV/e- (B).
+The crossings of the ranges that the locked corners do not pair (slow transistors with bcs capacitors, fast with wcs, slow and hot, fast and hot at 3.15 V, and the level shifters at 3.45 V against 1.08 V) are rows of signoff/crossings.toml, and every one is met (B). The sweep at slow transistors with bcs capacitors, 3.15 V and -20 C reads 0.018 % from 40.2 to 754.1 mV (B), and the other four crossings read 0.014 to 0.123 % (D), where the two hot crossings at 3.15 V miss the stretch row's 0.10 %. The hold bench reads -0.1 to +0.3 uV at the five crossings, slow at 3.45 V and -20 C included, the ramp lag's residual is under 0.001 uV, and every frame at the crossings gives 13.2 to 15.8 uV/e- (B).
 
 The sweep places its 20 exposures evenly from the lowest whole clock at or above 40.05 mV to 755 mV, so the fit range's low end, where EMVA 1288 weighs each microvolt most, is sampled at every corner. Fast and hot, the first fitted points carry a transient that follows the reset sample, and the nonlinearity reads 0.128 % at ff_hot, within the every-corner row's 0.20 % and beyond the stretch row's 0.10 %, which the transmission gates met there at 0.089 % (Error budget, Nonlinearity). Every row that gates stays met.
 
@@ -116,7 +116,7 @@ Other targets are `make layout` (the six GDS files), `make model-sweep` (the mod
 
 ## Time
 
-A clean CI run (`.ci/run` from a clean clone with an empty HOME) took 12 minutes 7 seconds of wall time on 8 cores and 87 core-minutes of user and system time (runs A, B and C), against 25 minutes and 150 core-minutes. Another on the commit before the bootstrap nodesets of the model bench and the column load were built by one helper gave the same figures in 11 minutes 58 seconds and 86 core-minutes. A clean run of the same circuits and benches, before the documents, comments and the pedestal bench's start were brought up to date, gave the same figures in 12 minutes 22 seconds and 86 core-minutes. A machine of 2 cores, which runs the configurations one after another, would need about 44 minutes for those core-minutes, which was not run here. Each sweep took 7.6 to 9.9 minutes of it, and the model bench 6.1 to 7.3 minutes at each corner. The clean run before the sampling gates were bootstrapped took 13 minutes 9 seconds and 93 core-minutes. Before the benches were cut, clean runs took 53 to 57 minutes and 369 to 396 core-minutes.
+A clean CI run (`.ci/run` from a clean clone with an empty HOME) took 14 minutes 24 seconds of wall time on 8 cores and 104 core-minutes of user and system time (runs A, B and C), against 25 minutes and 150 core-minutes. Four earlier clean runs of the same benches took 11 minutes 58 seconds to 13 minutes 39 seconds and 86 to 97 core-minutes. A machine of 2 cores, which runs the configurations one after another, would need about 52 minutes for 104 core-minutes, which was not run here. Each sweep took 9.3 to 11.7 minutes of the run, and the model bench 7.5 to 9.0 minutes at each corner. The clean run before the sampling gates were bootstrapped took 13 minutes 9 seconds and 93 core-minutes. Before the benches were cut, clean runs took 53 to 57 minutes and 369 to 396 core-minutes.
 
 The time of a transient goes into its time points, and most of them lie in the 10 ns after each control edge, where the standard cells, level shifters, dummy drive and bootstrap circuits switch. The cut sized each bench's charge tolerance to what its rows resolve, drove every bench but the frame by bench control lines at the sequencer's edge times, let the steps grow where nothing is sampled, and runs the configurations so that they never simulate more than the cores. Simulation cost gives the profile before and after (P) and the figures against the reference runs, within a tenth of each limit, and the sweep stays within 2.4 uV of reruns at the old settings and ten times tighter (F). The sweep grew from 14 frames to 23, at 27 s of user time and 6,900 time points a frame against 55 s and 10,700 before.
 
